@@ -72,9 +72,9 @@ Xpdb pd pdb vdd vss dt_trim_inv
 
 * Input mirrors into the summing node. Pv is the threshold loop's unit PMOS (w=1u l=4u carries
 * I_vth 1:1). Pp copies a share s of I_ptat: w=0.8u of the PTAT unit PMOS (1u/4u) gives
-* s*I_ptat ~ 0.25-0.3 I_vth (the architecture's mixing share), set by tempco at typ.
+* s*I_ptat ~ 0.4 I_vth (the overdrive share at V_GS(Mr) ~0.28 V), set by tempco at typ.
 XPv pv vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-XPp pp vbp_ptat vdd vdd sg13_lv_pmos w=0.8u l=4u ng=1
+XPp pp vbp_ptat vdd vdd sg13_lv_pmos w=1.2u l=4u ng=1
 * drain switches, off in power-down (gate at pd): short and wide, never in the way at 1.08 V
 XSv sc pd pv vdd sg13_lv_pmos w=0.5u l=0.13u
 XSp sc pd pp vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -1,0 +1,55 @@
+# Drytick: build, simulate and sign off.
+#   make build            the calibration logic as a d_cosim library (ngspice vlnggen, Verilator)
+#   make sim CORNER=typ   the whole macro from supply ramp to calibrated clock at one corner
+#   make sim CORNER=all   every corner, then the fixed-seed mismatch run
+#   make sim-randinit     the whole macro once more with the logic's flops at seeded random values
+#   make test             build, pytest, then `signoff run` on each configuration in signoff/
+SHELL := /bin/bash
+PY ?= python3
+CORNER ?= typ
+BUILD := build
+SO := $(BUILD)/rtl/dt_cal_cosim.so
+SO_RAND := $(BUILD)/rtl/dt_cal_cosim_rand.so
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: build sim sim-randinit test pytest signoff clean
+
+build: $(SO) $(SO_RAND)
+
+$(SO): rtl/dt_cal_cosim.v rtl/dt_cal.sv
+	mkdir -p $(BUILD)/rtl
+	cd $(BUILD)/rtl && ngspice vlnggen ../../rtl/dt_cal_cosim.v ../../rtl/dt_cal.sv > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	test -f $@
+
+$(SO_RAND): tb/dt_cal_cosim_rand.v rtl/dt_cal.sv
+	mkdir -p $(BUILD)/rtl
+	cd $(BUILD)/rtl && ngspice vlnggen ../../tb/dt_cal_cosim_rand.v ../../rtl/dt_cal.sv > vlnggen_rand.log 2>&1 \
+	  || { cat vlnggen_rand.log; exit 1; }
+	test -f $@
+
+ifeq ($(CORNER),all)
+sim: build
+	signoff sim signoff/drytick.toml startup --corner typ,slow,fast
+	signoff sim signoff/drytick.toml trim_mc --corner typ --samples 10
+else
+sim: build
+	signoff sim signoff/drytick.toml startup --corner $(CORNER)
+endif
+
+sim-randinit: build
+	signoff sim signoff/drytick.toml startup_randinit --corner $(CORNER)
+
+pytest:
+	$(PY) -m pytest -q tests
+
+signoff:
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+test: build pytest
+	@echo "== signoff/pending"; cat signoff/pending
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)

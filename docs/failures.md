@@ -1,0 +1,77 @@
+# Design failures
+
+Each design failure met while building Drytick: what failed, its cause, and its fix. Figures
+name the run that showed them.
+
+## Trim units' current followed their drain voltage (dt_trim)
+- Seen: a first trim mirror without a cascode sank 114 nA at code 0 where 78 nA was expected;
+  a bare 38-unit leg drew 1.46 times the current at V_DS = 0.65 V that it drew at 0.096 V, the
+  summing diode's V_DS (ngspice .op on the unit w=1u l=4u at typ, 27 C, I_ref = 128 nA).
+- Cause: the units run in deep weak inversion (V_GS ~0.1 V at 2 nA for the sg13_lv NMOS), where
+  the drain still lowers the barrier strongly even at l=4u. idrv would have followed the ring
+  diode's voltage, and so VDD (~7% over the supply range).
+- Fix: a cascode. Mcd, diode-connected on top of the summing diode, biases Mcas, which holds the
+  common drain node of the selected legs at the summing diode's own V_DS. idrv then moves 0.2%
+  per 100 mV of its node (dc sweep of the drop from VDD to idrv, 0.3 to 0.9 V, typ).
+
+## Threshold loop (dt_vthref), first cut
+Figures from the block's own decks at typ, slow and fast unless named; the loop's phase margin
+from `signoff sim signoff/drytick.toml loop --corner C`.
+- Relaxation oscillation, phase margin -120 deg with 150 fF at node y. Cause: node x's pole (R_v
+  with its own ~0.26 pF, ~180 kHz) and the positive path through the branch-1 PMOS, which gives a
+  right-half-plane zero at (gm*R - 1)*f_x. Fix: 5.4 pF at y through a ~277 kOhm lead resistor,
+  and the branch-3 NMOS long and in strong inversion to cut the loop gain (margin now 75-86 deg).
+- A Miller capacitor between x and y did not help (margin stayed below -60 deg). Cause: through
+  it, the resistor branch's current feeds y in the same sense as the positive path. Fix: shunt
+  compensation at y.
+- A one-shot kick that pulled vbp_vth down, sensed on x alone, collapsed to zero current after
+  its overshoot. Cause: the zero-current state holds (a self-start from leakage takes ms), and the
+  sense fired on x's overshoot. Fix: kick into y with a bounded current; the sense needs x and y.
+- A sense PMOS gated by vbp_vth read "started" right after power-down. Cause: vbp_vth keeps its
+  level through power-down. Fix: sense on x AND y.
+- The start-up's inverter leaked 4 nA at fast, 80 C (limit 2 nA). Cause: an off sg13_lv NMOS
+  leaks nA almost whatever its size. Fix: no inverter; the kick follower sits at V_GS = -V_Y once
+  started.
+- Power-down current 17.7 nA at fast. Cause: gate tunnelling of a 0.15u/14u follower with its
+  gate at vdd (~7 nA/um^2 at 1.32 V, 80 C). Fix: the current limit moved to a PMOS series switch,
+  the follower shrank to 0.15u/0.5u: 2.2 nA.
+- I_vth would have been ~50 nA with the planned Mr (w=1u l=2u). Cause: its V_GS at 100 nA is
+  0.21 V at typ, not ~0.4 V. Fix: Mr W/L = 1/16 (0.5u/8u) and R_v ~2.8 MOhm. The PTAT share that
+  cancels the ring's overdrive is then ~40% of I_vth, not 25-30%.
+- y sat at 0.08-0.10 V at fast, with Mr in triode (loop gain 14-19 dB). Cause: the branch-3 NMOS
+  (0.5u/4u) was too strong. Fix: 0.15u/60u.
+
+## PTAT beta multiplier (dt_ptat), first cut
+Figures from the block's own decks, or `signoff sim signoff/drytick.toml bias_start --corner C`.
+- A wide NMOS pair (w=4u l=2u) sat at V_GS 0.12 V at typ and leaked 35 nA at V_GS = 0 at fast,
+  80 C, more than I_ptat. Cause: the sg13_lv NMOS's low threshold. Fix: units of W/L = 1/8
+  (w=1u l=8u): V_GS stays 0.13-0.25 V at every corner.
+- NMOS drain switches, an NMOS kicker and a pd inverter leaked ~4 nA at fast, which would break
+  the power-down and residual figures. Fix: PMOS drain switches and a PMOS kick; the start-up's
+  sense node is held low by two long NMOS in series, so no pdb inverter is needed.
+- I_ptat rose 4% from 1.08 to 1.32 V. Cause: the K-side NMOS drain followed vdd, and the lv
+  NMOS current rises with V_DS even at l=16u. Fix: an NMOS cascode whose gate sits at a node that
+  does not move with vdd: 1.4-1.6% now.
+- A first rppd (l=20u, b=20) gave 330 nA. Cause: the effective length is (b+1)*l, ~218 kOhm.
+  Fix: l=40u, b=95, ~2.0 MOhm.
+- One w=8u device for the K side instead of eight w=1u units moved I_ptat from 37 to 46 nA.
+  Cause: the narrow-width effect. Fix: eight identical separate units (matching wants them too).
+- The bench lost the start-up's current vectors after `reset`, and without `method=gear` ringing
+  gave a false 25 us settling time. Fix: `save` again after each reset; gear integration.
+
+## Threshold loop start-up after power-down release at fast (dt_vthref)
+Figures from `signoff sim signoff/drytick.toml bias_start --corner C` and `... loop --corner C`.
+- 53 us to 95% of I_vth at fast after PD release (limit 15 us). Cause: the start-up's sense read
+  node y, which the release burst and the kick current's drop across the lead resistor raise
+  early, so the kick ended with the compensation capacitor nearly empty (0.1 V of ~0.30 V); the
+  loop's own 12 nA then took ~50 us to charge it. Fix: sense the capacitor's node cz instead.
+- Sensing cz with a strong device (0.3u/4u) still took 14 us at fast. Cause: it stopped the kick
+  ~60 mV short, and the loop then settles with tau ~5 us (unity gain at 31 kHz). Fix: a weak
+  sense device, 0.15u/48u.
+- Kicking into cz instead of y overshot (0.54 V against 0.41 V at typ) and settled from above in
+  10-15 us. Fix: keep the kick into y, where the resistor's drop eases the hand-over.
+- A stronger kick (series switch l=5u or 3u) gave 12-17 us at fast. Cause: the sense lags and cz
+  overshoots. Fix: l=8u.
+- A smaller compensation capacitor (42u x 42u) for speed left 45-48 deg at slow, 35u x 35u below
+  40 deg. Cause: a parasitic pole near the raised unity-gain frequency at slow. Fix: 52u x 52u
+  (4.1 pF): 66 deg at slow, 75 at typ, 81 at fast; 95% times 4.5-7.6 us at every corner.
