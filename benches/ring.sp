@@ -1,8 +1,8 @@
 * ring: dt_ring fed by an ideal V_GS/R drive current; frequency, overdrive share, supply drift
 *
-* The drive: a replica of the threshold reference Mr (sg13_lv_nmos w=1u l=2u, diode) carries
+* The drive: a replica of the threshold reference Mr (sg13_lv_nmos w=0.5u l=8u, diode) carries
 * I = V_GS/R_i from an ideal source, and an equal ideal source sinks I from idrv. R_i is ideal and
-* flat over temperature (2.17 MOhm: ~100 nA at typ), so what the bench prints is the ring's own
+* flat over temperature (2.8 MOhm, the value of R_v: ~100 nA at typ), so what the bench prints is the ring's own
 * behaviour, T*I/V_GS. C_L is measured on a replica cap_cmim of the ring's size, charged by an
 * ideal 100 nA, at the same corner.
 * Printed (rising crossings of osc at vdd/2, periods 4 to 10 after pd falls, the first three
@@ -16,15 +16,15 @@
 .csparam vnom={vdd}
 .csparam vmin={vdd_min}
 .csparam vmax={vdd_max}
-.param ri=2.17e6
+.param ri=2.8e6
 
 Vdd vdd 0 {vdd}
 * pd high for 0.2 us, then released: the ring starts from its power-down state
 Vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
-XMr gr gr 0 0 sg13_lv_nmos w=1u l=2u
+XMr gr gr 0 0 sg13_lv_nmos w=0.5u l=8u
 * max() only removes the zero-current solution; it is inactive at the operating point
 Bmr 0 gr I=max(V(gr),0.05)/ri
-.nodeset v(gr)=0.25
+.nodeset v(gr)=0.28
 Bdrv idrv 0 I=V(gr)/ri
 * the trim block's output capacitance, roughly
 Cdrv idrv 0 100f
@@ -32,7 +32,7 @@ Xring vdd 0 pd idrv osc dt_ring
 * load of the output buffer's input, roughly
 Cosc osc 0 5f
 * C_L replica: 100 nA from 1 us to 3 us
-XCr cr 0 cap_cmim w=12.6u l=12.6u
+XCr cr 0 cap_cmim w=9.6u l=9.6u
 Icr 0 cr pwl(0 0 1u 0 1.001u 100n 3u 100n 3.001u 0)
 Rcr cr 0 1e13
 
@@ -55,7 +55,7 @@ meas tran vid find v(idrv) at=$&tb
 meas tran vc1 find v(cr) at=1u
 meas tran vc2 find v(cr) at=3u
 let cl = 100e-9*2e-6/(vc2-vc1)
-let ist = vgs/2.17e6
+let ist = vgs/2.8e6
 let per = (tb-ta)/6
 let fk = 1e-3/per
 let ov = per*ist/(5*cl*vgs) - 1
@@ -87,7 +87,7 @@ meas tran tb when v(osc)=$&vh rise=10
 meas tran vgs find v(gr) at=$&tb
 let per = (tb-ta)/6
 let fk = 1e-3/per
-let ov = per*vgs/2.17e6/(5*const.cl_c*vgs) - 1
+let ov = per*vgs/2.8e6/(5*const.cl_c*vgs) - 1
 let dr = 100*(fk/const.fnom_c - 1)
 echo "ring_f_khz_vmin = $&fk"
 echo "ring_ov_ratio_vmin = $&ov"
@@ -103,7 +103,7 @@ meas tran tb when v(osc)=$&vh rise=10
 meas tran vgs find v(gr) at=$&tb
 let per = (tb-ta)/6
 let fk = 1e-3/per
-let ov = per*vgs/2.17e6/(5*const.cl_c*vgs) - 1
+let ov = per*vgs/2.8e6/(5*const.cl_c*vgs) - 1
 let dr = 100*(fk/const.fnom_c - 1)
 echo "ring_f_khz_vmax = $&fk"
 echo "ring_ov_ratio_vmax = $&ov"
@@ -121,7 +121,7 @@ foreach tc -10 27 80
   meas tran vgs find v(gr) at=$&tb
   let per = (tb-ta)/6
   let fk = 1e-3/per
-  let ov = per*vgs/2.17e6/(5*const.cl_c*vgs) - 1
+  let ov = per*vgs/2.8e6/(5*const.cl_c*vgs) - 1
   if $tc < 0
     echo "ring_f_khz_tm10 = $&fk"
     echo "ring_ov_ratio_tm10 = $&ov"

@@ -1,14 +1,14 @@
 * dt_ring: five-stage current-starved ring of the Drytick clock macro (IHP SG13G2, sg13_lv).
 * Ports: vdd vss pd idrv osc.  pd is active high.
 *   idrv: drain of the PMOS drive diode MD (source vdd, gate = drain = idrv). The trim block sinks
-*         the drive current I (about 100 nA at the nominal code) out of this node; every current
+*         the drive current I (about 80 nA at the nominal code) out of this node; every current
 *         source of the ring mirrors it 1:1.
 *   osc:  the output of stage 0, full swing (vss..vdd), fast edges; about 40% high, 60% low.
 *         Low while pd is high.
 *
 * How a stage works (stage k, input x(k-1), output x(k); the ring has five inverting stages):
 *   x(k-1) falls -> MR releases r(k) and MW closes: the mirrored source MS charges C_L on r(k) at
-*   I/C_L. The trip sensor MN (same size as the threshold reference Mr, w=1u l=2u, and the same
+*   I/C_L. The trip sensor MN (same size as the threshold reference Mr, w=0.5u l=8u, and the same
 *   current I from its load ML, so the same current density) turns on when r(k) reaches
 *   V_trip ~ V_GS(Mr) plus a small overdrive; node d(k) falls and x(k) rises. x(k) opens MT (the
 *   ramp stops, no current is wasted after the trip) and MLS (the load turns off, so d(k) is held
@@ -19,8 +19,14 @@
 *   with the trip sensor split from the reset device MR, so u stays small.
 * Power-down: MP opens every stage's source; clamps hold d0 high, d1 and d3 low, x1 and x3 high
 *   and r0 low.
-*   That is the state of the running ring just as stage 0 starts its ramp, so the first period
-*   after pd falls is a whole, normal period. With idrv unbiased no branch conducts.
+*   That is the state of the running ring just as stage 0 starts its ramp, so the ring restarts
+*   with a whole period (first period within 2% of the steady one at typ, slow and fast with
+*   idrv held). With idrv unbiased only leakage flows: ~1 nA at typ, ~20 nA at fast, 80 C
+*   (lv NMOS off-current; by single-device estimates mostly stage 0's sensor, MIN1 and MIN3).
+* Start-up: without help the ring has a DC state with every ramp charged, every d at ~0.47 V and
+*   every x low (~6 uA crowbar a stage) that it does not leave. A running ring never has all five
+*   x low, so a 5-input NOR of the x outputs resets r0 in that state only and the ring falls into
+*   its power-down state, then runs; the NOR is idle while running and in power-down.
 .subckt dt_ring vdd vss pd idrv osc
 * drive diode: long and 5 um^2 so that the stage sources match it (output resistance, mismatch)
 XMD idrv idrv vdd vdd sg13_lv_pmos w=1u l=5u
@@ -38,13 +44,15 @@ XMW0 c0 x4 b0 vdd sg13_lv_pmos w=0.3u l=0.13u
 XMT0 r0 osc c0 vdd sg13_lv_pmos w=0.3u l=0.13u
 * ramp reset while x4 is high: resets C_L in a few ns; l=0.3u keeps its leakage off the ramp
 XMR0 r0 x4 vss vss sg13_lv_nmos w=0.3u l=0.3u
-* load capacitor C_L = 12.6u x 12.6u of cap_cmim, ~0.24 pF: 320 kHz at I = 100 nA at typ
-XC0 r0 vss cap_cmim w=12.6u l=12.6u
-* trip sensor MN: Mr's size at Mr's current, so V_trip tracks V_GS(Mr). MNC, on the same gate
+* load capacitor C_L = 9.6u x 9.6u of cap_cmim, ~0.14 pF: ~305 kHz at code 25 in the whole macro
+* at typ (idrv ~76 nA), so the calibrated codes fall near 15 (fast) to 37 (slow)
+XC0 r0 vss cap_cmim w=9.6u l=9.6u
+* trip sensor MN: Mr's size (w=0.5u l=8u) near Mr's current, so V_trip tracks V_GS(Mr) over
+* temperature (at w=1u l=2u it fell 44 mV from 27 to 80 C against Mr's 30 mV). MNC, on the same gate
 * and 27x wider in W/L, holds MN's drain at ~3.3 UT whatever vdd is (self-cascode): MN then
 * works like Mr (drain low) and its V_trip does not move with vdd through drain-induced lowering
-XMN0 h0 r0 vss vss sg13_lv_nmos w=1u l=2u
-XMNC0 f0 r0 h0 vss sg13_lv_nmos w=4u l=0.3u
+XMN0 h0 r0 vss vss sg13_lv_nmos w=0.5u l=8u
+XMNC0 f0 r0 h0 vss sg13_lv_nmos w=0.5u l=0.3u
 * sensor enable: off while d4 is low (the previous stage has tripped), together with MU
 XME0 d0 d4 f0 vss sg13_lv_nmos w=1u l=0.3u
 * sensor load: 1:1 copy of MD, opened by MLS once osc is high
@@ -66,13 +74,15 @@ XMW1 c1 osc b1 vdd sg13_lv_pmos w=0.3u l=0.13u
 XMT1 r1 x1 c1 vdd sg13_lv_pmos w=0.3u l=0.13u
 * ramp reset while osc is high: resets C_L in a few ns; l=0.3u keeps its leakage off the ramp
 XMR1 r1 osc vss vss sg13_lv_nmos w=0.3u l=0.3u
-* load capacitor C_L = 12.6u x 12.6u of cap_cmim, ~0.24 pF: 320 kHz at I = 100 nA at typ
-XC1 r1 vss cap_cmim w=12.6u l=12.6u
-* trip sensor MN: Mr's size at Mr's current, so V_trip tracks V_GS(Mr). MNC, on the same gate
+* load capacitor C_L = 9.6u x 9.6u of cap_cmim, ~0.14 pF: ~305 kHz at code 25 in the whole macro
+* at typ (idrv ~76 nA), so the calibrated codes fall near 15 (fast) to 37 (slow)
+XC1 r1 vss cap_cmim w=9.6u l=9.6u
+* trip sensor MN: Mr's size (w=0.5u l=8u) near Mr's current, so V_trip tracks V_GS(Mr) over
+* temperature (at w=1u l=2u it fell 44 mV from 27 to 80 C against Mr's 30 mV). MNC, on the same gate
 * and 27x wider in W/L, holds MN's drain at ~3.3 UT whatever vdd is (self-cascode): MN then
 * works like Mr (drain low) and its V_trip does not move with vdd through drain-induced lowering
-XMN1 h1 r1 vss vss sg13_lv_nmos w=1u l=2u
-XMNC1 f1 r1 h1 vss sg13_lv_nmos w=4u l=0.3u
+XMN1 h1 r1 vss vss sg13_lv_nmos w=0.5u l=8u
+XMNC1 f1 r1 h1 vss sg13_lv_nmos w=0.5u l=0.3u
 * sensor enable: off while d0 is low (the previous stage has tripped), together with MU
 XME1 d1 d0 f1 vss sg13_lv_nmos w=1u l=0.3u
 * sensor load: 1:1 copy of MD, opened by MLS once x1 is high
@@ -94,13 +104,15 @@ XMW2 c2 x1 b2 vdd sg13_lv_pmos w=0.3u l=0.13u
 XMT2 r2 x2 c2 vdd sg13_lv_pmos w=0.3u l=0.13u
 * ramp reset while x1 is high: resets C_L in a few ns; l=0.3u keeps its leakage off the ramp
 XMR2 r2 x1 vss vss sg13_lv_nmos w=0.3u l=0.3u
-* load capacitor C_L = 12.6u x 12.6u of cap_cmim, ~0.24 pF: 320 kHz at I = 100 nA at typ
-XC2 r2 vss cap_cmim w=12.6u l=12.6u
-* trip sensor MN: Mr's size at Mr's current, so V_trip tracks V_GS(Mr). MNC, on the same gate
+* load capacitor C_L = 9.6u x 9.6u of cap_cmim, ~0.14 pF: ~305 kHz at code 25 in the whole macro
+* at typ (idrv ~76 nA), so the calibrated codes fall near 15 (fast) to 37 (slow)
+XC2 r2 vss cap_cmim w=9.6u l=9.6u
+* trip sensor MN: Mr's size (w=0.5u l=8u) near Mr's current, so V_trip tracks V_GS(Mr) over
+* temperature (at w=1u l=2u it fell 44 mV from 27 to 80 C against Mr's 30 mV). MNC, on the same gate
 * and 27x wider in W/L, holds MN's drain at ~3.3 UT whatever vdd is (self-cascode): MN then
 * works like Mr (drain low) and its V_trip does not move with vdd through drain-induced lowering
-XMN2 h2 r2 vss vss sg13_lv_nmos w=1u l=2u
-XMNC2 f2 r2 h2 vss sg13_lv_nmos w=4u l=0.3u
+XMN2 h2 r2 vss vss sg13_lv_nmos w=0.5u l=8u
+XMNC2 f2 r2 h2 vss sg13_lv_nmos w=0.5u l=0.3u
 * sensor enable: off while d1 is low (the previous stage has tripped), together with MU
 XME2 d2 d1 f2 vss sg13_lv_nmos w=1u l=0.3u
 * sensor load: 1:1 copy of MD, opened by MLS once x2 is high
@@ -122,13 +134,15 @@ XMW3 c3 x2 b3 vdd sg13_lv_pmos w=0.3u l=0.13u
 XMT3 r3 x3 c3 vdd sg13_lv_pmos w=0.3u l=0.13u
 * ramp reset while x2 is high: resets C_L in a few ns; l=0.3u keeps its leakage off the ramp
 XMR3 r3 x2 vss vss sg13_lv_nmos w=0.3u l=0.3u
-* load capacitor C_L = 12.6u x 12.6u of cap_cmim, ~0.24 pF: 320 kHz at I = 100 nA at typ
-XC3 r3 vss cap_cmim w=12.6u l=12.6u
-* trip sensor MN: Mr's size at Mr's current, so V_trip tracks V_GS(Mr). MNC, on the same gate
+* load capacitor C_L = 9.6u x 9.6u of cap_cmim, ~0.14 pF: ~305 kHz at code 25 in the whole macro
+* at typ (idrv ~76 nA), so the calibrated codes fall near 15 (fast) to 37 (slow)
+XC3 r3 vss cap_cmim w=9.6u l=9.6u
+* trip sensor MN: Mr's size (w=0.5u l=8u) near Mr's current, so V_trip tracks V_GS(Mr) over
+* temperature (at w=1u l=2u it fell 44 mV from 27 to 80 C against Mr's 30 mV). MNC, on the same gate
 * and 27x wider in W/L, holds MN's drain at ~3.3 UT whatever vdd is (self-cascode): MN then
 * works like Mr (drain low) and its V_trip does not move with vdd through drain-induced lowering
-XMN3 h3 r3 vss vss sg13_lv_nmos w=1u l=2u
-XMNC3 f3 r3 h3 vss sg13_lv_nmos w=4u l=0.3u
+XMN3 h3 r3 vss vss sg13_lv_nmos w=0.5u l=8u
+XMNC3 f3 r3 h3 vss sg13_lv_nmos w=0.5u l=0.3u
 * sensor enable: off while d2 is low (the previous stage has tripped), together with MU
 XME3 d3 d2 f3 vss sg13_lv_nmos w=1u l=0.3u
 * sensor load: 1:1 copy of MD, opened by MLS once x3 is high
@@ -150,13 +164,15 @@ XMW4 c4 x3 b4 vdd sg13_lv_pmos w=0.3u l=0.13u
 XMT4 r4 x4 c4 vdd sg13_lv_pmos w=0.3u l=0.13u
 * ramp reset while x3 is high: resets C_L in a few ns; l=0.3u keeps its leakage off the ramp
 XMR4 r4 x3 vss vss sg13_lv_nmos w=0.3u l=0.3u
-* load capacitor C_L = 12.6u x 12.6u of cap_cmim, ~0.24 pF: 320 kHz at I = 100 nA at typ
-XC4 r4 vss cap_cmim w=12.6u l=12.6u
-* trip sensor MN: Mr's size at Mr's current, so V_trip tracks V_GS(Mr). MNC, on the same gate
+* load capacitor C_L = 9.6u x 9.6u of cap_cmim, ~0.14 pF: ~305 kHz at code 25 in the whole macro
+* at typ (idrv ~76 nA), so the calibrated codes fall near 15 (fast) to 37 (slow)
+XC4 r4 vss cap_cmim w=9.6u l=9.6u
+* trip sensor MN: Mr's size (w=0.5u l=8u) near Mr's current, so V_trip tracks V_GS(Mr) over
+* temperature (at w=1u l=2u it fell 44 mV from 27 to 80 C against Mr's 30 mV). MNC, on the same gate
 * and 27x wider in W/L, holds MN's drain at ~3.3 UT whatever vdd is (self-cascode): MN then
 * works like Mr (drain low) and its V_trip does not move with vdd through drain-induced lowering
-XMN4 h4 r4 vss vss sg13_lv_nmos w=1u l=2u
-XMNC4 f4 r4 h4 vss sg13_lv_nmos w=4u l=0.3u
+XMN4 h4 r4 vss vss sg13_lv_nmos w=0.5u l=8u
+XMNC4 f4 r4 h4 vss sg13_lv_nmos w=0.5u l=0.3u
 * sensor enable: off while d3 is low (the previous stage has tripped), together with MU
 XME4 d4 d3 f4 vss sg13_lv_nmos w=1u l=0.3u
 * sensor load: 1:1 copy of MD, opened by MLS once x4 is high
@@ -177,4 +193,24 @@ XMK3 d3 pd vss vss sg13_lv_nmos w=0.3u l=0.3u
 XMK2 x1 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 XMK4 x3 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 XMK5 r0 pd vss vss sg13_lv_nmos w=0.3u l=0.3u
+* ---- start-up: in a running ring two of the five x outputs are high (three for an instant, never
+* fewer than one), so "all x low" only occurs in the stuck state found without this (every ramp
+* charged, every d at ~0.47 V, ~6 uA crowbar a stage). A 5-input NOR of the x outputs, from
+* minimum devices (~0.2 fF of gate on each x, no static current), then pulls r0 low: MN0 turns off,
+* d0 rises and the chain settles d1 and d3 low, x1 and x3 high, which is the power-down state,
+* and the NOR is off again. Idle in normal running and in power-down (x1, x3 clamped high).
+XMQ0 q1 osc vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XMQ1 q2 x1 q1 vdd sg13_lv_pmos w=0.15u l=0.13u
+XMQ2 q3 x2 q2 vdd sg13_lv_pmos w=0.15u l=0.13u
+XMQ3 q4 x3 q3 vdd sg13_lv_pmos w=0.15u l=0.13u
+XMQ4 nst x4 q4 vdd sg13_lv_pmos w=0.15u l=0.13u
+XMQN0 nst osc vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMQN1 nst x1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMQN2 nst x2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMQN3 nst x3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMQN4 nst x4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* r0 reset by the NOR: sinks tens of uA against the ramp source's I. Minimum size on purpose: at
+* fast, 80 C the kit's lv NMOS off-current at a low drain voltage grows with L (0.15u/0.13u: 0.2 nA,
+* 0.15u/0.5u: 3 nA at 0.12 V), and at l=0.5u it slowed stage 0's ramp enough to cost 1.2% of f
+XMQR r0 nst vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends dt_ring

@@ -23,14 +23,15 @@ from __future__ import annotations
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from drytick import measure, model
 from drytick.measure import TraceError, fmt
 
 ROOT = Path(__file__).resolve().parent.parent
-T_SETTLE = 20e-6          # the bias lines and ring settle well inside this (bias_start, wake)
-T_STOP = 45e-6            # 25 us measured: ~8 whole periods at 320 kHz
+T_SETTLE = 15e-6          # the bias lines and ring settle well inside this (bias_start, wake)
+T_STOP = 35e-6            # 20 us measured: ~6 whole periods at 320 kHz
 
 
 class SimError(RuntimeError):
@@ -57,7 +58,7 @@ Vdd vdd 0 PWL(0 0 1u {vsup})
 Vpd pd 0 0
 {bits}
 Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
-.option method=gear reltol=1e-4
+.option reltol=1e-4 chgtol=1e-16
 .save v(clk)
 .control
 tran 20n {T_STOP} 0 50n
@@ -120,15 +121,18 @@ def main(argv: list[str]) -> int:
         if what == "search":
             lines.append(fmt("freq_err_pct", (f / model.F_TARGET - 1) * 100))
         elif what == "tempco":
-            for t in (-10.0, 80.0):
-                ft = frequency_at(code, vdd, t)
+            temps = (-10.0, 80.0)
+            with ThreadPoolExecutor(max_workers=2) as ex:     # two ngspice runs of one thread
+                fts = list(ex.map(lambda t: frequency_at(code, vdd, t), temps))
+            for t, ft in zip(temps, fts):
                 lines.append(fmt("drift_pct", (ft / f - 1) * 100))
                 lines.append(fmt(f"f_{'m10' if t < 0 else '80'}c_khz", ft / 1e3))
         else:
-            for v in (float(_env("SIGNOFF_VDD_MIN")), float(_env("SIGNOFF_VDD_MAX"))):
-                if abs(v - vdd) < 1e-9:
-                    continue
-                fv = frequency_at(code, v)
+            vs = [v for v in (float(_env("SIGNOFF_VDD_MIN")), float(_env("SIGNOFF_VDD_MAX")))
+                  if abs(v - vdd) > 1e-9]
+            with ThreadPoolExecutor(max_workers=2) as ex:     # two ngspice runs of one thread
+                fvs = list(ex.map(lambda v: frequency_at(code, v), vs))
+            for v, fv in zip(vs, fvs):
                 lines.append(fmt("drift_pct", (fv / f - 1) * 100))
                 lines.append(fmt(f"f_{v:.2f}v_khz".replace(".", "p"), fv / 1e3))
     except (SimError, TraceError) as exc:

@@ -75,3 +75,44 @@ Figures from `signoff sim signoff/drytick.toml bias_start --corner C` and `... l
 - A smaller compensation capacitor (42u x 42u) for speed left 45-48 deg at slow, 35u x 35u below
   40 deg. Cause: a parasitic pole near the raised unity-gain frequency at slow. Fix: 52u x 52u
   (4.1 pF): 66 deg at slow, 75 at typ, 81 at fast; 95% times 4.5-7.6 us at every corner.
+
+## Starved ring (dt_ring), first cut
+Figures from the block's own decks (ring alone, ideal V_GS/R drive) at typ, slow and fast.
+- The stage as first planned (PMOS switch gated by the previous, slow ring node) never reached
+  full swing: a node ramped only ~0.8 V, the switches never opened, 596 nA at typ, and at fast
+  the peaks (~0.5 V) never reached vdd/2. Fix: each stage split into a ramp with a reset, a trip
+  comparator at Mr's size, and an output inverter, so the signals between stages are full swing.
+- While a switch was open, the mirror's drain and the switch nodes rose to vdd and dumped that
+  charge into C_L at turn-on (+60-90 mV, depending on vdd). Fix: minimum switches, a 1u/5u mirror.
+- The sense node's pull-up fought the sensor, the output inverters' crowbar ran while the sense
+  node moved slowly, and the sensor load drew current after the trip: 806 nA in all. Fix: a stop
+  switch and a load switch on the stage's output, a sensor enable switched with the pull-up, and a
+  starved output pull-up: 326 nA.
+- Supply drift -5.2% at fast, 80 C. Cause: the sensor's drain at vdd moved V_trip by ~3 mV over
+  the supply range (drain-induced barrier lowering), against V_trip of only ~0.1 V at fast. Fix: a
+  self-cascode on the sensor: -3.25%.
+- In power-down with idrv unbiased, two outputs floated low, so two stages could start at
+  release. Fix: PMOS clamps hold them high.
+- A power-down switch in the sensor path made ngspice crawl at fast (6 us in over 90 s). Fix:
+  removed; the leakage it would cut stays (~20 nA at fast, 80 C).
+- The bench's temperature sweep ran at vdd_max (.csparam is evaluated again on `reset`), and
+  after `reset` the ideal V_GS/R drive fell to its zero-current solution. Fix: the corner's vdd in
+  a control variable; I = max(V, 0.05)/R.
+
+## Frequency at a held code rose with temperature (whole macro)
+Figures from forced-code transients of dt_analog at code 25, typ, 1.2 V, PD released at 3 us,
+frequency over whole periods from 25 to 60 us (drytick.measure); own decks.
+- With the ring's trip sensor at w=1u l=2u and a PTAT share added (0.9 of I_ptat), the frequency
+  went -8.1% at -10 C and +23.7% at 80 C. Cause: the sensor's V_GS at ~80 nA fell 44 mV from 27
+  to 80 C (236/207/163 mV at -10/27/80 C) while Mr's (w=0.5u l=8u) fell 30 mV (289/269/239 mV):
+  the sensor was not at Mr's current density (the threshold loop's Mr had been lengthened to
+  W/L = 1/16 after the ring's sensor was sized to the plan's 1u/2u), so I_vth did not follow
+  V_trip. Fix: the sensor at Mr's size (w=0.5u l=8u, its self-cascode scaled with it).
+- With the sensor matched and no PTAT share the residual was -0.4% at -10 C and +8.7% at 80 C:
+  the opposite sign to the plan's estimate, so an added PTAT share only made it worse (+10.5%
+  and +11.6% at 80 C with 0.45 and 0.9 of I_ptat). Cause: not pinned down in this cut; the
+  curvature (+4% mean of the two ends) points at a high-temperature term in the ring's trip or
+  the threshold loop. Fix for now: the architecture's reserve path, I_ptat/2 subtracted through
+  an NMOS copy of vbn_ptat: +3.0% at -10 C and +2.5% at 80 C.
+- A first try at that sign test used a PMOS of w=0.01u for "no share": below the kit's minimum
+  width the model does not mean anything. Fix: the device removed from the netlist instead.
