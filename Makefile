@@ -38,8 +38,21 @@ sim: build
 	signoff sim signoff/drytick.toml startup --corner $(CORNER)
 endif
 
+# Review finding R4: the whole macro once more, the logic's flops started at seeded random values
+# (tb/dt_cal_cosim_rand.v). It reruns the deck that `make sim CORNER=typ` left, with the random
+# wrapper's library in place of the product's, and measures it with the same post-processing.
+RAND_SRC := $(BUILD)/signoff/drytick.sim.startup/spec/startup/typ
+RAND_DIR := $(BUILD)/randinit
 sim-randinit: build
-	signoff sim signoff/drytick.toml startup_randinit --corner $(CORNER)
+	@test -f $(RAND_SRC)/run.sp || { echo "sim-randinit: run 'make sim CORNER=typ' first"; exit 1; }
+	rm -rf $(RAND_DIR) && mkdir -p $(RAND_DIR)
+	cp $(RAND_SRC)/cells.spice $(RAND_DIR)/
+	cp tb/spiceinit $(RAND_DIR)/.spiceinit
+	sed 's#/dt_cal_cosim.so#/dt_cal_cosim_rand.so#' $(RAND_SRC)/run.sp > $(RAND_DIR)/run.sp
+	grep -q dt_cal_cosim_rand.so $(RAND_DIR)/run.sp
+	cd $(RAND_DIR) && ngspice -b run.sp > run.log 2>&1
+	grep "flops started at seeded random values" $(RAND_DIR)/run.log
+	SIGNOFF_DIR=$(RAND_DIR) SIGNOFF_VDD=1.2 $(PY) -m drytick.post startup | tee $(RAND_DIR)/figures.txt
 
 pytest:
 	$(PY) -m pytest -q tests

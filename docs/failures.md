@@ -116,3 +116,27 @@ frequency over whole periods from 25 to 60 us (drytick.measure); own decks.
   an NMOS copy of vbn_ptat: +3.0% at -10 C and +2.5% at 80 C.
 - A first try at that sign test used a PMOS of w=0.01u for "no share": below the kit's minimum
   width the model does not mean anything. Fix: the device removed from the netlist instead.
+
+## Ring stuck after a supply ramp with PD low (dt_ring)
+- Seen: in the whole macro at typ (trim mirror sinking idrv, 1 us ramp, PD low) the supply drew
+  ~30 uA and the clock never ran (own forced-code deck); the ring alone did the same.
+- Cause: a DC fixed point with every x low, so every ramp charged to vdd and every sense node
+  near 0.47 V, which keeps each stage's sensor enable and pull-up half on (~6 uA a stage);
+  nothing left it.
+- Fix: a 5-input NOR of the stage outputs (a running ring always has at least one high) resets
+  stage 0's ramp in that state only; the ring falls into its power-down state and runs. It starts
+  from 1 us, 50 us and 1 ms ramps with PD low at typ, slow and fast, with idrv arriving late.
+- The NOR's reset device at l=0.5u cost 1.2% of frequency at fast, 80 C. Cause: at a low drain
+  voltage the lv NMOS's off-current grows with L (3 nA at 0.15u/0.5u, 0.19 nA at 0.15u/0.13u at
+  0.12 V). Fix: w=0.15u l=0.13u (-0.2%).
+- The first start-up decks: an ideal current sink on idrv with no compliance dragged the node far
+  below ground while vdd was low. Fix: a smooth 0.1 V compliance on the bench's sink.
+
+## Whole-macro transients too slow for CI
+- Seen: 60 us of the whole macro took ~165 s (typ, 8 cores loaded), so the 1.45 ms start-up deck
+  would take ~65 min a corner.
+- Cause: 164 separate trim-unit instances of the PSP model, and gear integration.
+- Fix: each trim leg one multi-finger device of the unit (the kit's mismatch model scales the
+  draw with the whole area, so the spread equals that of separate units; the absolute width term
+  is negligible at 1u), and trapezoidal integration for the whole-macro decks (gear stays in the
+  block benches that ring without it): 67 s for the same 60 us, frequency within 0.01%.
