@@ -58,7 +58,7 @@ Vdd vdd 0 PWL(0 0 1u {vsup})
 Vpd pd 0 0
 {bits}
 Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
-.option reltol=1e-4 chgtol=1e-16
+.option method=gear reltol=1e-4 chgtol=1e-16
 .save v(clk)
 .control
 tran 20n {T_STOP} 0 50n

@@ -138,5 +138,7 @@ frequency over whole periods from 25 to 60 us (drytick.measure); own decks.
 - Cause: 164 separate trim-unit instances of the PSP model, and gear integration.
 - Fix: each trim leg one multi-finger device of the unit (the kit's mismatch model scales the
   draw with the whole area, so the spread equals that of separate units; the absolute width term
-  is negligible at 1u), and trapezoidal integration for the whole-macro decks (gear stays in the
-  block benches that ring without it): 67 s for the same 60 us, frequency within 0.01%.
+  is negligible at 1u): 92 s for the same 60 us, the same frequency.
+- Trapezoidal integration was faster still (67 s), but in CI's first run it stopped forced-code
+  transients at several codes and samples with "timestep too small" at the PTAT core's node da
+  (and the power deck at typ). Fix: gear integration with chgtol=1e-16 kept for every deck.
