@@ -31,7 +31,7 @@ from drytick.measure import TraceError, fmt
 
 ROOT = Path(__file__).resolve().parent.parent
 T_SETTLE = 15e-6          # the bias lines and ring settle well inside this (bias_start, wake)
-T_STOP = 35e-6            # 20 us measured: ~6 whole periods at 320 kHz
+T_STOP = 40e-6            # 25 us measured: ~8 whole periods at 320 kHz, 4 at code 1 at slow
 
 
 class SimError(RuntimeError):
@@ -83,7 +83,7 @@ def frequency_at(code: int, vsup: float, temp: float | None = None) -> float:
     if r.returncode != 0:
         raise SimError(f"ngspice failed on {sp.name} (exit {r.returncode}); see {log}")
     tr = measure.read_wrdata(trace)
-    return measure.frequency(tr[:, 0], tr[:, 1], vsup / 2, T_SETTLE, T_STOP, min_periods=5)
+    return measure.frequency(tr[:, 0], tr[:, 1], vsup / 2, T_SETTLE, T_STOP, min_periods=3)
 
 
 def search(vsup: float, temp: float | None = None) -> tuple[int, float, list]:

@@ -46,7 +46,11 @@ def read_wrdata(path: str | Path) -> np.ndarray:
         raise TraceError(f"{path}: rows of unequal or odd width")
     a = np.asarray(rows)
     # wrdata repeats the time column before every vector: keep one
-    return np.column_stack([a[:, 0]] + [a[:, k] for k in range(1, width, 2)])
+    a = np.column_stack([a[:, 0]] + [a[:, k] for k in range(1, width, 2)])
+    # Two time points closer than the printed digits show the same time: keep the later row.
+    # A time that goes backwards is still refused, by the measuring functions.
+    same = np.nonzero(np.diff(a[:, 0]) == 0)[0]
+    return np.delete(a, same, axis=0)
 
 
 def _check_time(t: np.ndarray) -> None:

@@ -79,3 +79,16 @@ def test_read_wrdata(tmp_path):
         measure.read_wrdata(tmp_path / "bad.txt")
     with pytest.raises(TraceError, match="no trace file"):
         measure.read_wrdata(tmp_path / "missing.txt")
+
+
+def test_read_wrdata_collapses_equal_printed_times(tmp_path):
+    # two time points closer than the printed digits print as the same time; a time that goes
+    # backwards is still refused by the measuring functions
+    p = tmp_path / "tr.txt"
+    p.write_text("0.0 0.0\n1.0 0.5\n1.0 0.6\n2.0 1.0\n")
+    a = measure.read_wrdata(p)
+    assert a[:, 0].tolist() == [0.0, 1.0, 2.0]
+    assert a[1, 1] == 0.6
+    p.write_text("0.0 0.0\n1.0 0.5\n0.5 0.6\n2.0 1.0\n")
+    with pytest.raises(TraceError, match="does not increase"):
+        measure.crossings(*measure.read_wrdata(p).T, 0.3)

@@ -26,7 +26,35 @@ model are Python.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on transistors (schematic; the bias core is not drawn yet),
+from CI's run `bash .ci/run` (that is `make test`, whose `signoff run signoff/drytick.toml`
+runs each bench at the corners its rows name: typ = tt, 1.2 V, 27 C; slow = ss, 1.08 V, -10 C,
+passives wcs; fast = ff, 1.32 V, 80 C, passives bcs). Single-corner figures can be remade with
+`signoff sim signoff/drytick.toml BENCH --corner C`. "pending" rows are on signoff/pending with
+their reasons.
+
+| row | bench.figure | typ | slow | fast | limit | state |
+|---|---|---|---|---|---|---|
+STARTUP_ROWS
+| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.18 .. +0.65% | | | ±5% | met |
+| temp_drift | tempco.drift_pct (held code from 27 C) | TEMPCO | | | ±6% (stretch ±3%) | TEMPCO_STATE |
+| supply_drift | supply.drift_pct (held code, 1.08-1.32 V) | SUPPLY_TYP | +1.38% | -4.58% | ±5% | met |
+| wake | wake.t_settle_us (lines at their rails) | 7.63 us | 7.84 us | 4.22 us | 15 us | met |
+| active_power | power.active_uw | 0.976 uW | | | 3 uW (budget 1.56) | met |
+| pd_current | power.pd_na | (1.96 nA) | | 60.7 nA | 50 nA at fast | pending |
+| vth_loop_stability | loop.vth_pm_deg | 75.3 deg | 66.1 deg | 81.0 deg | >= 45 deg | met |
+| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 1.80, 2.29 us | 1.82, 3.02 us | 1.51, 1.83 us | 15 us | met |
+| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 5.57, 6.37 us | 6.82, 7.54 us | 5.13, 5.27 us | 15 us | met |
+| model_agreement | model.freq_err_pct | | | | ±2% | pending: not built |
+| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | | | | 0 | pending: not built |
+| flow_violations, flow_setup, flow_hold | flow.* | | | | 0, >= 0 ns | pending: not built |
+| jitter (stretch) | jitter.period_rms_pct | | | | 0.2% | pending: not built |
+
+Other figures of the same run: start-up residual currents 0.019 nA (PTAT) and 0.0007 nA
+(threshold loop) at typ, 0.84 nA and 0.064 nA at fast (bias_start.ptat_su_na, vth_su_na; limit
+2 nA); I_vth 101.7 / 116.4 / 74.1 nA and I_ptat 33.3 / 25.5 / 45.5 nA at typ / slow / fast
+(bias_start); the 50 us ramp's start-up times 31.1 us (PTAT) and 36.3 us (threshold loop) at typ;
+active current 813 nA at typ, 1,091 nA at fast (power.active_na).
 
 ## Set-up and use
 

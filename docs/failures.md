@@ -142,3 +142,16 @@ frequency over whole periods from 25 to 60 us (drytick.measure); own decks.
 - Trapezoidal integration was faster still (67 s), but in CI's first run it stopped forced-code
   transients at several codes and samples with "timestep too small" at the PTAT core's node da
   (and the power deck at typ). Fix: gear integration with chgtol=1e-16 kept for every deck.
+
+## CI's first whole runs (bash .ci/run on a clean clone, 8 cores)
+- The start-up deck had not finished after its 40 minutes at any corner (the 1.45 ms whole-macro
+  transient with eight other runs on the machine). Fix: the bench's limit raised to 100 minutes;
+  the deck itself is the next thing to make faster (CI's 30-minute aim is not met).
+- Forced-code transients at low codes measured only 5 rising edges between 15 and 35 us (about
+  250 kHz), fewer than the 5 whole periods asked for, so trim_mc (2 of 10 samples), tempco and
+  supply at typ gave no value. Fix: 25 us measured (15 to 40 us) and 3 whole periods at least
+  (4 at code 1 at slow).
+- `make sim-randinit`'s trace, written at ngspice's default print precision, held equal time
+  stamps 1.4 ms into the run, which drytick.measure refused as time not increasing. Fix: equal
+  printed times are collapsed to the later row; a time that goes backwards is still refused
+  (pytest case).
