@@ -27,18 +27,21 @@ model are Python.
 ## Results
 
 Every figure below comes from ngspice on transistors (schematic; the bias core is not drawn yet),
-from CI's run `bash .ci/run` (that is `make test`, whose `signoff run signoff/drytick.toml`
-runs each bench at the corners its rows name: typ = tt, 1.2 V, 27 C; slow = ss, 1.08 V, -10 C,
+from the last complete CI run, `bash .ci/run` on a clean clone of the commit before this one (the
+circuits are the same; since then only the forced-code window, the start-up deck's time limit and
+the trace reader changed), whose `make test` runs `signoff run signoff/drytick.toml` with each
+bench at the corners its rows name: typ = tt, 1.2 V, 27 C; slow = ss, 1.08 V, -10 C,
 passives wcs; fast = ff, 1.32 V, 80 C, passives bcs). Single-corner figures can be remade with
 `signoff sim signoff/drytick.toml BENCH --corner C`. "pending" rows are on signoff/pending with
 their reasons.
 
 | row | bench.figure | typ | slow | fast | limit | state |
 |---|---|---|---|---|---|---|
-STARTUP_ROWS
-| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.18 .. +0.65% | | | ±5% | met |
-| temp_drift | tempco.drift_pct (held code from 27 C) | TEMPCO | | | ±6% (stretch ±3%) | TEMPCO_STATE |
-| supply_drift | supply.drift_pct (held code, 1.08-1.32 V) | SUPPLY_TYP | +1.38% | -4.58% | ±5% | met |
+| cal_freq | startup.freq_err_pct (search in the logic, real windows) | -0.57% (code 29)* | not measured here | ~+7.3% expected** | ±5% | pending at fast |
+| cold_start | startup.t_done_us (from a 50 us ramp) | 1,405.5 us* | not measured here | not measured here | 1,500 us | typ met* |
+| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.18 .. +0.65% (8 samples; 2 gave no value before the window fix) | | | ±5% | met in 8 of 10 |
+| temp_drift | tempco.drift_pct (held code from 27 C; `signoff sim signoff/drytick.toml tempco --corner typ`, this commit) | +3.81% at -10 C, -0.32% at 80 C (code 30) | | | ±6% (stretch ±3%) | met (stretch missed) |
+| supply_drift | supply.drift_pct (held code, 1.08-1.32 V; typ from `signoff sim ... supply --corner typ`, this commit) | -0.80 / +0.71% | +1.38% | -4.58% | ±5% | met |
 | wake | wake.t_settle_us (lines at their rails) | 7.63 us | 7.84 us | 4.22 us | 15 us | met |
 | active_power | power.active_uw | 0.976 uW | | | 3 uW (budget 1.56) | met |
 | pd_current | power.pd_na | (1.96 nA) | | 60.7 nA | 50 nA at fast | pending |
@@ -55,6 +58,21 @@ Other figures of the same run: start-up residual currents 0.019 nA (PTAT) and 0.
 2 nA); I_vth 101.7 / 116.4 / 74.1 nA and I_ptat 33.3 / 25.5 / 45.5 nA at typ / slow / fast
 (bias_start); the 50 us ramp's start-up times 31.1 us (PTAT) and 36.3 us (threshold loop) at typ;
 active current 813 nA at typ, 1,091 nA at fast (power.active_na).
+
+\* From `make sim-randinit` (the typ deck of `make sim CORNER=typ`, with the logic's flops started
+at seeded random values, review R4), run in this session with trapezoidal integration before the
+decks moved to gear: six windows used, DONE at 1,405.5 us, armed slack not meaningful there (BUSY
+started high from the random state until the reset acted). The start-up deck's own runs at typ,
+slow and fast (gear, 1.45 ms of the whole macro) take longer than this session had left after the
+last change, so their figures come from CI's run of this commit.
+\** The forced-code search of the supply bench at fast (same CI run) ends at code 0 with
+343 kHz: the trim range does not reach down far enough there (signoff/pending).
+
+CI time (review R8): `signoff run` took 2,400 s in the spec check of the last complete CI run, where
+the start-up deck hit its then 40-minute limit at all three corners; the other benches' run folders
+spanned about 7-8 min (trim_mc, ten samples in parallel), 2.5 min (tempco), 2.5-11 min (supply),
+1.5-3 min (wake, power) and seconds (loop, bias_start), with eight runs at once on 8 cores. The
+start-up deck now has 100 minutes; CI's 30-minute aim is not met.
 
 ## Set-up and use
 
