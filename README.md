@@ -27,7 +27,7 @@ model are Python.
 ## Results
 
 Every figure below comes from ngspice on transistors (schematic; the bias core is not drawn yet),
-from the last complete CI run, `bash .ci/run` on a clean clone of the commit before this one (the
+from the last complete CI run, `bash .ci/run` on a clean clone of commit 63a5624 (the
 circuits are the same; since then only the forced-code window, the start-up deck's time limit and
 the trace reader changed), whose `make test` runs `signoff run signoff/drytick.toml` with each
 bench at the corners its rows name: typ = tt, 1.2 V, 27 C; slow = ss, 1.08 V, -10 C,
