@@ -39,7 +39,7 @@ their reasons.
 |---|---|---|---|---|---|---|
 | cal_freq | startup.freq_err_pct (search in the logic, real windows) | -0.57% (code 29)* | not measured here | ~+7.3% expected** | ±5% | pending at fast |
 | cold_start | startup.t_done_us (from a 50 us ramp) | 1,405.5 us* | not measured here | not measured here | 1,500 us | typ met* |
-| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.18 .. +0.65% (8 samples; 2 gave no value before the window fix) | | | ±5% | met in 8 of 10 |
+| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.18 .. +0.65% (samples 2 and 7, which gave no value before the window fix, rerun by hand from the same header and netlist: +0.13%, +0.09%) | | | ±5% | met |
 | temp_drift | tempco.drift_pct (held code from 27 C; `signoff sim signoff/drytick.toml tempco --corner typ`, this commit) | +3.81% at -10 C, -0.32% at 80 C (code 30) | | | ±6% (stretch ±3%) | met (stretch missed) |
 | supply_drift | supply.drift_pct (held code, 1.08-1.32 V; typ from `signoff sim ... supply --corner typ`, this commit) | -0.80 / +0.71% | +1.38% | -4.58% | ±5% | met |
 | wake | wake.t_settle_us (lines at their rails) | 7.63 us | 7.84 us | 4.22 us | 15 us | met |
