@@ -49,7 +49,8 @@ their reasons.
 | ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 1.80, 2.29 us | 1.82, 3.02 us | 1.51, 1.83 us | 15 us | met |
 | vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 5.57, 6.37 us | 6.82, 7.54 us | 5.13, 5.27 us | 15 us | met |
 | model_agreement | model.freq_err_pct | | | | ±2% | pending: not built |
-| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | | | | 0 | pending: not built |
+| logic_reset | logic.reset_unknowns (Icarus, CLK held at 0 through reset; `signoff sim signoff/drytick.toml logic`) | 0 (and 0 mismatches: code 32, done 0, busy 0) | | | 0 | met |
+| logic_bench | logic.failures | | | | 0 | pending: not built |
 | flow_violations, flow_setup, flow_hold | flow.* | | | | 0, >= 0 ns | pending: not built |
 | jitter (stretch) | jitter.period_rms_pct | | | | 0.2% | pending: not built |
 
