@@ -47,5 +47,6 @@ let vth_ugf_khz = ugf/1e3
 echo "vth_loop_gain_db = $&t0db"
 echo "vth_ugf_khz = $&vth_ugf_khz"
 echo "vth_pm_deg = $&vth_pm_deg"
+rusage time > loop.usage
 .endc
 .end

@@ -130,5 +130,6 @@ foreach tc -10 27 80
     echo "ring_ov_ratio_t$tc = $&ov"
   end
 end
+rusage time > ring.usage
 .endc
 .end

@@ -36,5 +36,6 @@ abr_out [dbusy ddone dc5 dc4 dc3 dc2 dc1 dc0] [busy done d5 d4 d3 d2 d1 d0] dac_
 .control
 tran 20n 1450u 0 50n
 wrdata startup.txt v(clk) v(busy) v(done) v(win_a) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+rusage time > startup.usage
 .endc
 .end

@@ -2,21 +2,11 @@
 
     python3 -m drytick.forced search|tempco|supply
 
-Run by the sign-off tool as command benches: each transient includes $SIGNOFF_HEADER (models,
-corner, seed) and $SIGNOFF_NETLIST (the leaf cells), instantiates dt_analog with its code pins
-forced, starts the supply with a 1 us ramp (so both start-ups fire), and lets the macro settle
-before the clock is measured by drytick.measure over whole periods. The search is the logic's,
-replayed by drytick.model on the measured frequencies (the architecture's sign-off map: only
-startup runs real windows).
-
-    search   the calibrated code and its error at this corner or mismatch sample (trim_mc)
-    tempco   typical corner: search at 27 C, then the held code at -10 and 80 C (temp_drift)
-    supply   search at the corner's supply, then the held code at vdd_min and vdd_max
-             (supply_drift)
-
-Each run uses one ngspice process of one thread, in $SIGNOFF_DIR; the same seed gives the same
-mismatch draw in every run of a sample. A failed simulation or an unmeasurable trace exits
-non-zero.
+The sign-off tool runs these as command benches, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A
+search runs the macro from a 1 us supply ramp in one transient, steps its code pins through the
+six trials and measures the clock over whole periods at each; drytick.model replays the logic's
+count rule on those frequencies. tempco and supply then hold the found code at the other
+temperatures or supplies, one transient each.
 """
 from __future__ import annotations
 
@@ -26,16 +16,26 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from drytick import measure, model
 from drytick.measure import TraceError, fmt
 
 ROOT = Path(__file__).resolve().parent.parent
-T_SETTLE = 15e-6          # the bias lines and ring settle well inside this (bias_start, wake)
-T_STOP = 40e-6            # 25 us measured: ~8 whole periods at 320 kHz, 4 at code 1 at slow
+T_SETTLE = 15e-6          # from the 1 us ramp: the bias lines and ring settle well inside this
+N_SKIP = 2                # whole periods left out after a code step (the step lands mid-period)
+N_MEAS = 4                # whole periods measured at each code
+T_CHUNK = 2e-6            # the transient is resumed in steps of this until enough edges exist
+T_GIVE_UP = 60e-6         # no clock for this long after a step: the run has failed
+T_MAX = 2e-3              # the transient's nominal end, never reached
 
 
 class SimError(RuntimeError):
     """An ngspice run that failed."""
+
+
+class SearchError(RuntimeError):
+    """A search that ended where its figure means nothing."""
 
 
 def _env(name: str) -> str:
@@ -46,9 +46,10 @@ def _env(name: str) -> str:
 
 
 def deck(code: int, vsup: float, temp: float | None, tag: str) -> str:
+    """The whole macro with its code pins on sources; the session drives the transient."""
     bits = "\n".join(f"Vd{b} d{b} 0 {vsup if code >> b & 1 else 0}" for b in range(6))
     temp_line = f".temp {temp}" if temp is not None else ""
-    return f"""Drytick forced code {code} ({tag})
+    return f"""Drytick forced codes ({tag})
 .include {_env('SIGNOFF_HEADER')}
 .include {_env('SIGNOFF_NETLIST')}
 .include {ROOT}/cells/dt_bias.spice
@@ -60,43 +61,132 @@ Vpd pd 0 0
 Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
 .option method=gear reltol=1e-4 chgtol=1e-16
 .save v(clk)
-.control
-tran 20n {T_STOP} 0 50n
-wrdata {tag}.txt v(clk)
-.endc
 .end
 """
 
 
+class Session:
+    """One ngspice process in pipe mode running one transient of the macro, paused and resumed.
+
+    The code pins are altered while the transient is paused, so every code of a search is
+    measured in one run: one mismatch draw, and no restart from the supply ramp.
+    """
+
+    def __init__(self, code: int, vsup: float, temp: float | None, tag: str):
+        self.run = Path(_env("SIGNOFF_DIR"))
+        self.vsup, self.tag, self.code = vsup, tag, code
+        self.trace_path = self.run / f"{tag}.txt"
+        (self.run / f"{tag}.sp").write_text(deck(code, vsup, temp, tag))
+        self.log = open(self.run / f"{tag}.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", f"{tag}.sp"], cwd=self.run, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, bufsize=1)
+        self.marks = 0
+        self.started = False
+        self.t_now = 0.0
+        self.t_code = 0.0
+
+    def send(self, *commands: str) -> list[str]:
+        """Send commands, then wait for an echoed mark; everything printed goes to the log."""
+        self.marks += 1
+        mark = f"drytick_mark_{self.marks}"
+        try:
+            self.proc.stdin.write("\n".join(commands) + f"\necho {mark}\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError as exc:
+            raise SimError(f"ngspice on {self.tag}.sp has exited; see {self.log.name}") from exc
+        out = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                self.log.flush()
+                return out
+            out.append(line)
+        raise SimError(f"ngspice on {self.tag}.sp ended before answering; see {self.log.name}")
+
+    def trace(self) -> np.ndarray:
+        if self.trace_path.exists():
+            self.trace_path.unlink()
+        self.send(f"wrdata {self.trace_path.name} v(clk)")
+        return measure.read_wrdata(self.trace_path)
+
+    def advance(self, t: float) -> np.ndarray:
+        """Run the transient on to time t and return the trace so far."""
+        go = "resume" if self.started else f"tran 20n {T_MAX} 0 50n"
+        out = self.send("delete all", f"stop when time > {t:.9g}", go)
+        self.started = True
+        bad = [ln for ln in out if "rror" in ln or "too small" in ln or "aborted" in ln]
+        tr = self.trace()
+        if bad or tr[-1, 0] < t:
+            why = bad[0].strip() if bad else f"the trace ends at {tr[-1, 0]:.6g} s"
+            raise SimError(f"{self.tag}.sp stopped short of {t:.6g} s: {why}")
+        self.t_now = float(tr[-1, 0])
+        return tr
+
+    def set_code(self, code: int) -> None:
+        if code == self.code:
+            return
+        self.send(*(f"alter vd{b} dc = {self.vsup if code >> b & 1 else 0}" for b in range(6)))
+        self.code, self.t_code = code, self.t_now
+
+    def frequency(self, code: int) -> float:
+        """Frequency at this code: N_MEAS whole periods, after T_SETTLE from the ramp or
+        N_SKIP periods after the code step."""
+        self.set_code(code)
+        t_from, skip = (T_SETTLE, 0) if self.t_code == 0.0 else (self.t_code, N_SKIP)
+        need = skip + N_MEAS + 1
+        t_goal = max(t_from + need * 3.2e-6, self.t_now + T_CHUNK)
+        while True:
+            tr = self.advance(t_goal)
+            edges = measure.crossings(tr[:, 0], tr[:, 1], self.vsup / 2, "rise", t_from, self.t_now)
+            if edges.size >= need:
+                break
+            if self.t_now - t_from > T_GIVE_UP:
+                raise SimError(f"{self.tag}: {edges.size} clock edges in {T_GIVE_UP * 1e6:.0f} us "
+                               f"at code {code}")
+            t_goal = self.t_now + T_CHUNK
+        e = edges[skip:need]
+        return N_MEAS / float(e[-1] - e[0])
+
+    def close(self) -> None:
+        try:
+            self.send(f"rusage time > {self.tag}.usage")
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, SimError):
+            pass
+        rest, _ = self.proc.communicate(timeout=None)
+        self.log.write(rest or "")
+        self.log.close()
+
+
 def frequency_at(code: int, vsup: float, temp: float | None = None) -> float:
-    """Run one forced-code transient and return the clock's frequency in Hz."""
-    run = Path(_env("SIGNOFF_DIR"))
+    """One transient at one held code: the clock's frequency in Hz."""
     tag = f"c{code}_v{vsup:.3f}_t{'corner' if temp is None else temp}"
-    sp = run / f"{tag}.sp"
-    sp.write_text(deck(code, vsup, temp, tag))
-    trace = run / f"{tag}.txt"
-    if trace.exists():
-        trace.unlink()
-    log = run / f"{tag}.log"
-    with open(log, "w") as fh:
-        r = subprocess.run(["ngspice", "-b", sp.name], cwd=run, stdout=fh, stderr=subprocess.STDOUT)
-    if r.returncode != 0:
-        raise SimError(f"ngspice failed on {sp.name} (exit {r.returncode}); see {log}")
-    tr = measure.read_wrdata(trace)
-    return measure.frequency(tr[:, 0], tr[:, 1], vsup / 2, T_SETTLE, T_STOP, min_periods=3)
+    s = Session(code, vsup, temp, tag)
+    try:
+        return s.frequency(code)
+    finally:
+        s.close()
 
 
 def search(vsup: float, temp: float | None = None) -> tuple[int, float, list]:
-    """The six trials at forced codes, replayed; returns (code, f(code), trials)."""
+    """The six trials at forced codes in one transient, replayed by the logic's count rule;
+    returns (code, f(code), trials)."""
+    first = 1 << (model.N_BITS - 1)
+    s = Session(first, vsup, temp, f"search_v{vsup:.3f}_t{'corner' if temp is None else temp}")
     cache: dict[int, float] = {}
 
     def f_of(code: int) -> float:
         if code not in cache:
-            cache[code] = frequency_at(code, vsup, temp)
+            cache[code] = s.frequency(code)
         return cache[code]
 
-    code, trials = model.replay_search(f_of)
-    return code, f_of(code), trials
+    try:
+        code, trials = model.replay_search(f_of)
+        return code, f_of(code), trials
+    finally:
+        s.close()
 
 
 def main(argv: list[str]) -> int:
@@ -116,6 +206,10 @@ def main(argv: list[str]) -> int:
         for trial, ft, n, kept in trials:
             print(f"trial {trial:2d}: {ft / 1e3:8.3f} kHz, count {n}, {'kept' if kept else 'cleared'}",
                   file=sys.stderr)
+        if code in (0, 2 ** model.N_BITS - 1):
+            # a search at an end of the range gives no figure: the clock was out of the trim's reach
+            raise SearchError(f"the search ended at code {code}, the end of the trim range "
+                              f"({f / 1e3:.3f} kHz there): no figure")
         lines.append(fmt("code", code))
         lines.append(fmt("f_khz", f / 1e3))
         if what == "search":
@@ -135,7 +229,7 @@ def main(argv: list[str]) -> int:
             for v, fv in zip(vs, fvs):
                 lines.append(fmt("drift_pct", (fv / f - 1) * 100))
                 lines.append(fmt(f"f_{v:.2f}v_khz".replace(".", "p"), fv / 1e3))
-    except (SimError, TraceError) as exc:
+    except (SimError, SearchError, TraceError) as exc:
         print(f"drytick.forced {what}: {exc}", file=sys.stderr)
         return 1
     print("\n".join(lines))

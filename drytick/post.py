@@ -26,6 +26,9 @@ WIN_HIGH = 200e-6
 WIN_PERIOD = 215e-6
 N_TRIALS = 6
 
+# held codes of the wake bench: near both ends of the range
+WAKE_CODES = (4, 59)
+
 
 def _run_dir() -> Path:
     d = os.environ.get("SIGNOFF_DIR")
@@ -83,24 +86,28 @@ def startup() -> list[str]:
 
 
 def wake() -> list[str]:
-    """Columns: t, clk, pd. The settle time runs from PD's fall to the start of the first period
-    from which every period lies within 5% of the settled frequency (the last periods)."""
+    """Traces wake_c4.txt and wake_c59.txt, columns t, clk, pd. The settle time runs from PD's
+    fall to the start of the first period from which every period lies within 5% of the settled
+    frequency (the last periods). Both codes print under the same names."""
     vdd = _vdd()
-    tr = measure.read_wrdata(_run_dir() / "wake.txt")
-    t, clk, pd = tr[:, 0], tr[:, 1], tr[:, 2]
-    t_rel = measure.first_crossing(t, pd, vdd / 2, "fall")
-    edges = measure.crossings(t, clk, vdd / 2, "rise", t_rel, t[-1])
-    if edges.size < 12:
-        raise TraceError(f"only {edges.size} clock edges after PD release")
-    p = measure.periods(edges)
-    f_settled = 1.0 / np.mean(p[-4:])
-    t_settle = measure.settle_time(edges, f_settled, 0.05, t_rel)
-    # a wake with no edge in the band at all would be caught by settle_time's last-period test
-    return [
-        fmt("t_settle_us", t_settle * 1e6),
-        fmt("first_period_err_pct", (1.0 / p[0] / f_settled - 1) * 100),
-        fmt("f_settled_khz", f_settled / 1e3),
-    ]
+    lines = []
+    for code in WAKE_CODES:
+        tr = measure.read_wrdata(_run_dir() / f"wake_c{code}.txt")
+        t, clk, pd = tr[:, 0], tr[:, 1], tr[:, 2]
+        t_rel = measure.first_crossing(t, pd, vdd / 2, "fall")
+        edges = measure.crossings(t, clk, vdd / 2, "rise", t_rel, t[-1])
+        if edges.size < 10:
+            raise TraceError(f"code {code}: only {edges.size} clock edges after PD release")
+        p = measure.periods(edges)
+        f_settled = 1.0 / np.mean(p[-4:])
+        t_settle = measure.settle_time(edges, f_settled, 0.05, t_rel)
+        lines += [
+            fmt("t_settle_us", t_settle * 1e6),
+            fmt(f"t_settle_c{code}_us", t_settle * 1e6),
+            fmt(f"first_period_err_c{code}_pct", (1.0 / p[0] / f_settled - 1) * 100),
+            fmt(f"f_settled_c{code}_khz", f_settled / 1e3),
+        ]
+    return lines
 
 
 def power() -> list[str]:
