@@ -32,6 +32,13 @@ Vpd pd 0 pwl(0 {vdd*pdon} {tpd} {vdd*pdon} {tpd+10n} 0)
 Xptat vddp 0 pd vbp_ptat vbn_ptat dt_ptat
 Xvth vddv 0 pd vbp_vth dt_vthref
 
+* operating point at the power-down state
+* The gate lines float in power-down, so the operating point is not unique and ngspice fell back
+* to a transient one. .ic holds them at a long power-down's state (PMOS lines at the supply, the
+* NMOS line and kn at vss, s precharged), and the operating point then converges directly.
+.ic v(vbp_ptat)={vdd*sfl} v(vbn_ptat)=0 v(xptat.kn)=0
++ v(vbp_vth)={vdd*sfl} v(xvth.s)={vdd*sfl*pdon} v(xvth.y)=0 v(xvth.cz)=0 v(xvth.x)=0
+
 * bench mirrors (the unit PMOS of each line)
 XMp dmp vbp_ptat vddpm vddpm sg13_lv_pmos w=1u l=4u
 XMv dmv vbp_vth vddvm vddvm sg13_lv_pmos w=1u l=4u

@@ -1,9 +1,8 @@
 Drytick power: analog supply power with the search idle, then the power-down current
-* Rows: active_power (power.active_uw, typical, 1.2 V, 27 C) and pd_current (power.pd_na, fast,
-* 80 C). Code 25 held (the search idle); the current is averaged over whole clock periods of the
-* transient by drytick.post, then PD rises at 45 us and the current is averaged over the last
-* 5 us, 55 us after PD. Taken from a transient, never from .op. The logic's leakage is
-* reported apart, from its library (flow row).
+* Code 25 is held. drytick.post averages the supply current over whole clock periods, then the
+* power-down current over the last 5 us, 55 us after PD rises at 45 us. The power-down current is
+* the sum over every source the bench drives (vdd, pd and the code pins), because gates on pd and
+* on the code pins tunnel from those pins. The logic's leakage is reported apart.
 .include cells/dt_bias.spice
 .include cells/dt_analog.spice
 Vdd vdd 0 PWL(0 0 1u {vdd})
@@ -15,10 +14,12 @@ Vd3 d3 0 {vdd}
 Vd4 d4 0 {vdd}
 Vd5 d5 0 0
 Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
-.save v(clk) v(pd) i(vdd)
+.save v(clk) v(pd) i(vdd) i(vpd) i(vd0) i(vd1) i(vd2) i(vd3) i(vd4) i(vd5)
 .control
 tran 20n 105u 0 50n
+* current into the macro is positive
 let idd = -i(vdd)
-wrdata power.txt v(clk) idd v(pd)
+let ipin = -(i(vpd) + i(vd0) + i(vd1) + i(vd2) + i(vd3) + i(vd4) + i(vd5))
+wrdata power.txt v(clk) idd v(pd) ipin
 .endc
 .end

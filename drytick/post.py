@@ -104,12 +104,12 @@ def wake() -> list[str]:
 
 
 def power() -> list[str]:
-    """Columns: t, clk, i(vdd) (current into the macro, positive), pd.
-    Active: average over whole clock periods before PD. PD current: average of the last 5 us,
-    at least 50 us after PD rose."""
+    """Columns: t, clk, i(vdd), pd, the pins' current (pd and the code pins); currents into the
+    macro are positive. Active: supply current averaged over whole clock periods before PD. PD
+    current: every pin's current averaged over the last 5 us, at least 50 us after PD rose."""
     vdd = _vdd()
     tr = measure.read_wrdata(_run_dir() / "power.txt")
-    t, clk, i_dd, pd = tr[:, 0], tr[:, 1], tr[:, 2], tr[:, 3]
+    t, clk, i_dd, pd, i_pin = tr[:, 0], tr[:, 1], tr[:, 2], tr[:, 3], tr[:, 4]
     t_pd = measure.first_crossing(t, pd, vdd / 2, "rise")
     edges = measure.crossings(t, clk, vdd / 2, "rise", 0.0, t_pd)
     edges = edges[edges > 15e-6]
@@ -121,11 +121,15 @@ def power() -> list[str]:
     if t[-1] < t_pd + 55e-6:
         raise TraceError("truncated trace: PD current needs 55 us after PD")
     m2 = (t >= t[-1] - 5e-6)
-    i_pd = _integral(i_dd[m2], t[m2]) / (t[m2][-1] - t[m2][0])
+    span = t[m2][-1] - t[m2][0]
+    i_pd_vdd = _integral(i_dd[m2], t[m2]) / span
+    i_pd_pin = _integral(i_pin[m2], t[m2]) / span
     return [
         fmt("active_uw", i_act * vdd * 1e6),
         fmt("active_na", i_act * 1e9),
-        fmt("pd_na", i_pd * 1e9),
+        fmt("pd_na", (i_pd_vdd + i_pd_pin) * 1e9),
+        fmt("pd_vdd_na", i_pd_vdd * 1e9),
+        fmt("pd_pin_na", i_pd_pin * 1e9),
         fmt("periods_averaged", edges.size - 1),
     ]
 
