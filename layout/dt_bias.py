@@ -1,0 +1,418 @@
+import os
+import re
+import sys
+
+KLAYOUT_TECH = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+sys.path[:0] = [KLAYOUT_TECH + "/python", KLAYOUT_TECH + "/python/pycell4klayout-api/source/python"]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build", "gds")
+
+LAYER = {
+    "Activ": (1, 0), "pSD": (14, 0), "EXTBlock": (111, 0), "GatPoly": (5, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Metal1.text": (8, 25),
+    "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
+}
+
+WIRE = 0.3
+BUS_PITCH = 0.8
+DEVICE_GAP = 1.2
+ROW_MARGIN = 0.9
+
+# placement: instance -> (row, slot); rows are drawn bottom up, slots left to right.
+# every MOS row gets a tap strip along its top, drawn by draw_leaf
+PLACEMENT = {
+    "dt_ptat": {
+        "XRp": (0, 1),
+        "XCk": (0, 2),
+        "XCb": (1, 1), "XHold1": (1, 2), "XHold2": (1, 3),
+        # 1:8 pair, common-centroid: the unit diode XNa in the centre of a 3x3 grid
+        "XNb1": (2, 1), "XNb2": (2, 2), "XNb3": (2, 3),
+        "XNb4": (3, 1), "XNa": (3, 2), "XNb5": (3, 3),
+        "XNb6": (4, 1), "XNb7": (4, 2), "XNb8": (4, 3),
+        # branch mirror units side by side, same orientation, the switches beyond them
+        "XPa": (5, 1), "XPb": (5, 2), "XSense": (5, 3),
+        "XSa": (5, 4), "XSb": (5, 5), "XKick": (5, 6), "XKsw": (5, 7), "XSsw": (5, 8),
+    },
+    "dt_vthref": {
+        "xrv": (0, 1),
+        "xrzy": (1, 1),
+        "xcy": (2, 1), "xcs": (2, 2),
+        "xmr": (3, 1), "xm3": (3, 2),
+        "xmsen": (4, 1), "xmsen2": (4, 2), "xmku": (4, 3),
+        "xcly": (4, 4), "xmin": (4, 5), "xmin1": (4, 6),
+        # loop mirror: xp2 between xp1 and xp3, all of one orientation
+        "xp1": (5, 1), "xp2": (5, 2), "xp3": (5, 3),
+        "xs1": (5, 4), "xs2": (5, 5), "xs3": (5, 6), "xmip": (5, 7), "xmpre": (5, 8), "xsku": (5, 9),
+    },
+}
+
+# resistors drawn turned by 90 degrees, so that long legs lie along the row
+TURNED = {"xrv", "xrzy"}
+PORT_ORDER = {}
+
+
+def value_um(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unmp]?)", text)
+    return float(match[1]) * scale.get(match[2], 1e6)
+
+
+def read_subckt(cell):
+    lines = []
+    for raw in open(os.path.join(ROOT, "cells", cell + ".spice")):
+        raw = raw.split("$")[0].rstrip()
+        if not raw or raw.startswith("*"):
+            continue
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    devices, inside = {}, False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1] == cell
+            if inside:
+                PORT_ORDER[cell] = words[2:]
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not head.startswith("x"):
+            continue
+        nets = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=") for w in words[1:] if "=" in w)
+        devices[words[0]] = {"model": nets[-1], "nets": nets[:-1], "params": params}
+    return devices
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.library = db.Library.library_by_name("SG13_dev")
+        self.layers = {name: self.layout.layer(*spec) for name, spec in LAYER.items()}
+        self.variants = {}
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            declaration = self.library.layout().pcell_declaration(name)
+            self.variants[key] = self.layout.add_pcell_variant(self.library, declaration.id(), params)
+        return self.layout.cell(self.variants[key])
+
+    def shapes(self, cell, layer):
+        region = db.Region(cell.begin_shapes_rec(self.layers[layer]))
+        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.merged().each()]
+
+
+def box(cell, drawing, layer, x0, y0, x1, y1):
+    cell.shapes(drawing.layers[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def cover(drawing, cell, layer):
+    region = db.Region(cell.begin_shapes_rec(drawing.layers[layer]))
+    extent = region.bbox().to_dtype(drawing.layout.dbu)
+    return extent.left, extent.bottom, extent.right, extent.top
+
+
+def place(cell, child, x, y, rotation=0):
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rotation, False, db.DVector(x, y))))
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+def via(cell, drawing, x, y, bottom, top, reach=0):
+    place(cell, drawing.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
+    # the stack's own metal pads are under the minimum metal area: lengthen them along the stubs
+    first = METALS.index(bottom) if bottom in METALS else 0
+    last = METALS.index(top) if top in METALS else len(METALS) - 1
+    for layer in METALS[first:last + 1]:
+        low, high = {0: (-0.25, 0.25), 1: (-0.1, 0.4), -1: (-0.4, 0.1)}[reach]
+        box(cell, drawing, layer, x - 0.145, y + low, x + 0.145, y + high)
+
+
+def wire(cell, drawing, layer, x0, y0, x1, y1):
+    half = WIRE / 2
+    if x0 == x1:
+        box(cell, drawing, layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+    else:
+        box(cell, drawing, layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+
+
+class Part:
+    """a drawn device in its own frame: a cell, its footprint and its terminals (net, x, y, side)"""
+
+    def __init__(self, cell, footprint, terminals):
+        self.cell, self.footprint, self.terminals = cell, footprint, terminals
+
+
+def mos_part(drawing, name, device):
+    drain, gate, source, _ = device["nets"]
+    params = device["params"]
+    fingers = int(params.get("ng", "1"))
+    kind = "pmos" if "pmos" in device["model"] else "nmos"
+    width, length = value_um(params["w"]), value_um(params["l"])
+    pcell = drawing.pcell(kind, w=f"{width:g}u", l=f"{length:g}u", ng=str(fingers))
+    cell = drawing.layout.create_cell(name)
+    place(cell, pcell, 0, 0)
+
+    terminals = []
+    strips = sorted(drawing.shapes(pcell, "Metal1"), key=lambda b: b.left)
+    for index, strip in enumerate(strips):
+        net = source if index % 2 == 0 else drain
+        x, y = strip.center().x, strip.center().y
+        via(cell, drawing, x, y, "Metal1", "Metal2", reach=1)
+        terminals.append((net, x, y, "up"))
+
+    # gate contacts below the channel, one for each finger
+    pad_y = -0.45
+    for gate_box in drawing.shapes(pcell, "GatPoly"):
+        x = gate_box.center().x
+        box(cell, drawing, "GatPoly", gate_box.left, pad_y, gate_box.right, gate_box.bottom + 0.01)
+        via(cell, drawing, x, pad_y, "GatPoly", "Metal2", reach=-1)
+        terminals.append((gate, x, pad_y, "down"))
+
+    footprint = pcell.dbbox() + db.DBox(0, pad_y - 0.2, 0, pad_y - 0.2)
+    return Part(cell, footprint, terminals)
+
+
+def resistor_part(drawing, name, device):
+    first, second, _ = device["nets"]
+    params = device["params"]
+    width, length, bends = value_um(params["w"]), value_um(params["l"]), int(params.get("b", "0"))
+    spacing = 0.18
+    # dummies stand further off than the legs: their heads need 0.2 um to the body's salicide block
+    dummy_gap = 0.4
+    body = drawing.pcell("rppd", w=f"{width:g}u", l=f"{length:g}u", b=str(bends), ps=f"{spacing:g}u")
+    dummy = drawing.pcell("rppd", w=f"{width:g}u", l=f"{length:g}u", b="0", ps=f"{spacing:g}u")
+    cell = drawing.layout.create_cell(name)
+    place(cell, body, 0, 0)
+    legs = sorted(drawing.shapes(body, "Metal1"), key=lambda b: b.left)
+
+    # end dummies, both heads strapped together so that lvs drops them
+    body_width = body.dbbox().width() - 2 * 0.2
+    for x in (-(width + dummy_gap), body_width + dummy_gap):
+        place(cell, dummy, x, 0)
+        heads = drawing.shapes(dummy, "Metal1")
+        center = x + heads[0].center().x
+        low = min(h.center().y for h in heads)
+        high = max(h.center().y for h in heads)
+        box(cell, drawing, "Metal1", center - 0.15, low, center + 0.15, high)
+
+    # one implant and one block over body and dummies, so that no notch is left between them
+    for layer in ("pSD", "EXTBlock"):
+        box(cell, drawing, layer, *cover(drawing, cell, layer))
+
+    rotation = 90 if name.split("_")[-1] in TURNED else 0
+    turn = db.DCplxTrans(1, rotation, False, 0, 0)
+    turned = cell.dbbox().transformed(turn)
+    outer = drawing.layout.create_cell(name + "_placed")
+    place(outer, cell, 0, 0, rotation)
+    middle = turned.center().y
+    terminals = []
+    for net, leg in zip((first, second), legs):
+        point = turn * leg.center()
+        side = -1 if point.y < middle else 1
+        via(outer, drawing, point.x, point.y, "Metal1", "Metal2", reach=side)
+        terminals.append((net, point.x, point.y, "down" if side < 0 else "up"))
+    return Part(outer, turned, terminals)
+
+
+def cap_part(drawing, name, device):
+    top, bottom = device["nets"]
+    width, length = value_um(device["params"]["w"]), value_um(device["params"]["l"])
+    pcell = drawing.pcell("cmim", w=f"{width:g}u", l=f"{length:g}u")
+    cell = drawing.layout.create_cell(name)
+    place(cell, pcell, 0, 0)
+
+    # top plate: TopMetal1 out of the MIM, down to Metal2; bottom plate: a Metal5 tab
+    center = width / 2
+    top_y = length + 2.2
+    box(cell, drawing, "TopMetal1", center - 0.82, length - 1.5, center + 0.82, top_y + 0.82)
+    via(cell, drawing, center, top_y, "Metal2", "TopMetal1")
+    tab_x, tab_y = 0.2, length + 1.1
+    box(cell, drawing, "Metal5", tab_x - 0.4, length, tab_x + 0.4, tab_y + 0.4)
+    via(cell, drawing, tab_x, tab_y, "Metal2", "Metal5")
+    footprint = cell.dbbox()
+    return Part(cell, footprint, [(top, center, top_y, "up"), (bottom, tab_x, tab_y, "up")])
+
+
+def tap_part(drawing, name, well, length):
+    # a tap strip along the row keeps every diffusion within latch-up distance of a tie
+    pcell = drawing.pcell("ntap1" if well else "ptap1", w=f"{length:.2f}u", l="1u")
+    cell = drawing.layout.create_cell(name)
+    place(cell, pcell, 0, 0)
+    via(cell, drawing, 0.5, 0.5, "Metal1", "Metal2")
+    return Part(cell, pcell.dbbox(), [("vdd" if well else "vss", 0.5, 0.5, "up")])
+
+
+def draw_leaf(drawing, cell_name):
+    devices = read_subckt(cell_name)
+    placement = PLACEMENT[cell_name]
+    missing = set(devices) - set(placement)
+    if missing:
+        raise SystemExit(f"{cell_name}: no place for {sorted(missing)}")
+    top = drawing.layout.create_cell(cell_name)
+
+    rows = {}
+    for name, (row, slot) in placement.items():
+        rows.setdefault(row, []).append((slot, name))
+    pmos_rows = {row for name, (row, _) in placement.items()
+                 if name in devices and "pmos" in devices[name]["model"]}
+
+    parts = {}
+    for name in placement:
+        device = devices[name]
+        if "_lv_" in device["model"]:
+            parts[name] = mos_part(drawing, f"{cell_name}_{name}", device)
+        elif device["model"] == "rppd":
+            parts[name] = resistor_part(drawing, f"{cell_name}_{name}", device)
+        elif device["model"] == "cap_cmim":
+            parts[name] = cap_part(drawing, f"{cell_name}_{name}", device)
+        else:
+            raise SystemExit(f"{cell_name}: {name} is a {device['model']}, which this script does not draw")
+
+    mos_rows = {row for name, (row, _) in placement.items() if "_lv_" in devices[name]["model"]}
+    for row in mos_rows:
+        length = sum(parts[n].footprint.width() + DEVICE_GAP for _, n in rows[row]) + 1.5 - DEVICE_GAP
+        name = f"tap_{row}"
+        parts[name] = tap_part(drawing, f"{cell_name}_{name}", row in pmos_rows, length)
+        rows[row].append((None, name))
+
+    # channel heights: a lower half for the row below (up terminals), an upper half for the row above
+    order = sorted(rows)
+    up_nets = {row: sorted({t[0] for _, n in rows[row] for t in parts[n].terminals if t[3] == "up"}) for row in order}
+    down_nets = {row: sorted({t[0] for _, n in rows[row] for t in parts[n].terminals if t[3] == "down"}) for row in order}
+    channels = [[], *([up_nets[r] for r in order])]
+    uppers = [*([down_nets[r] for r in order]), []]
+    channel_height = max(len(a) + len(b) for a, b in zip(channels, uppers)) * BUS_PITCH + 2 * ROW_MARGIN
+
+    # rows
+    y = 0.0
+    placed, row_top, row_bottom, right = {}, {}, {}, 0.0
+    for row in order:
+        x = 0.0
+        devices_in_row = sorted((slot, n) for slot, n in rows[row] if slot is not None)
+        height = max(parts[n].footprint.height() for _, n in devices_in_row)
+        y += channel_height
+        row_bottom[row] = y
+        if row in mos_rows:
+            strip = parts[f"tap_{row}"]
+            origin = db.DVector(-1.5 - strip.footprint.left, y + height + 0.5 - strip.footprint.bottom)
+            place(top, strip.cell, origin.x, origin.y)
+            placed[f"tap_{row}"] = origin
+        for _, name in devices_in_row:
+            part = parts[name]
+            origin = db.DVector(x - part.footprint.left, y - part.footprint.bottom)
+            place(top, part.cell, origin.x, origin.y)
+            placed[name] = origin
+            x += part.footprint.width() + DEVICE_GAP
+        right = max(right, x)
+        if row in mos_rows:
+            height += 0.5 + parts[f"tap_{row}"].footprint.height()
+        row_top[row] = y + height
+        if row in pmos_rows:
+            box(top, drawing, "NWell", -1.8, y - 0.3, x - DEVICE_GAP + 0.6, y + height + 0.1)
+        y += height
+
+    # buses: channel i lies under row i, its lower lanes for the row below, its upper lanes for row i
+    lanes = []
+    for index in range(len(order) + 1):
+        below = order[index - 1] if index > 0 else None
+        above = order[index] if index < len(order) else None
+        bottom = row_top[below] if below is not None else row_bottom[above] - channel_height
+        lane = bottom + ROW_MARGIN
+        for net in up_nets.get(below, []):
+            lanes.append((net, lane, below, "up"))
+            lane += BUS_PITCH
+        lane = bottom + channel_height - ROW_MARGIN
+        for net in reversed(down_nets.get(above, [])):
+            lanes.append((net, lane, above, "down"))
+            lane -= BUS_PITCH
+
+    buses = {}
+    trunk_nets = sorted({net for net, *_ in lanes if sum(1 for n, *_ in lanes if n == net) > 1})
+    trunk_x = {net: right + 1.5 + k * 1.0 for k, net in enumerate(trunk_nets)}
+    left = -2.0
+    for net, lane, row, side in lanes:
+        xs = []
+        for _, name in rows[row]:
+            origin = placed[name]
+            for tnet, tx, ty, tside in parts[name].terminals:
+                if tnet != net or tside != side:
+                    continue
+                x, ty = tx + origin.x, ty + origin.y
+                wire(top, drawing, "Metal2", x, ty, x, lane)
+                via(top, drawing, x, lane, "Metal2", "Metal3")
+                xs.append(x)
+        low, high = min(xs), max(xs)
+        if net in trunk_x:
+            high = trunk_x[net]
+            via(top, drawing, high, lane, "Metal3", "Metal4")
+        buses.setdefault(net, []).append((lane, low, high))
+
+    for net, x in trunk_x.items():
+        lanes_of_net = [lane for lane, *_ in buses[net]]
+        wire(top, drawing, "Metal4", x, min(lanes_of_net), x, max(lanes_of_net))
+
+    # port labels on Metal1, at the left end of each port's lowest bus
+    for net in PORT_ORDER[cell_name]:
+        if net not in buses:
+            raise SystemExit(f"{cell_name}: port {net} has no wire")
+        lane, low, high = min(buses[net])
+        buses[net] = [(lane, left, high)] + [b for b in buses[net] if b[0] != lane]
+        via(top, drawing, left, lane, "Metal1", "Metal3")
+        box(top, drawing, "Metal1", left - 0.25, lane - 0.2, left + 0.25, lane + 0.2)
+        top.shapes(drawing.layers["Metal1.text"]).insert(db.DText(net, db.DTrans(db.DVector(left, lane))))
+
+    for net, spans in buses.items():
+        for lane, low, high in spans:
+            wire(top, drawing, "Metal3", low, lane, high, lane)
+    return top
+
+
+def draw_ptat(drawing):
+    return draw_leaf(drawing, "dt_ptat")
+
+
+def draw_vthref(drawing):
+    return draw_leaf(drawing, "dt_vthref")
+
+
+def draw_bias(drawing, leaves):
+    # the bias core for the picture: the trim mirror's place is left empty until it is drawn
+    top = drawing.layout.create_cell("dt_bias")
+    x = 0.0
+    for leaf in leaves:
+        place(top, leaf, x - leaf.dbbox().left, -leaf.dbbox().bottom)
+        x += leaf.dbbox().width() + 10.0
+    return top
+
+
+def write(drawing, cell, path):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    drawing.layout.write(path, options)
+
+
+def main():
+    os.makedirs(BUILD, exist_ok=True)
+    drawing = Drawing()
+    leaves = [draw_ptat(drawing), draw_vthref(drawing)]
+    bias = draw_bias(drawing, leaves)
+    for cell in leaves + [bias]:
+        write(drawing, cell, os.path.join(BUILD, cell.name + ".gds"))
+        box_um = cell.dbbox()
+        print(f"{cell.name}: {box_um.width():.1f} x {box_um.height():.1f} um = {box_um.width() * box_um.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
