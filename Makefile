@@ -3,6 +3,8 @@
 #   make sim CORNER=typ   the whole macro from supply ramp to calibrated clock at one corner
 #   make sim CORNER=all   every corner, then the fixed-seed mismatch run
 #   make sim-randinit     the whole macro once more with the logic's flops at seeded random values
+#   make layout           the bias core's leaves drawn (layout/dt_bias.py), then their drc and lvs
+#   make layout-png       the picture of the drawn bias core in docs/
 #   make test             build, pytest, then `signoff run` on each configuration in signoff/
 SHELL := /bin/bash
 PY ?= python3
@@ -13,7 +15,9 @@ SO_RAND := $(BUILD)/rtl/dt_cal_cosim_rand.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build sim sim-randinit test pytest signoff clean
+PYTHON_EXE ?= python3
+
+.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-png
 
 build: $(SO) $(SO_RAND)
 
@@ -54,10 +58,19 @@ sim-randinit: build
 	grep "flops started at seeded random values" $(RAND_DIR)/run.log
 	SIGNOFF_DIR=$(RAND_DIR) SIGNOFF_VDD=1.2 $(PY) -m drytick.post startup | tee $(RAND_DIR)/figures.txt
 
+layout-gds:
+	$(PYTHON_EXE) layout/dt_bias.py
+
+layout: layout-gds
+	signoff run signoff/dt_bias.toml --only drc,lvs
+
+layout-png:
+	$(PYTHON_EXE) layout/dt_bias.py --png docs/dt_bias_layout.png
+
 pytest:
 	$(PY) -m pytest -q tests
 
-signoff:
+signoff: layout-gds
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: build pytest

@@ -403,6 +403,16 @@ def write(drawing, cell, path):
     drawing.layout.write(path, options)
 
 
+def picture(path):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(os.path.join(BUILD, "dt_bias.gds"), True)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 1200, 480)
+
+
 def main():
     os.makedirs(BUILD, exist_ok=True)
     drawing = Drawing()
@@ -412,6 +422,8 @@ def main():
         write(drawing, cell, os.path.join(BUILD, cell.name + ".gds"))
         box_um = cell.dbbox()
         print(f"{cell.name}: {box_um.width():.1f} x {box_um.height():.1f} um = {box_um.width() * box_um.height():.0f} um2")
+    if len(sys.argv) == 3 and sys.argv[1] == "--png":
+        picture(sys.argv[2])
 
 
 if __name__ == "__main__":

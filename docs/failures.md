@@ -155,3 +155,20 @@ frequency over whole periods from 25 to 60 us (drytick.measure); own decks.
   stamps 1.4 ms into the run, which drytick.measure refused as time not increasing. Fix: equal
   printed times are collapsed to the later row; a time that goes backwards is still refused
   (pytest case).
+
+## Bias core layout, first cut (dt_ptat, dt_vthref)
+Each item was found by `signoff run signoff/dt_bias.toml --only drc,lvs` on the layout of
+`make layout-gds`; LVS matched from the first run.
+- The end dummies of R_v and R_p, placed at the serpentine's own leg spacing (0.18 um), broke the
+  salicide block rules (Sal.e, Rppd.a, Rppd.c, Rppd.e). Cause: a dummy's contact head lay within
+  0.2 um of the body's salicide block, and the blocks merged into slivers. Fix: the dummies stand
+  0.4 um off the end legs.
+- The dummies then left notches in pSD and EXTBlock between themselves and the body (pSD.b, EXTB.b,
+  EXTB.c). Fix: one pSD and one EXTBlock rectangle over the body and both dummies.
+- The kit's single-cut via stacks carry metal pads under the minimum metal area (M1.d to M4.d).
+  Fix: each pad is lengthened to 0.5 um along its wire. Lengthened both ways, the gate pad and the
+  source pad of a narrow short device (0.15u x 0.5u) came within 0.1 um on Metal2 (M2.b); the pads
+  now grow away from the device, gate pads down and source and drain pads up.
+- Rows longer than 40 um with one tap at an end broke the latch-up rules (LU.a, LU.b), and dt_vthref's
+  xm3 (l=60u) is longer than that on its own. Fix: a tap strip (ptap1, or ntap1 in the PMOS rows'
+  well) along the top of every MOS row.
