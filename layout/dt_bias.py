@@ -40,8 +40,7 @@ PLACEMENT = {
     },
     "dt_vthref": {
         "xrv": (0, 1),
-        "xrzy": (1, 1),
-        "xcy": (2, 1), "xcs": (2, 2),
+        "xcy": (2, 1), "xcs": (2, 2), "xrzy": (2, 3),
         "xmr": (3, 1), "xm3": (3, 2),
         "xmsen": (4, 1), "xmsen2": (4, 2), "xmku": (4, 3),
         "xcly": (4, 4), "xmin": (4, 5), "xmin1": (4, 6),

@@ -169,6 +169,6 @@ Each item was found by `signoff run signoff/dt_bias.toml --only drc,lvs` on the 
   Fix: each pad is lengthened to 0.5 um along its wire. Lengthened both ways, the gate pad and the
   source pad of a narrow short device (0.15u x 0.5u) came within 0.1 um on Metal2 (M2.b); the pads
   now grow away from the device, gate pads down and source and drain pads up.
-- Rows longer than 40 um with one tap at an end broke the latch-up rules (LU.a, LU.b), and dt_vthref's
+- Rows longer than 20 um with one tap at their start broke the latch-up rules (LU.a, LU.b), and dt_vthref's
   xm3 (l=60u) is longer than that on its own. Fix: a tap strip (ptap1, or ntap1 in the PMOS rows'
   well) along the top of every MOS row.
