@@ -147,7 +147,7 @@ def wire(cell, drawing, layer, x0, y0, x1, y1):
 
 
 class Part:
-    """a drawn device in its own frame: a cell, its footprint and its terminals (net, x, y, side)"""
+    # a device in its own frame: its cell, footprint and terminals (net, x, y, side)
 
     def __init__(self, cell, footprint, terminals):
         self.cell, self.footprint, self.terminals = cell, footprint, terminals
