@@ -114,5 +114,6 @@ let tp = (vecmax((abs(ip-ipf) gt 0.05*ipf)*time)-1u)*1e6
 let tv = (vecmax((abs(iv-ivf) gt 0.05*ivf)*time)-1u)*1e6
 echo "ptat_ramp50_us = $&tp"
 echo "vth_ramp50_us = $&tv"
+rusage time > bias_start.usage
 .endc
 .end

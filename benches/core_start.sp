@@ -51,5 +51,6 @@ let idf = mean(id[n-50,n])
 let ts = (vecmax((abs(id-idf) gt 0.05*abs(idf))*time)-1u)*1e6
 echo "idrv_na = $&idf"
 echo "idrv_us = $&ts"
+rusage time > core_start.usage
 .endc
 .end

@@ -21,5 +21,6 @@ tran 20n 105u 0 50n
 let idd = -i(vdd)
 let ipin = -(i(vpd) + i(vd0) + i(vd1) + i(vd2) + i(vd3) + i(vd4) + i(vd5))
 wrdata power.txt v(clk) idd v(pd) ipin
+rusage time > power.usage
 .endc
 .end

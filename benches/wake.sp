@@ -32,5 +32,6 @@ alterparam b5=1
 reset
 tran 20n 50u 0 50n
 wrdata wake_c59.txt v(clk) v(pd)
+rusage time > wake.usage
 .endc
 .end

@@ -112,8 +112,9 @@ class Session:
 
     def advance(self, t: float) -> np.ndarray:
         """Run the transient on to time t and return the trace so far."""
-        go = "resume" if self.started else f"tran 20n {T_MAX} 0 50n"
-        out = self.send("delete all", f"stop when time > {t:.9g}", go)
+        # the clock alone is kept: a paused run otherwise stores every node at every step
+        go = ["resume"] if self.started else ["save v(clk)", f"tran 20n {T_MAX} 0 50n"]
+        out = self.send("delete all", f"stop when time > {t:.9g}", *go)
         self.started = True
         bad = [ln for ln in out if "rror" in ln or "too small" in ln or "aborted" in ln]
         tr = self.trace()
