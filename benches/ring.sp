@@ -5,7 +5,7 @@
 * flat over temperature (2.8 MOhm, the value of R_v: ~100 nA at typ), so what the bench prints is the ring's own
 * behaviour, T*I/V_GS. C_L is measured on a replica cap_cmim of the ring's size, charged by an
 * ideal 100 nA, at the same corner.
-* Printed (rising crossings of osc at vdd/2, periods 4 to 10 after pd falls, the first three
+* Printed (rising crossings of osc at vdd/2, periods 3 to 7 after pd falls, the first two
 * periods skipped):
 *   ring_f_khz, ring_ov_ratio = T*I/(5*C_L*V_GS) - 1, ring_idd_na (average supply current),
 *   ring_istage_na, ring_vgs_mv, ring_cl_ff, ring_vidrv_mv (the drive diode's gate, vdd-referred
@@ -45,10 +45,10 @@ Rcr cr 0 1e13
 set vn0 = "$&vnom"
 
 * ---------- corner point ----------
-tran 20n 45u
+tran 20n 26u
 let vh = mean(v(vdd))/2
-meas tran ta when v(osc)=$&vh rise=4
-meas tran tb when v(osc)=$&vh rise=10
+meas tran ta when v(osc)=$&vh rise=3
+meas tran tb when v(osc)=$&vh rise=7
 meas tran vgs find v(gr) at=$&tb
 meas tran idd avg i(Vdd) from=$&ta to=$&tb
 meas tran vid find v(idrv) at=$&tb
@@ -56,7 +56,7 @@ meas tran vc1 find v(cr) at=1u
 meas tran vc2 find v(cr) at=3u
 let cl = 100e-9*2e-6/(vc2-vc1)
 let ist = vgs/2.8e6
-let per = (tb-ta)/6
+let per = (tb-ta)/4
 let fk = 1e-3/per
 let ov = per*ist/(5*cl*vgs) - 1
 let fnom = fk
@@ -80,12 +80,12 @@ let cl_c = tran1.clnom
 * ---------- vdd_min ----------
 alterparam vdd = $&vmin
 reset
-tran 20n 45u
+tran 20n 26u
 let vh = mean(v(vdd))/2
-meas tran ta when v(osc)=$&vh rise=4
-meas tran tb when v(osc)=$&vh rise=10
+meas tran ta when v(osc)=$&vh rise=3
+meas tran tb when v(osc)=$&vh rise=7
 meas tran vgs find v(gr) at=$&tb
-let per = (tb-ta)/6
+let per = (tb-ta)/4
 let fk = 1e-3/per
 let ov = per*vgs/2.8e6/(5*const.cl_c*vgs) - 1
 let dr = 100*(fk/const.fnom_c - 1)
@@ -96,12 +96,12 @@ echo "ring_supply_drift_pct = $&dr"
 * ---------- vdd_max ----------
 alterparam vdd = $&vmax
 reset
-tran 20n 45u
+tran 20n 26u
 let vh = mean(v(vdd))/2
-meas tran ta when v(osc)=$&vh rise=4
-meas tran tb when v(osc)=$&vh rise=10
+meas tran ta when v(osc)=$&vh rise=3
+meas tran tb when v(osc)=$&vh rise=7
 meas tran vgs find v(gr) at=$&tb
-let per = (tb-ta)/6
+let per = (tb-ta)/4
 let fk = 1e-3/per
 let ov = per*vgs/2.8e6/(5*const.cl_c*vgs) - 1
 let dr = 100*(fk/const.fnom_c - 1)
@@ -114,12 +114,12 @@ alterparam vdd = $vn0
 reset
 foreach tc -10 27 80
   option temp = $tc
-  tran 20n 45u
+  tran 20n 26u
   let vh = mean(v(vdd))/2
-  meas tran ta when v(osc)=$&vh rise=4
-  meas tran tb when v(osc)=$&vh rise=10
+  meas tran ta when v(osc)=$&vh rise=3
+  meas tran tb when v(osc)=$&vh rise=7
   meas tran vgs find v(gr) at=$&tb
-  let per = (tb-ta)/6
+  let per = (tb-ta)/4
   let fk = 1e-3/per
   let ov = per*vgs/2.8e6/(5*const.cl_c*vgs) - 1
   if $tc < 0

@@ -21,7 +21,7 @@ Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
 + v(xa.idrv)={vdd} v(xa.xbias.xtrim.vg)=0 v(xa.xbias.xtrim.sc)=0 v(xa.xbias.xtrim.sum)=0
 .save v(clk) v(pd)
 .control
-tran 20n 50u 0 50n
+tran 20n 46u 0 50n
 wrdata wake_c4.txt v(clk) v(pd)
 alterparam b0=1
 alterparam b1=1
@@ -30,7 +30,7 @@ alterparam b3=1
 alterparam b4=1
 alterparam b5=1
 reset
-tran 20n 50u 0 50n
+tran 20n 46u 0 50n
 wrdata wake_c59.txt v(clk) v(pd)
 rusage time > wake.usage
 .endc
