@@ -1,12 +1,13 @@
 """Forced-code benches of the whole analog macro on transistors.
 
-    python3 -m drytick.forced search|tempco|supply
+    python3 -m drytick.forced search|tempco|supply|codestep
 
 The sign-off tool runs these as command benches, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A
 search runs the macro from a 1 us supply ramp in one transient, steps its code pins through the
 six trials and measures the clock over whole periods at each; drytick.model replays the logic's
 count rule on those frequencies. tempco and supply then hold the found code at the other
-temperatures or supplies, one transient each.
+temperatures or supplies, one transient each. codestep times the clock's settling after the
+code steps of review R1.
 """
 from __future__ import annotations
 
@@ -28,6 +29,11 @@ N_MEAS = 3                # whole periods measured at each code
 T_CHUNK = 2e-6            # the transient is resumed in steps of this until enough edges exist
 T_GIVE_UP = 60e-6         # no clock for this long after a step: the run has failed
 T_MAX = 2e-3              # the transient's nominal end, never reached
+
+# review R1's code step, settled to 0.5%
+CODE_STEPS = (32, 16, 24)
+CODE_STEP_PERIODS = 5
+CODE_STEP_TOL = 0.005
 
 
 class SimError(RuntimeError):
@@ -130,23 +136,25 @@ class Session:
         self.send(*(f"alter vd{b} dc = {self.vsup if code >> b & 1 else 0}" for b in range(6)))
         self.code, self.t_code = code, self.t_now
 
+    def edges(self, t_from: float, need: int) -> np.ndarray:
+        """Run on until `need` rising clock edges lie after t_from; return them."""
+        t_goal = max(t_from + need * 3.2e-6, self.t_now + T_CHUNK)
+        while True:
+            tr = self.advance(t_goal)
+            e = measure.crossings(tr[:, 0], tr[:, 1], self.vsup / 2, "rise", t_from, self.t_now)
+            if e.size >= need:
+                return e[:need]
+            if self.t_now - t_from > T_GIVE_UP:
+                raise SimError(f"{self.tag}: {e.size} clock edges in {T_GIVE_UP * 1e6:.0f} us "
+                               f"at code {self.code}")
+            t_goal = self.t_now + T_CHUNK
+
     def frequency(self, code: int) -> float:
         """Frequency at this code: N_MEAS whole periods, after T_SETTLE from the ramp or
         N_SKIP periods after the code step."""
         self.set_code(code)
         t_from, skip = (T_SETTLE, 0) if self.t_code == 0.0 else (self.t_code, N_SKIP)
-        need = skip + N_MEAS + 1
-        t_goal = max(t_from + need * 3.2e-6, self.t_now + T_CHUNK)
-        while True:
-            tr = self.advance(t_goal)
-            edges = measure.crossings(tr[:, 0], tr[:, 1], self.vsup / 2, "rise", t_from, self.t_now)
-            if edges.size >= need:
-                break
-            if self.t_now - t_from > T_GIVE_UP:
-                raise SimError(f"{self.tag}: {edges.size} clock edges in {T_GIVE_UP * 1e6:.0f} us "
-                               f"at code {code}")
-            t_goal = self.t_now + T_CHUNK
-        e = edges[skip:need]
+        e = self.edges(t_from, skip + N_MEAS + 1)[skip:]
         return N_MEAS / float(e[-1] - e[0])
 
     def close(self) -> None:
@@ -190,13 +198,39 @@ def search(vsup: float, temp: float | None = None) -> tuple[int, float, list]:
         s.close()
 
 
+def code_step(vsup: float) -> list[str]:
+    """Code steps 32 -> 16 -> 24 in one transient: the time from each step to the start of the
+    first period from which every period lies within CODE_STEP_TOL of the new code's clock,
+    taken as the mean of the last three of CODE_STEP_PERIODS periods. The first step comes once
+    the macro has settled from its supply ramp."""
+    first, steps = CODE_STEPS[0], CODE_STEPS[1:]
+    s = Session(first, vsup, None, "codestep")
+    lines = []
+    try:
+        s.advance(T_SETTLE)
+        for code in steps:
+            s.set_code(code)
+            e = s.edges(s.t_code, CODE_STEP_PERIODS + 1)
+            p = measure.periods(e)
+            f_new = 1.0 / float(np.mean(p[-3:]))
+            t = measure.settle_time(e, f_new, CODE_STEP_TOL, s.t_code)
+            lines += [fmt("t_settle_us", t * 1e6), fmt(f"t_settle_c{code}_us", t * 1e6),
+                      fmt(f"f_c{code}_khz", f_new / 1e3)]
+    finally:
+        s.close()
+    return lines
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) != 1 or argv[0] not in ("search", "tempco", "supply"):
-        print("usage: python3 -m drytick.forced search|tempco|supply", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("search", "tempco", "supply", "codestep"):
+        print("usage: python3 -m drytick.forced search|tempco|supply|codestep", file=sys.stderr)
         return 2
     what = argv[0]
     try:
         vdd = float(_env("SIGNOFF_VDD"))
+        if what == "codestep":
+            print("\n".join(code_step(vdd)))
+            return 0
         lines = []
         if what == "tempco" and os.environ.get("SIGNOFF_CORNER") != "typ":
             # the specification holds temperature drift at typical process and 1.2 V only
