@@ -19,7 +19,8 @@ Vd5 d5 0 0
 Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
 * the gate lines at their rails: PMOS lines at vdd, NMOS lines at vss
 .ic v(xa.xbias.vbp_vth)={vdd} v(xa.xbias.vbp_ptat)={vdd} v(xa.xbias.vbn_ptat)=0
-+ v(xa.idrv)={vdd} v(xa.xbias.xtrim.vg)=0 v(xa.xbias.xtrim.sc)=0 v(xa.xbias.xtrim.sum)=0
++ v(xa.idrv)={vdd} v(xa.xbias.xtrim.vg)={vdd} v(xa.xbias.xtrim.vcp)={vdd}
++ v(xa.xbias.xtrim.nag)=0 v(xa.xbias.xtrim.nacg)=0 v(xa.xbias.xtrim.ndg)=0 v(xa.xbias.xtrim.busg)=0
 .save v(clk) v(pd)
 .control
 tran 20n 60u 0 50n

@@ -1,102 +1,108 @@
-* dt_trim: Drytick's 6-bit trim mirror (the architecture, "How the frequency is set" and
-* "Power, leakage and area budgets").
-*
-* Sums I_ref = I_vth - s*I_ptat in one NMOS summing diode of 63 unit devices, and sinks
-*   idrv = I_ref * (38 + code) / 63  =  0.603 ... 1.603 x I_ref, steps of 1/(38+code)
-* out of the ring's PMOS diode. A fixed leg of 38 units is always on; bit k adds 2^k units.
-* Each leg is one multi-finger device of the unit (see below).
-*
-* Switching is at the drains only: each bit's units steer either to idrv or to a dump node held
-* at the same voltage, through two NMOS switches whose gates swing together (they overlap around mid-swing, so a
-* leg's drain is never left open while the code changes); the gate line vg never moves on a code
-* step. In power-down every drain is opened (input mirrors, summing-diode link, fixed leg, bit
-* legs): vg floats at its last voltage and no current flows.
-*
-* Ports: vdd vss pd vbp_vth vbp_ptat vbn_ptat d0 d1 d2 d3 d4 d5 idrv
-* vbp_ptat is not used in this cut: the measured residual needed the subtracting path (vbn_ptat),
-* the architecture's reserve; the port stays so that the adding path can come back.
+* dt_trim: 6-bit trim mirror, idrv = I_ref * (38 + code) / 63
 
-* Trim units: sg13_lv_nmos w=1u l=4u, weak inversion at ~1.3 nA (I_ref/63). A leg of n units is
-* one device of n fingers of the unit (w=n*1u, ng=n): the kit's mismatch model draws one threshold
-* shift for it with sigma scaled by 1/sqrt(w*l), the same spread as n separate units summed (its
-* absolute width term, 4 nm, is negligible at 1u). One device a leg instead of 164 separate unit
-* instances makes the whole-macro transient ~1.8x faster, which the 1.4 ms start-up bench needs
-* for CI. 4 um^2 a unit gives ~5.8% sigma a unit (kit: 3.9 mV*um); the architecture's 3% needs
-* ~4x the area and so ~4x the gate line's capacitance: pending with the wake boost.
-* NOR2 for the switch drives: long L keeps off-leakage low at fast, 80 C (power-down budget);
-* speed is irrelevant (the code changes once per 200 us window).
-.subckt dt_trim_nor2 a b y vdd vss
-XP1 m a vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XP2 y b m vdd sg13_lv_pmos w=0.3u l=0.5u
-XN1 y a vss vss sg13_lv_nmos w=0.3u l=0.5u
-XN2 y b vss vss sg13_lv_nmos w=0.3u l=0.5u
-.ends
-.subckt dt_trim_inv a y vdd vss
-XP y a vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XN y a vss vss sg13_lv_nmos w=0.3u l=0.5u
-.ends
-
-* One bit's steering pair: on = d & !pd -> leg to the cascoded node ic (port out);
-* dump = !d & !pd -> leg to the dump node dc, held at ic's voltage (port dump_node).
-* Switches w=0.5u l=0.5u: on-resistance is negligible at nA, l=0.5u cuts leakage.
-.subckt dt_trim_steer d pd leg out dump_node vdd vss
-Xinv d db vdd vss dt_trim_inv
-Xon db pd on vdd vss dt_trim_nor2
-Xdump d pd dump vdd vss dt_trim_nor2
-XSon out on leg vss sg13_lv_nmos w=0.5u l=0.5u
-XSdump dump_node dump leg vss sg13_lv_nmos w=0.5u l=0.5u
+* bit steering, leg to the output bus while d is high, else to vss
+* The two switches can both be off for the inverter's delay at a code step. The leg's own drain
+* node then takes the leg's charge for that time, and its cascode keeps the gate line still.
+.subckt dt_trim_steer d db leg bus vss vdd
+XSon bus db leg vdd sg13_lv_pmos w=1u l=0.13u
+XSdump vss d leg vdd sg13_lv_pmos w=1u l=0.13u
 .ends
 
 .subckt dt_trim vdd vss pd vbp_vth vbp_ptat vbn_ptat d0 d1 d2 d3 d4 d5 idrv
+
 * power-down inverter
-Xpdb pd pdb vdd vss dt_trim_inv
+XIpp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* minimum area: pd tunnels into this gate in power-down
+XIpn pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* Input mirrors into the summing node. Pv is a copy of the threshold loop's unit PMOS (w=1u l=4u
-* carries I_vth 1:1). The PTAT share is SUBTRACTED (the architecture's reserve NMOS path): with
-* the ring's trip sensor at Mr's density, the macro's frequency measured at a held code still
-* rose with temperature without any share (-0.4% at -10 C, +8.7% at 80 C, typ), so adding PTAT
-* made it worse. Ns, half of dt_ptat's unit NMOS (w=1u l=8u carries I_ptat), takes I_ptat/2 out
-* of the summing node: -10/27/80 C then gave +3.0/0/+2.5% (see the failure notes).
-XPv pv vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-XNs ns vbn_ptat vss vss sg13_lv_nmos w=0.5u l=8u
-XSns sc pdb ns vss sg13_lv_nmos w=0.5u l=0.5u
-* drain switches, off in power-down (gate at pd): short and wide, never in the way at 1.08 V
-XSv sc pd pv vdd sg13_lv_pmos w=0.5u l=0.13u
+* code inverters, supply opened in power-down
+XSc vc pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XI0p d0b d0 vc vdd sg13_lv_pmos w=0.3u l=0.13u
+XI0n d0b d0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XI1p d1b d1 vc vdd sg13_lv_pmos w=0.3u l=0.13u
+XI1n d1b d1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XI2p d2b d2 vc vdd sg13_lv_pmos w=0.3u l=0.13u
+XI2n d2b d2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XI3p d3b d3 vc vdd sg13_lv_pmos w=0.3u l=0.13u
+XI3n d3b d3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XI4p d4b d4 vc vdd sg13_lv_pmos w=0.3u l=0.13u
+XI4n d4b d4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XI5p d5b d5 vc vdd sg13_lv_pmos w=0.3u l=0.13u
+XI5n d5b d5 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* Cascode. The units run in deep weak inversion (V_GS ~0.1 V at 2 nA) where a bare unit's
-* current rises ~45% from V_DS = 0.1 V to 0.65 V (drain-induced lowering; measured, see the
-* failure notes), so idrv would follow the ring diode's voltage and so VDD. Mcd, diode-connected
-* on top of the summing diode, makes sc = vg + V_GS(Mcd); Mcas (same size) holds the common
-* drain node ic of the selected legs at sc - V_GS(Mcas) ~ vg, the summing diode's own V_DS.
-* w=1u l=2u: ~0.2 V of V_GS at 100-130 nA, so sc ~0.3 V leaves the PMOS inputs ~0.3 V of V_SD
-* beyond saturation at 1.08 V.
-XMcd sc sc sum vss sg13_lv_nmos w=1u l=2u
-XMcas idrv sc ic vss sg13_lv_nmos w=1u l=2u
-* Dump cascode: the unselected legs sink into dc, which Mcas2 (same gate) holds at ic's voltage.
-* Dumping straight to vdd left each off "on" switch with ~0.7 V across it, and its leakage into
-* ic raised idrv by ~20% at 80 C (see the failure notes).
-XMcas2 vdd sc dc vss sg13_lv_nmos w=1u l=2u
+* threshold current copy, the loop's unit
+XPv pv vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
+XSv nac pd pv vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* Summing diode: 63 units (the architecture's denominator), gate-drain link opened in
-* power-down so that vg floats at its last voltage rather than falling to vss.
-XMd sum vg vss vss sg13_lv_nmos w=63u l=4u ng=63
-XSlink vg pdb sum vss sg13_lv_nmos w=0.5u l=0.5u
+* reference diode, cascoded
+* l=40u: 100 um^2 for matching, W/L 1/16 keeps 4 UT at fast
+XNa na nag vss vss sg13_lv_nmos w=2.5u l=40u
+* l=8u: W/L 1/4 keeps the cascode diode near saturation at fast
+XNac nac nacg na vss sg13_lv_nmos w=2u l=8u
+XLa nag pdb na vss sg13_lv_nmos w=0.15u l=0.13u
+XLac nacg pdb nac vss sg13_lv_nmos w=0.15u l=0.13u
 
-* Fixed leg: 38 units, to ic (so to idrv) while not in power-down.
-XMf lf vg vss vss sg13_lv_nmos w=38u l=4u ng=38
-XSf ic pdb lf vss sg13_lv_nmos w=0.5u l=0.5u
+* ptat share out of the reference diode, I_ptat/2
+* two of dt_ptat's units in series
+XNs1 ns vbn_ptat vss vss sg13_lv_nmos w=1u l=8u
+XNs2 na vbn_ptat ns vss sg13_lv_nmos w=1u l=8u
 
-* Bit legs: 2^k units each, steered at the drain.
-XMl0 l0 vg vss vss sg13_lv_nmos w=1u l=4u ng=1
-XMl1 l1 vg vss vss sg13_lv_nmos w=2u l=4u ng=2
-XMl2 l2 vg vss vss sg13_lv_nmos w=4u l=4u ng=4
-XMl3 l3 vg vss vss sg13_lv_nmos w=8u l=4u ng=8
-XMl4 l4 vg vss vss sg13_lv_nmos w=16u l=4u ng=16
-XMl5 l5 vg vss vss sg13_lv_nmos w=32u l=4u ng=32
-Xs0 d0 pd l0 ic dc vdd vss dt_trim_steer
-Xs1 d1 pd l1 ic dc vdd vss dt_trim_steer
-Xs2 d2 pd l2 ic dc vdd vss dt_trim_steer
-Xs3 d3 pd l3 ic dc vdd vss dt_trim_steer
-Xs4 d4 pd l4 ic dc vdd vss dt_trim_steer
-Xs5 d5 pd l5 ic dc vdd vss dt_trim_steer
+* reference sink
+XNb nb nag vss vss sg13_lv_nmos w=2.5u l=40u
+XNbc nbc nacg nb vss sg13_lv_nmos w=2u l=8u
+* Vref only reads I_ref for the trim testbench.
+Vref vcp nbc 0
+
+* summing diode, 63 units
+XPd sd vg vdd vdd sg13_lv_pmos w=63u l=4u ng=63
+XLd vg pd sd vdd sg13_lv_pmos w=0.5u l=0.13u
+XSd sd pd sc vdd sg13_lv_pmos w=31.5u l=0.13u ng=63
+* The summing branch's own cascode, diode-connected at the legs' current density, biases every
+* leg cascode. A replica fed through an NMOS copy misses that density at fast.
+* w=0.3u l=1.2u a unit: saturated at fast, and little gate-drain tunnelling into the legs
+XCd vcp vcp sc vdd sg13_lv_pmos w=18.9u l=1.2u ng=63
+
+* legs: unit mirror, power-down switch and cascode, all scaled with the units
+XPf xf vg vdd vdd sg13_lv_pmos w=38u l=4u ng=38
+XSf xf pd sf vdd sg13_lv_pmos w=19u l=0.13u ng=38
+XCf bus vcp sf vdd sg13_lv_pmos w=11.4u l=1.2u ng=38
+XP0 x0 vg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+XS0 x0 pd s0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XC0 y0 vcp s0 vdd sg13_lv_pmos w=0.3u l=1.2u ng=1
+XP1 x1 vg vdd vdd sg13_lv_pmos w=2u l=4u ng=2
+XS1 x1 pd s1 vdd sg13_lv_pmos w=1u l=0.13u ng=2
+XC1 y1 vcp s1 vdd sg13_lv_pmos w=0.6u l=1.2u ng=2
+XP2 x2 vg vdd vdd sg13_lv_pmos w=4u l=4u ng=4
+XS2 x2 pd s2 vdd sg13_lv_pmos w=2u l=0.13u ng=4
+XC2 y2 vcp s2 vdd sg13_lv_pmos w=1.2u l=1.2u ng=4
+XP3 x3 vg vdd vdd sg13_lv_pmos w=8u l=4u ng=8
+XS3 x3 pd s3 vdd sg13_lv_pmos w=4u l=0.13u ng=8
+XC3 y3 vcp s3 vdd sg13_lv_pmos w=2.4u l=1.2u ng=8
+XP4 x4 vg vdd vdd sg13_lv_pmos w=16u l=4u ng=16
+XS4 x4 pd s4 vdd sg13_lv_pmos w=8u l=0.13u ng=16
+XC4 y4 vcp s4 vdd sg13_lv_pmos w=4.8u l=1.2u ng=16
+XP5 x5 vg vdd vdd sg13_lv_pmos w=32u l=4u ng=32
+XS5 x5 pd s5 vdd sg13_lv_pmos w=16u l=0.13u ng=32
+XC5 y5 vcp s5 vdd sg13_lv_pmos w=9.6u l=1.2u ng=32
+
+Xs0 d0 d0b y0 bus vss vdd dt_trim_steer
+Xs1 d1 d1b y1 bus vss vdd dt_trim_steer
+Xs2 d2 d2b y2 bus vss vdd dt_trim_steer
+Xs3 d3 d3b y3 bus vss vdd dt_trim_steer
+Xs4 d4 d4b y4 bus vss vdd dt_trim_steer
+Xs5 d5 d5b y5 bus vss vdd dt_trim_steer
+
+* output diode at the full idrv, cascoded
+XNd nd ndg vss vss sg13_lv_nmos w=2.5u l=40u
+* The input cascode is 1.4x wider than the output one. The output cascode sits at a far larger
+* V_DS, which lowers its V_GS, so the wider input cascode puts nd at the output copy's drain.
+XNdc bus busg nd vss sg13_lv_nmos w=2.8u l=8u
+XLd2 ndg pdb nd vss sg13_lv_nmos w=0.15u l=0.13u
+XLdc busg pdb bus vss sg13_lv_nmos w=0.15u l=0.13u
+
+* output copy into the ring's drive diode
+XNo no ndg vss vss sg13_lv_nmos w=2.5u l=40u
+XNoc noc busg no vss sg13_lv_nmos w=2u l=8u
+* w=1u: passes idrv at slow, 1.08 V; its gate tunnelling adds to idrv at fast
+XSo idrv pd noc vdd sg13_lv_pmos w=1u l=0.13u
 .ends

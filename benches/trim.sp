@@ -1,0 +1,100 @@
+trim -- dt_trim on its own generators: summing diode, leg V_SD and gain at codes 0, 32, 63
+* Printed for each supply (corner, vdd_min, vdd_max) and code:
+*   vsd_ut          the summing diode's V_SD over UT
+*   dv_fixed_mv, dv_b0_mv .. dv_b5_mv   each leg's V_SD minus the diode's
+*   gain_err_pct    idrv/I_ref against (38 + code)/63
+*   iref_na, idrv_na, and the headroom of the cascodes beyond 4 UT (hr_*_mv)
+* I_ref is read through the zero-volt source Vref inside dt_trim, in series with the summing
+* diode's sink; idrv through Vo, in the testbench's own wiring.
+.csparam vnom={vdd}
+.csparam vmin={vdd_min}
+.csparam vmax={vdd_max}
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vd0 d0 0 0
+Vd1 d1 0 0
+Vd2 d2 0 0
+Vd3 d3 0 0
+Vd4 d4 0 0
+Vd5 d5 0 0
+Xptat vdd 0 pd vbp_ptat vbn_ptat dt_ptat
+Xvth vdd 0 pd vbp_vth dt_vthref
+Xtrim vdd 0 pd vbp_vth vbp_ptat vbn_ptat d0 d1 d2 d3 d4 d5 idrv dt_trim
+
+* the ring's drive diode
+Vo idrv ring 0
+XMD ring ring vdd vdd sg13_lv_pmos w=1u l=5u
+
+* the run's temperature, for UT
+Bt temp 0 V=temper
+Rt temp 0 1meg
+
+* the generators' started state
+.nodeset v(xvth.x)=0.28 v(xvth.y)=0.4 v(vbp_vth)={vdd-0.42} v(xvth.s)=0
++ v(vbp_ptat)={vdd-0.33} v(vbn_ptat)=0.18 v(xptat.kn)={vdd}
+
+.option method=gear reltol=1e-4 chgtol=1e-16
+
+.control
+foreach vs $&vnom $&vmin $&vmax
+  alter vdd dc = $vs
+  foreach c 0 32 63
+    let lo = 0
+    let hi = 0
+    if $c > 0
+      let hi = $vs
+    end
+    if $c > 32
+      let lo = $vs
+    end
+    alter vd0 dc = $&lo
+    alter vd1 dc = $&lo
+    alter vd2 dc = $&lo
+    alter vd3 dc = $&lo
+    alter vd4 dc = $&lo
+    alter vd5 dc = $&hi
+    op
+    let ut = 8.617333e-5*(v(temp)+273.15)
+    let vsd = v(vdd) - v(xtrim.sd)
+    let vsd_ut = vsd/ut
+    let dv_fixed_mv = 1e3*(v(vdd) - v(xtrim.xf) - vsd)
+    let dv_b0_mv = 1e3*(v(vdd) - v(xtrim.x0) - vsd)
+    let dv_b1_mv = 1e3*(v(vdd) - v(xtrim.x1) - vsd)
+    let dv_b2_mv = 1e3*(v(vdd) - v(xtrim.x2) - vsd)
+    let dv_b3_mv = 1e3*(v(vdd) - v(xtrim.x3) - vsd)
+    let dv_b4_mv = 1e3*(v(vdd) - v(xtrim.x4) - vsd)
+    let dv_b5_mv = 1e3*(v(vdd) - v(xtrim.x5) - vsd)
+    let iref_na = 1e9*i(v.xtrim.vref)
+    let idrv_na = -1e9*i(vo)
+    let gain_err_pct = 100*(idrv_na/iref_na/((38 + $c)/63) - 1)
+    let hr_legcas_mv = 1e3*(v(xtrim.s5) - v(xtrim.y5) - 4*ut)
+    let hr_fixcas_mv = 1e3*(v(xtrim.sf) - v(xtrim.bus) - 4*ut)
+    let hr_refcas_mv = 1e3*(v(xtrim.nbc) - v(xtrim.nb) - 4*ut)
+    let hr_outcas_mv = 1e3*(v(idrv) - v(xtrim.no) - 4*ut)
+    let hr_vth_mv = 1e3*(v(vdd) - v(xtrim.pv) - 4*ut)
+    let hr_refdiode_mv = 1e3*(v(xtrim.na) - 4*ut)
+    let hr_outdiode_mv = 1e3*(v(xtrim.nd) - 4*ut)
+    echo "point: vdd $vs code $c"
+    echo "vsd_ut = $&vsd_ut"
+    echo "dv_fixed_mv = $&dv_fixed_mv"
+    echo "dv_b0_mv = $&dv_b0_mv"
+    echo "dv_b1_mv = $&dv_b1_mv"
+    echo "dv_b2_mv = $&dv_b2_mv"
+    echo "dv_b3_mv = $&dv_b3_mv"
+    echo "dv_b4_mv = $&dv_b4_mv"
+    echo "dv_b5_mv = $&dv_b5_mv"
+    echo "iref_na = $&iref_na"
+    echo "idrv_na = $&idrv_na"
+    echo "gain_err_pct = $&gain_err_pct"
+    echo "hr_legcas_mv = $&hr_legcas_mv"
+    echo "hr_fixcas_mv = $&hr_fixcas_mv"
+    echo "hr_refcas_mv = $&hr_refcas_mv"
+    echo "hr_outcas_mv = $&hr_outcas_mv"
+    echo "hr_vth_mv = $&hr_vth_mv"
+    echo "hr_refdiode_mv = $&hr_refdiode_mv"
+    echo "hr_outdiode_mv = $&hr_outdiode_mv"
+  end
+end
+.endc
+.end
