@@ -132,6 +132,35 @@ frequency over whole periods from 25 to 60 us (drytick.measure); own decks.
 - The first start-up decks: an ideal current sink on idrv with no compliance dragged the node far
   below ground while vdd was low. Fix: a smooth 0.1 V compliance on the bench's sink.
 
+## PMOS trim array, first cut (dt_trim)
+Figures from `signoff sim signoff/drytick.toml trim --corner C` (codes 0, 32 and 63 at the
+corner's vdd, vdd_min and vdd_max) unless named; the intermediate sizes were tried in copies of
+that deck with the cell's sizes changed.
+- A separate cascode-bias replica (8 PMOS units as a diode, a PMOS cascode diode, an NMOS sink
+  from the reference diode's gate) put every leg's V_SD 33-35 mV above the summing diode's at fast
+  and 14-56 mV below it at slow; the gain error reached +4.2% (fast) and -6.0% (slow, code 63,
+  1.08 V). Cause: the replica's NMOS sink ran at a V_DS near 1 V against the reference diode's
+  0.16 V and carried about 1.6x its share at fast (drain-induced lowering of the lv NMOS), and at
+  slow its PMOS power-down switch, at a source voltage of 0.46 V, starved the replica. Fix: the
+  summing branch's own cascode, diode-connected and scaled to 63 units, biases the leg cascodes,
+  so the bias sits at the legs' current density by construction (legs within 0.7 mV of the diode).
+- With cascode units of w=1u l=1u the legs carried 1.1% more than their share at fast, 80 C,
+  and the error grew with the cascodes' width (0.7% at w=0.5u, 2.1% at w=2u). Cause: gate-drain
+  tunnelling of the PMOS cascodes, whose gate line sits ~0.8 V above their drains at fast; the
+  current leaves the summing branch and enters the legs. A wide cascode diode also fell below
+  4 UT at fast. Fix: cascode units of w=0.3u l=1.2u (W/L 1/4, 0.36 um^2).
+- The output copy carried 1.3% more than its diode at fast, code 0. Causes: the output cascode,
+  at ~0.9 V of V_DS against the diode-connected input cascode's ~0.1 V, needs ~13 mV less V_GS,
+  so the output device ran at a higher V_DS than the output diode (~4.4 UT there); and 0.18 nA of
+  gate tunnelling in a w=4u output power-down switch flowed from idrv into pd. Fix: the input
+  cascode 1.4x wider than the output one (w=2.8u against 2u, l=8u), the switch w=1u.
+- A w=0.5u output power-down switch gave -5.7% at slow, 1.08 V, code 63. Cause: its source, the
+  ring diode's node, sits at ~0.55 V there, too little V_SG to pass 160 nA. Fix: w=1u.
+- Not met yet: at slow, 1.08 V the reference sink's cascode has 61 mV of V_DS (4 UT is 90 mV),
+  and at code 63 the leg cascodes have about 110 mV. The stack from vdd (PMOS diode, PMOS cascode
+  diode held at 4 UT at fast, NMOS cascode, NMOS unit at W/L 1/16) does not fit in 1.08 V at ss,
+  -10 C. The gain stays within 0.5% there because the units below the cascodes stay saturated.
+
 ## Whole-macro transients too slow for CI
 - Seen: 60 us of the whole macro took ~165 s (typ, 8 cores loaded), so the 1.45 ms start-up deck
   would take ~65 min a corner.
