@@ -1,16 +1,14 @@
 trim -- dt_trim on its own generators: summing diode, leg V_SD and gain at codes 0, 32, 63
-* Printed for each supply (corner, vdd_min, vdd_max) and code:
-*   vsd_ut          the summing diode's V_SD over UT
-*   dv_fixed_mv, dv_b0_mv .. dv_b5_mv   each leg's V_SD minus the diode's
-*   gain_err_pct    idrv/I_ref against (38 + code)/63
-*   iref_na, idrv_na, and the headroom of the cascodes beyond 4 UT (hr_*_mv)
-* I_ref is read through the zero-volt source Vref inside dt_trim, in series with the summing
-* diode's sink; idrv through Vo, in the testbench's own wiring.
+* I_ref is read through Vref, a zero-volt source in series with the summing diode's sink inside
+* dt_trim; idrv through Vo in the testbench's own wiring. The hr_ figures are each cascode's or
+* diode's V_DS beyond 4 UT.
 .csparam vnom={vdd}
 .csparam vmin={vdd_min}
 .csparam vmax={vdd_max}
 
 Vdd vdd 0 {vdd}
+* dt_trim's own supply, for its current
+Vdt vddt 0 {vdd}
 Vpd pd 0 0
 Vd0 d0 0 0
 Vd1 d1 0 0
@@ -20,7 +18,7 @@ Vd4 d4 0 0
 Vd5 d5 0 0
 Xptat vdd 0 pd vbp_ptat vbn_ptat dt_ptat
 Xvth vdd 0 pd vbp_vth dt_vthref
-Xtrim vdd 0 pd vbp_vth vbp_ptat vbn_ptat d0 d1 d2 d3 d4 d5 idrv dt_trim
+Xtrim vddt 0 pd vbp_vth vbp_ptat vbn_ptat d0 d1 d2 d3 d4 d5 idrv dt_trim
 
 * the ring's drive diode
 Vo idrv ring 0
@@ -39,6 +37,7 @@ Rt temp 0 1meg
 .control
 foreach vs $&vnom $&vmin $&vmax
   alter vdd dc = $vs
+  alter vdt dc = $vs
   foreach c 0 32 63
     let lo = 0
     let hi = 0
@@ -67,9 +66,10 @@ foreach vs $&vnom $&vmin $&vmax
     let dv_b5_mv = 1e3*(v(vdd) - v(xtrim.x5) - vsd)
     let iref_na = 1e9*i(v.xtrim.vref)
     let idrv_na = -1e9*i(vo)
+    let idd_na = -1e9*i(vdt)
     let gain_err_pct = 100*(idrv_na/iref_na/((38 + $c)/63) - 1)
-    let hr_legcas_mv = 1e3*(v(xtrim.s5) - v(xtrim.y5) - 4*ut)
-    let hr_fixcas_mv = 1e3*(v(xtrim.sf) - v(xtrim.bus) - 4*ut)
+    let hr_legcas_mv = 1e3*(v(xtrim.x5) - v(xtrim.y5) - 4*ut)
+    let hr_fixcas_mv = 1e3*(v(xtrim.xf) - v(xtrim.bus) - 4*ut)
     let hr_refcas_mv = 1e3*(v(xtrim.nbc) - v(xtrim.nb) - 4*ut)
     let hr_outcas_mv = 1e3*(v(idrv) - v(xtrim.no) - 4*ut)
     let hr_vth_mv = 1e3*(v(vdd) - v(xtrim.pv) - 4*ut)
@@ -86,6 +86,7 @@ foreach vs $&vnom $&vmin $&vmax
     echo "dv_b5_mv = $&dv_b5_mv"
     echo "iref_na = $&iref_na"
     echo "idrv_na = $&idrv_na"
+    echo "idd_na = $&idd_na"
     echo "gain_err_pct = $&gain_err_pct"
     echo "hr_legcas_mv = $&hr_legcas_mv"
     echo "hr_fixcas_mv = $&hr_fixcas_mv"

@@ -1,22 +1,22 @@
 * dt_trim: 6-bit trim mirror, idrv = I_ref * (38 + code) / 63
 
-* bit steering, leg to the output bus while d is high, else to vss
+* bit steering, leg to the output bus while d is high, else to the dump
 * The two switches can both be off for the inverter's delay at a code step. The leg's own drain
 * node then takes the leg's charge for that time, and its cascode keeps the gate line still.
-.subckt dt_trim_steer d db leg bus vss vdd
+.subckt dt_trim_steer d db leg bus dump vdd
 XSon bus db leg vdd sg13_lv_pmos w=1u l=0.13u
-XSdump vss d leg vdd sg13_lv_pmos w=1u l=0.13u
+XSdump dump d leg vdd sg13_lv_pmos w=1u l=0.13u
 .ends
 
 .subckt dt_trim vdd vss pd vbp_vth vbp_ptat vbn_ptat d0 d1 d2 d3 d4 d5 idrv
 
 * power-down inverter
-XIpp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XIpp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=1u
 * minimum area: pd tunnels into this gate in power-down
 XIpn pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * code inverters, supply opened in power-down
-XSc vc pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XSc vc pd vdd vdd sg13_lv_pmos w=0.3u l=1u
 XI0p d0b d0 vc vdd sg13_lv_pmos w=0.3u l=0.13u
 XI0n d0b d0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XI1p d1b d1 vc vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -32,7 +32,7 @@ XI5n d5b d5 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * threshold current copy, the loop's unit
 XPv pv vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
-XSv nac pd pv vdd sg13_lv_pmos w=0.5u l=0.13u
+XSv nac pd pv vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * reference diode, cascoded
 * l=40u: 100 um^2 for matching, W/L 1/16 keeps 4 UT at fast
@@ -51,54 +51,55 @@ XNs2 na vbn_ptat ns vss sg13_lv_nmos w=1u l=8u
 XNb nb nag vss vss sg13_lv_nmos w=2.5u l=40u
 XNbc nbc nacg nb vss sg13_lv_nmos w=2u l=8u
 * Vref only reads I_ref for the trim testbench.
-Vref vcp nbc 0
+Vref vcp vs 0
+* The sink is opened in power-down, or the cascodes' gate tunnelling would flow through it. NMOS,
+* because vcp sits too low at slow for a PMOS switch; minimum area, gate at pdb.
+XSb vs pdb nbc vss sg13_lv_nmos w=0.15u l=0.13u
 
 * summing diode, 63 units
 XPd sd vg vdd vdd sg13_lv_pmos w=63u l=4u ng=63
 XLd vg pd sd vdd sg13_lv_pmos w=0.5u l=0.13u
-XSd sd pd sc vdd sg13_lv_pmos w=31.5u l=0.13u ng=63
+XSd sd pd sc vdd sg13_lv_pmos w=1u l=0.3u
 * The summing branch's own cascode, diode-connected at the legs' current density, biases every
 * leg cascode. A replica fed through an NMOS copy misses that density at fast.
 * w=0.3u l=1.2u a unit: saturated at fast, and little gate-drain tunnelling into the legs
 XCd vcp vcp sc vdd sg13_lv_pmos w=18.9u l=1.2u ng=63
 
-* legs: unit mirror, power-down switch and cascode, all scaled with the units
+* legs: unit mirror and cascode, scaled with the units
 XPf xf vg vdd vdd sg13_lv_pmos w=38u l=4u ng=38
-XSf xf pd sf vdd sg13_lv_pmos w=19u l=0.13u ng=38
-XCf bus vcp sf vdd sg13_lv_pmos w=11.4u l=1.2u ng=38
+XCf bus vcp xf vdd sg13_lv_pmos w=11.4u l=1.2u ng=38
 XP0 x0 vg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-XS0 x0 pd s0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XC0 y0 vcp s0 vdd sg13_lv_pmos w=0.3u l=1.2u ng=1
+XC0 y0 vcp x0 vdd sg13_lv_pmos w=0.3u l=1.2u ng=1
 XP1 x1 vg vdd vdd sg13_lv_pmos w=2u l=4u ng=2
-XS1 x1 pd s1 vdd sg13_lv_pmos w=1u l=0.13u ng=2
-XC1 y1 vcp s1 vdd sg13_lv_pmos w=0.6u l=1.2u ng=2
+XC1 y1 vcp x1 vdd sg13_lv_pmos w=0.6u l=1.2u ng=2
 XP2 x2 vg vdd vdd sg13_lv_pmos w=4u l=4u ng=4
-XS2 x2 pd s2 vdd sg13_lv_pmos w=2u l=0.13u ng=4
-XC2 y2 vcp s2 vdd sg13_lv_pmos w=1.2u l=1.2u ng=4
+XC2 y2 vcp x2 vdd sg13_lv_pmos w=1.2u l=1.2u ng=4
 XP3 x3 vg vdd vdd sg13_lv_pmos w=8u l=4u ng=8
-XS3 x3 pd s3 vdd sg13_lv_pmos w=4u l=0.13u ng=8
-XC3 y3 vcp s3 vdd sg13_lv_pmos w=2.4u l=1.2u ng=8
+XC3 y3 vcp x3 vdd sg13_lv_pmos w=2.4u l=1.2u ng=8
 XP4 x4 vg vdd vdd sg13_lv_pmos w=16u l=4u ng=16
-XS4 x4 pd s4 vdd sg13_lv_pmos w=8u l=0.13u ng=16
-XC4 y4 vcp s4 vdd sg13_lv_pmos w=4.8u l=1.2u ng=16
+XC4 y4 vcp x4 vdd sg13_lv_pmos w=4.8u l=1.2u ng=16
 XP5 x5 vg vdd vdd sg13_lv_pmos w=32u l=4u ng=32
-XS5 x5 pd s5 vdd sg13_lv_pmos w=16u l=0.13u ng=32
-XC5 y5 vcp s5 vdd sg13_lv_pmos w=9.6u l=1.2u ng=32
+XC5 y5 vcp x5 vdd sg13_lv_pmos w=9.6u l=1.2u ng=32
 
-Xs0 d0 d0b y0 bus vss vdd dt_trim_steer
-Xs1 d1 d1b y1 bus vss vdd dt_trim_steer
-Xs2 d2 d2b y2 bus vss vdd dt_trim_steer
-Xs3 d3 d3b y3 bus vss vdd dt_trim_steer
-Xs4 d4 d4b y4 bus vss vdd dt_trim_steer
-Xs5 d5 d5b y5 bus vss vdd dt_trim_steer
+Xs0 d0 d0b y0 bus dump vdd dt_trim_steer
+Xs1 d1 d1b y1 bus dump vdd dt_trim_steer
+Xs2 d2 d2b y2 bus dump vdd dt_trim_steer
+Xs3 d3 d3b y3 bus dump vdd dt_trim_steer
+Xs4 d4 d4b y4 bus dump vdd dt_trim_steer
+Xs5 d5 d5b y5 bus dump vdd dt_trim_steer
+
+* common drains, opened in power-down
+* l=0.3u: off-leakage in power-down; w=2u still passes idrv at slow, 1.08 V
+XSbus nin pd bus vdd sg13_lv_pmos w=2u l=0.3u
+XSdc vss pd dump vdd sg13_lv_pmos w=1u l=0.3u
 
 * output diode at the full idrv, cascoded
 XNd nd ndg vss vss sg13_lv_nmos w=2.5u l=40u
 * The input cascode is 1.4x wider than the output one. The output cascode sits at a far larger
 * V_DS, which lowers its V_GS, so the wider input cascode puts nd at the output copy's drain.
-XNdc bus busg nd vss sg13_lv_nmos w=2.8u l=8u
+XNdc nin busg nd vss sg13_lv_nmos w=2.8u l=8u
 XLd2 ndg pdb nd vss sg13_lv_nmos w=0.15u l=0.13u
-XLdc busg pdb bus vss sg13_lv_nmos w=0.15u l=0.13u
+XLdc busg pdb nin vss sg13_lv_nmos w=0.15u l=0.13u
 
 * output copy into the ring's drive diode
 XNo no ndg vss vss sg13_lv_nmos w=2.5u l=40u
