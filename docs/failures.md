@@ -143,7 +143,7 @@ that deck with the cell's sizes changed.
   0.16 V and carried about 1.6x its share at fast (drain-induced lowering of the lv NMOS), and at
   slow its PMOS power-down switch, at a source voltage of 0.46 V, starved the replica. Fix: the
   summing branch's own cascode, diode-connected and scaled to 63 units, biases the leg cascodes,
-  so the bias sits at the legs' current density by construction (legs within 0.7 mV of the diode).
+  so the bias sits at the legs' current density by construction (legs within 1.3 mV of the diode).
 - With cascode units of w=1u l=1u the legs carried 1.1% more than their share at fast, 80 C,
   and the error grew with the cascodes' width (0.7% at w=0.5u, 2.1% at w=2u). Cause: gate-drain
   tunnelling of the PMOS cascodes, whose gate line sits ~0.8 V above their drains at fast; the
@@ -156,8 +156,19 @@ that deck with the cell's sizes changed.
   cascode 1.4x wider than the output one (w=2.8u against 2u, l=8u), the switch w=1u.
 - A w=0.5u output power-down switch gave -5.7% at slow, 1.08 V, code 63. Cause: its source, the
   ring diode's node, sits at ~0.55 V there, too little V_SG to pass 160 nA. Fix: w=1u.
-- Not met yet: at slow, 1.08 V the reference sink's cascode has 61 mV of V_DS (4 UT is 90 mV),
-  and at code 63 the leg cascodes have about 110 mV. The stack from vdd (PMOS diode, PMOS cascode
+- Power-down current at fast, 80 C, from a designer's transient of dt_ptat, dt_vthref and dt_trim
+  (the trim block on its own vdd and pd sources, pd high from 20 us, averaged over 60-70 us), and
+  from `signoff sim signoff/drytick.toml power --corner fast`. With a PMOS power-down switch in every leg and in the summing branch (w=0.5u l=0.13u
+  a unit, 82 um in all) the block drew 61 nA from vdd, and the power bench at fast gave pd_na
+  82.1 nA against 60.7 nA with the previous dt_trim. Cause: off-current of short, wide lv PMOS.
+  At w=0.15u l=1u a unit it was still 6.8 nA. With common drain switches instead it rose to
+  12.1 nA: the reference sink, its gate line floating at its last voltage, pulled the cascode
+  gate line low, and the cascodes' gate tunnelling (channel near vdd, gate ~1 V lower) flowed
+  through it. Fix: common drain switches (l=0.3u) and a sink opened by a minimum NMOS (gate pdb):
+  2.7 nA from vdd, 0.04 nA from pd and ~0.1 nA from the code pins. A PMOS there starved I_ref to
+  24-30 nA at slow, 1.08 V, because the cascode gate line sits at ~0.35 V.
+- Not met yet: at slow, 1.08 V the reference sink's cascode has ~59 mV of V_DS (4 UT is 90 mV),
+  and at code 63 the leg cascodes have ~107 mV. The stack from vdd (PMOS diode, PMOS cascode
   diode held at 4 UT at fast, NMOS cascode, NMOS unit at W/L 1/16) does not fit in 1.08 V at ss,
   -10 C. The gain stays within 0.5% there because the units below the cascodes stay saturated.
 
