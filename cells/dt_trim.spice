@@ -43,7 +43,7 @@ XLa nag pdb na vss sg13_lv_nmos w=0.15u l=0.13u
 XLac nacg pdb nac vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ptat share out of the reference diode, I_ptat/2
-* two of dt_ptat's units in series
+* two of dt_ptat's units in series; vbp_ptat, for an added share, is not used
 XNs1 ns vbn_ptat vss vss sg13_lv_nmos w=1u l=8u
 XNs2 na vbn_ptat ns vss sg13_lv_nmos w=1u l=8u
 
