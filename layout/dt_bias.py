@@ -43,7 +43,7 @@ PLACEMENT = {
         "xcy": (2, 1), "xcs": (2, 2), "xrzy": (2, 3),
         "xmr": (3, 1), "xm3": (3, 2),
         "xmsen": (4, 1), "xmsen2": (4, 2), "xmku": (4, 3),
-        "xcly": (4, 4), "xmin": (4, 5), "xmin1": (4, 6),
+        "xcly": (4, 4), "xmin": (4, 5),
         # loop mirror: xp2 between xp1 and xp3, all of one orientation
         "xp1": (5, 1), "xp2": (5, 2), "xp3": (5, 3),
         "xs1": (5, 4), "xs2": (5, 5), "xs3": (5, 6), "xmip": (5, 7), "xmpre": (5, 8), "xsku": (5, 9),
