@@ -1,8 +1,12 @@
-* dt_analog: Drytick's whole analog macro (the architecture, "Blocks and ports"):
-* the bias core, the starved ring and the restoring buffer.
-* Ports: vdd vss pd d0 d1 d2 d3 d4 d5 clk
+* dt_analog: the whole analog macro
 .subckt dt_analog vdd vss pd d0 d1 d2 d3 d4 d5 clk
 Xbias vdd vss pd d0 d1 d2 d3 d4 d5 idrv dt_bias
 Xring vdd vss pd idrv osc dt_ring
 Xbuf vdd vss pd osc clk dt_buf
+
+* wire estimates at ~0.1 fF/um: idrv ~100 um from the trim array to the ring, osc ~30 um,
+* clk ~100 um to the calibration logic
+Cw_idrv idrv vss 10f
+Cw_osc osc vss 3f
+Cw_clk clk vss 10f
 .ends

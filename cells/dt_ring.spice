@@ -20,6 +20,8 @@ XMR r xin vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * load capacitor, ~0.14 pF: calibrated codes fall near 15 (fast) to 37 (slow)
 XC r vss cap_cmim w=9.6u l=9.6u
+* wire estimate, ~20 um inside the stage
+Cw_r r vss 2f
 
 * trip sensor
 * MN has the threshold reference's size and current density, so V_trip tracks V_GS(Mr) over

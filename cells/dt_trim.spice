@@ -106,4 +106,6 @@ XNo no ndg vss vss sg13_lv_nmos w=2.5u l=40u
 XNoc noc busg no vss sg13_lv_nmos w=2u l=8u
 * w=1u: passes idrv at slow, 1.08 V; its gate tunnelling adds to idrv at fast
 XSo idrv pd noc vdd sg13_lv_pmos w=1u l=0.13u
+* wire estimate: the gate line runs ~150 um across the unit array
+Cw_vg vg vss 15f
 .ends

@@ -1,0 +1,169 @@
+Design review
+=============
+
+Each finding of the reviews of Drytick's plan and first cut, with its failing case, its
+severity, the fix (or the reason for none) and the test or run that covers it. R1-R8 come from
+the review of the architecture, S1-S2 from the second review of the plan, L1-L8 from the review
+of the first cut, M1-M5 from the review of the revised plan and P1-P4 from the review of the PMOS
+trim array. Results name their run: ``signoff sim signoff/drytick.toml BENCH --corner C`` for
+single benches, "CI" for ``bash .ci/run`` on a clean clone of the commit that carries this page.
+A result marked pending is on signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test and latest result
+   * - R1
+     - Trim gate line grounded in power-down recharges from I_ref in ~48 us, so wake and cold
+       start fail; gate-side switching disturbs the line at every code step.
+     - high
+     - Drain-side steering only, lines float in power-down, unit sigma from the accuracy budget,
+       wake boost.
+     - wake from every line at its rail at codes 4 and 59; codestep (32, 16, 24) with a goal of
+       15 us; core_start on the drawn generators. Pending: wake boost, unit sigma <= 3%.
+   * - R2
+     - The ring's fall is contention-limited; a small PTAT share leaves ~-1,300 ppm/K.
+     - high
+     - The overdrive term in the equation, a PTAT share sized against it, R_v and R_p both rppd.
+     - ring (T*I/(5*C_L*V_GS) - 1 at -10, 27, 80 C and over the supply); tempco. Pending: model
+       agreement at codes 4, 25, 59.
+   * - R3
+     - Start-ups fight the power-down clamps: ungated kick in power-down, or no kick on release.
+     - high
+     - Series switch off in PD, sense held at "not started" in PD, residual <= 2 nA.
+     - bias_start from PD release and a 1 us ramp at three corners with the residuals; the
+       planted fault ptat_kick_polarity.
+   * - R4
+     - Reset while CLK is stopped; random flop states hidden by two-state simulation; the
+       counter wraps.
+     - high
+     - Asynchronous reset released through synchronisers, PD resets the search only, saturating
+       counter.
+     - logic (Icarus reset test, CLK held at 0); ``make sim-randinit``. Pending: the logic bench.
+   * - R5
+     - A missed window costs 215 us, more than the cold-start margin.
+     - high
+     - Armed-time budget <= 100 us, first WIN at 120 us, a pulse high at arming skipped.
+     - startup prints armed_us, armed_slack_us, windows_used, f_win1_err_pct and code.
+   * - R6
+     - The trim-range rule had no margin and nothing showed the code.
+     - medium
+     - Codes 4..59 at every corner and at 3 sigma.
+     - startup, trim_mc and the forced searches print the code; a search ending at code 0 or
+       63 gives no figure. Pending: the code histogram of ``make yield``.
+   * - R7
+     - bias_start timed from the start of a 50 us ramp cannot meet 15 us.
+     - medium
+     - PD release and a 1 us ramp timed; the 50 us ramp printed apart.
+     - bias_start (ptat_ramp50_us, vth_ramp50_us printed, not judged).
+   * - R8
+     - No CI time budget.
+     - medium
+     - Only startup runs real windows; forced searches; short benches for faults.
+     - ``python3 -m drytick.benchtime`` after every CI run (wall and CPU time of every run
+       folder); ci_time pending.
+   * - S1
+     - EN held high through PD restarts a search.
+     - medium
+     - Only RST_N resets the EN and WIN synchronisers and their edge flops.
+     - Rule in rtl/dt_cal.sv. Pending: the logic-bench case.
+   * - S2
+     - No whole-macro run with the extracted core.
+     - high
+     - startup on the extracted dt_bias.
+     - Pending: the trim mirror is not drawn yet.
+   * - L1
+     - At ff, 1.32 V, 80 C the NMOS summing diode sits at 0.3 UT and idrv spans 1.31x instead
+       of 2.66x.
+     - high
+     - PMOS unit array, cascoded NMOS copies, a cascode for each leg biased from the summing
+       branch, PMOS steering.
+     - trim at codes 0, 32, 63, at vdd, vdd_min and vdd_max, with its goal of +-1% on the gain.
+   * - L2
+     - The subtracted PTAT share compensated L1, not the ring.
+     - high
+     - Share re-sized from the no-share residual at codes 10, 30, 50, built from dt_ptat's unit.
+     - tempco. Pending: the residual at three codes and the re-sized share.
+   * - L3
+     - Power-down current counted at vdd only; pd-gated NMOS tunnel from the pd pin.
+     - high
+     - Every pin counted; pd gates on NMOS of minimum area; l=0.13u where an off NMOS must leak
+       least.
+     - power.pd_na from vdd, pd and the code pins at fast.
+   * - L4
+     - Figures taken from a search saturated at code 0; wake held one code.
+     - medium
+     - A search ending at code 0 or 63 exits non-zero with the reason; wake at codes 4 and 59.
+     - trim_mc, tempco, supply; wake.t_settle_us at both codes.
+   * - L5
+     - Mismatch seen at typ only; unit sigma 5.8%.
+     - medium
+     - Unit sigma <= 3%, the 31 -> 32 step printed, ``make mc`` at slow and fast.
+     - Pending: the step and the drifts in trim_mc, ``make mc``, unit sigma.
+   * - L6
+     - No wire loads in the schematics.
+     - medium
+     - Estimated wire capacitance on every inter-block net and long inner net.
+     - The levels dt_bias and dt_analog and the cells carry them, each commented as an estimate.
+   * - L7
+     - A whole CI run took 79 minutes and 320 core-minutes on 8 cores.
+     - medium
+     - ``set xtrtol=7``; forced searches in one paused transient; shorter windows; fewer trim
+       devices. Looser tolerances stop gear at dt_ptat's node da (reltol 3e-4: "timestep too
+       small" at 35-172 us), so they are not used.
+     - ``python3 -m drytick.benchtime``; ci_time pending with the measured figures.
+   * - L8
+     - Long summaries, history and figures in comments; one ring stage written five times.
+     - low
+     - A ring stage subcircuit; short comments; history in doc/failures.md; this table.
+     - Read through the cells and benches.
+   * - M1
+     - No NMOS fix saturates the summing diode at fast.
+     - high
+     - PMOS summing diode and units.
+     - trim prints the diode's V_SD/UT and the gain at every corner.
+   * - M2
+     - Larger units break wake without the wake boost.
+     - high
+     - The boost comes with the larger units.
+     - Pending: wake boost and larger units; wake and codestep at three corners.
+   * - M3
+     - One interleaved core layout and listed leaf cells exclude each other.
+     - high
+     - Three drawn leaves, each with its own matching.
+     - signoff/dt_bias.toml (drc, lvs, pex on dt_ptat and dt_vthref). Pending: dt_trim.
+   * - M4
+     - CI within 30 minutes is out of reach with the locked rows.
+     - high
+     - At most 60 minutes on 8 cores and 200 core-minutes, each bench's times recorded.
+     - ci_time pending with the measured figures.
+   * - M5
+     - The planted model fault was too small to be caught.
+     - medium
+     - The model uses the designed gain; the fault is the fixed leg drawn with 34 units.
+     - Pending: the model bench.
+   * - P1
+     - Uncascoded NMOS copies follow VDD by 10-19%.
+     - high
+     - Both NMOS pairs cascoded; the idrv diode near W/L 1/16.
+     - trim at vdd_min and vdd_max at every corner.
+   * - P2
+     - One shared cascode misses the diode's V_SD at the code ends.
+     - high
+     - A cascode for each leg, scaled with its units, biased from the summing branch.
+     - trim prints each leg's V_SD against the diode's (dv_*_mv), within +-10 mV.
+   * - P3
+     - An NMOS copy of vbn_ptat into the summing node follows the supply.
+     - medium
+     - The share taken at the drain of the NMOS diode that carries I_vth.
+     - trim and supply at every corner.
+   * - P4
+     - Mismatch of 1:1 NMOS pairs drifts with temperature.
+     - high
+     - Each device of both pairs 100 um^2; PMOS steering switches.
+     - Pending: the held-code drift of each trim_mc sample at -10 and 80 C.
