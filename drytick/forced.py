@@ -30,6 +30,9 @@ T_CHUNK = 2e-6            # the transient is resumed in steps of this until enou
 T_GIVE_UP = 60e-6         # no clock for this long after a step: the run has failed
 T_MAX = 2e-3              # the transient's nominal end, never reached
 
+# the mid-range carry step of each mismatch sample (review L5)
+STEP_CODES = (31, 32)
+
 # review R1's code step, settled to 0.5%
 CODE_STEPS = (32, 16, 24)
 CODE_STEP_PERIODS = 5
@@ -179,9 +182,10 @@ def frequency_at(code: int, vsup: float, temp: float | None = None) -> float:
         s.close()
 
 
-def search(vsup: float, temp: float | None = None) -> tuple[int, float, list]:
-    """The six trials at forced codes in one transient, replayed by the logic's count rule;
-    returns (code, f(code), trials)."""
+def search(vsup: float, temp: float | None = None,
+           extra: tuple[int, ...] = ()) -> tuple[int, float, list, dict[int, float]]:
+    """The six trials at forced codes in one transient, replayed by the logic's count rule,
+    then the extra codes in the same transient; returns (code, f(code), trials, f by code)."""
     first = 1 << (model.N_BITS - 1)
     s = Session(first, vsup, temp, f"search_v{vsup:.3f}_t{'corner' if temp is None else temp}")
     cache: dict[int, float] = {}
@@ -193,7 +197,10 @@ def search(vsup: float, temp: float | None = None) -> tuple[int, float, list]:
 
     try:
         code, trials = model.replay_search(f_of)
-        return code, f_of(code), trials
+        f_code = f_of(code)
+        for c in extra:
+            f_of(c)
+        return code, f_code, trials, cache
     finally:
         s.close()
 
@@ -237,7 +244,8 @@ def main(argv: list[str]) -> int:
             print(f"tempco runs at the typical corner only, not at {os.environ.get('SIGNOFF_CORNER')}",
                   file=sys.stderr)
             return 1
-        code, f, trials = search(vdd, 27.0 if what == "tempco" else None)
+        extra = STEP_CODES if what == "search" else ()
+        code, f, trials, f_by_code = search(vdd, 27.0 if what == "tempco" else None, extra)
         for trial, ft, n, kept in trials:
             print(f"trial {trial:2d}: {ft / 1e3:8.3f} kHz, count {n}, {'kept' if kept else 'cleared'}",
                   file=sys.stderr)
@@ -249,6 +257,10 @@ def main(argv: list[str]) -> int:
         lines.append(fmt("f_khz", f / 1e3))
         if what == "search":
             lines.append(fmt("freq_err_pct", (f / model.F_TARGET - 1) * 100))
+            # the mid-range carry step in units of its nominal size, 1 / (38 + 31)
+            lo, hi = STEP_CODES
+            lsb = model.gain(hi) / model.gain(lo) - 1
+            lines.append(fmt("step_31_32_lsb", (f_by_code[hi] / f_by_code[lo] - 1) / lsb))
         elif what == "tempco":
             temps = (-10.0, 80.0)
             with ThreadPoolExecutor(max_workers=2) as ex:     # two ngspice runs of one thread
