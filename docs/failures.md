@@ -171,6 +171,13 @@ that deck with the cell's sizes changed.
   and at code 63 the leg cascodes have ~107 mV. The stack from vdd (PMOS diode, PMOS cascode
   diode held at 4 UT at fast, NMOS cascode, NMOS unit at W/L 1/16) does not fit in 1.08 V at ss,
   -10 C. The gain stays within 0.5% there because the units below the cascodes stay saturated.
+- With the PMOS array the subtracted PTAT share makes the held-code drift worse. Forced-code
+  transients at typ, 1.2 V (drytick.forced.frequency_at on the typical supply run's header and
+  netlist) gave at codes 10, 30 and 50, from 27 C: -6.6%, -8.3% and -9.6% at 80 C and +3.3%,
+  +4.5% and +5.3% at -10 C with I_ptat/2 subtracted, and -1.8%, -3.7% and -5.0% at 80 C and
+  +0.7%, +1.9% and +2.7% at -10 C with the share device removed. Cause: the old sign compensated
+  the NMOS array's own hot-end error, which the PMOS array no longer has. Fix (pending): an added
+  share through a PMOS copy of vbp_ptat, about I_ptat/2 by a linear estimate from these runs.
 
 ## Whole-macro transients too slow for CI
 - Seen: 60 us of the whole macro took ~165 s (typ, 8 cores loaded), so the 1.45 ms start-up deck
