@@ -175,7 +175,7 @@ that deck with the cell's sizes changed.
   transients at typ, 1.2 V (drytick.forced.frequency_at on the typical supply run's header and
   netlist) gave at codes 10, 30 and 50, from 27 C: -6.6%, -8.3% and -9.6% at 80 C and +3.3%,
   +4.5% and +5.3% at -10 C with I_ptat/2 subtracted, and -1.8%, -3.7% and -5.0% at 80 C and
-  +0.7%, +1.9% and +2.7% at -10 C with the share device removed. Cause: the old sign compensated
+  +0.7%, +1.9% and +2.7% at -10 C with the share device removed. Likely cause: the old sign offset
   the NMOS array's own hot-end error, which the PMOS array no longer has. Fix (pending): an added
   share through a PMOS copy of vbp_ptat, about I_ptat/2 by a linear estimate from these runs.
 
