@@ -42,10 +42,11 @@ XNac nac nacg na vss sg13_lv_nmos w=2u l=8u
 XLa nag pdb na vss sg13_lv_nmos w=0.15u l=0.13u
 XLac nacg pdb nac vss sg13_lv_nmos w=0.15u l=0.13u
 
-* ptat share out of the reference diode, I_ptat/2
-* two of dt_ptat's units in series; vbp_ptat, for an added share, is not used
-XNs1 ns vbn_ptat vss vss sg13_lv_nmos w=1u l=8u
-XNs2 na vbn_ptat ns vss sg13_lv_nmos w=1u l=8u
+* ptat share into the reference diode, I_ptat/2
+* two of dt_ptat's PMOS units in series; vbn_ptat, for a subtracted share, is not used
+XPs1 ps1 vbp_ptat vdd vdd sg13_lv_pmos w=1u l=4u
+XPs2 ps2 vbp_ptat ps1 vdd sg13_lv_pmos w=1u l=4u
+XSs na pd ps2 vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * reference sink
 XNb nb nag vss vss sg13_lv_nmos w=2.5u l=40u
@@ -94,18 +95,18 @@ XSbus nin pd bus vdd sg13_lv_pmos w=2u l=0.3u
 XSdc vss pd dump vdd sg13_lv_pmos w=1u l=0.3u
 
 * output diode at the full idrv, cascoded
-XNd nd ndg vss vss sg13_lv_nmos w=2.5u l=40u
+XNd nd ndg vss vss sg13_lv_nmos w=5u l=40u
 * The input cascode is 1.4x wider than the output one. The output cascode sits at a far larger
 * V_DS, which lowers its V_GS, so the wider input cascode puts nd at the output copy's drain.
-XNdc nin busg nd vss sg13_lv_nmos w=2.8u l=8u
+XNdc nin busg nd vss sg13_lv_nmos w=5.6u l=8u
 XLd2 ndg pdb nd vss sg13_lv_nmos w=0.15u l=0.13u
 XLdc busg pdb nin vss sg13_lv_nmos w=0.15u l=0.13u
 
 * output copy into the ring's drive diode
-XNo no ndg vss vss sg13_lv_nmos w=2.5u l=40u
-XNoc noc busg no vss sg13_lv_nmos w=2u l=8u
-* w=1u: passes idrv at slow, 1.08 V; its gate tunnelling adds to idrv at fast
-XSo idrv pd noc vdd sg13_lv_pmos w=1u l=0.13u
+XNo no ndg vss vss sg13_lv_nmos w=5u l=40u
+XNoc noc busg no vss sg13_lv_nmos w=4u l=8u
+* w=3u: passes the full idrv at slow, 1.08 V; its gate tunnelling adds to idrv at fast
+XSo idrv pd noc vdd sg13_lv_pmos w=3u l=0.13u
 * wire estimate: the gate line runs ~150 um across the unit array
 Cw_vg vg vss 15f
 .ends
