@@ -22,7 +22,8 @@ Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
 + v(xa.xbias.xtrim.nag)=0 v(xa.xbias.xtrim.nacg)=0 v(xa.xbias.xtrim.ndg)=0 v(xa.xbias.xtrim.busg)=0
 .save v(clk) v(pd)
 .control
-tran 20n 46u 0 50n
+* code 4 runs near 170 kHz at slow: long enough for ten edges after a slow wake
+tran 20n 72u 0 50n
 wrdata wake_c4.txt v(clk) v(pd)
 alterparam b0=1
 alterparam b1=1
@@ -31,7 +32,7 @@ alterparam b3=1
 alterparam b4=1
 alterparam b5=1
 reset
-tran 20n 46u 0 50n
+tran 20n 40u 0 50n
 wrdata wake_c59.txt v(clk) v(pd)
 rusage time > wake.usage
 .endc

@@ -95,16 +95,16 @@ XSbus nin pd bus vdd sg13_lv_pmos w=2u l=0.3u
 XSdc vss pd dump vdd sg13_lv_pmos w=1u l=0.3u
 
 * output diode at the full idrv, cascoded
-XNd nd ndg vss vss sg13_lv_nmos w=5u l=40u
+XNd nd ndg vss vss sg13_lv_nmos w=2.5u l=40u
 * The input cascode is 1.4x wider than the output one. The output cascode sits at a far larger
 * V_DS, which lowers its V_GS, so the wider input cascode puts nd at the output copy's drain.
-XNdc nin busg nd vss sg13_lv_nmos w=5.6u l=8u
+XNdc nin busg nd vss sg13_lv_nmos w=2.8u l=8u
 XLd2 ndg pdb nd vss sg13_lv_nmos w=0.15u l=0.13u
 XLdc busg pdb nin vss sg13_lv_nmos w=0.15u l=0.13u
 
 * output copy into the ring's drive diode
-XNo no ndg vss vss sg13_lv_nmos w=5u l=40u
-XNoc noc busg no vss sg13_lv_nmos w=4u l=8u
+XNo no ndg vss vss sg13_lv_nmos w=2.5u l=40u
+XNoc noc busg no vss sg13_lv_nmos w=2u l=8u
 * w=3u: passes the full idrv at slow, 1.08 V; its gate tunnelling adds to idrv at fast
 XSo idrv pd noc vdd sg13_lv_pmos w=3u l=0.13u
 * wire estimate: the gate line runs ~150 um across the unit array

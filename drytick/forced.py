@@ -25,7 +25,7 @@ from drytick.measure import TraceError, fmt
 ROOT = Path(__file__).resolve().parent.parent
 T_SETTLE = 15e-6          # from the 1 us ramp: the bias lines and ring settle well inside this
 N_SKIP = 1                # the whole period after a code step is left out: a ramp may straddle the step
-N_MEAS = 3                # whole periods measured at each code
+N_MEAS = 2                # whole periods measured at each code
 T_CHUNK = 2e-6            # the transient is resumed in steps of this until enough edges exist
 T_GIVE_UP = 60e-6         # no clock for this long after a step: the run has failed
 T_MAX = 2e-3              # the transient's nominal end, never reached
