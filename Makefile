@@ -6,6 +6,7 @@
 #   make layout           the bias core's leaves drawn (layout/dt_bias.py), then their drc and lvs
 #   make layout-png       the picture of the drawn bias core in doc/
 #   make test             build, pytest, then `signoff run` on each configuration in signoff/
+#   make crossings        each block's shortest bench once at the crossings (not run by CI)
 SHELL := /bin/bash
 PY ?= python3
 CORNER ?= typ
@@ -17,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_EXE ?= python3
 
-.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-png
+.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-png crossings
 
 build: $(SO) $(SO_RAND)
 
@@ -76,6 +77,16 @@ signoff: layout-gds
 test: build pytest
 	@echo "== signoff/pending"; cat signoff/pending
 	$(MAKE) signoff
+
+# two ngspice runs at once at most; a failed bench does not stop the others
+CROSSINGS := crossings/drytick_crossings.toml
+CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs
+CROSSING_BENCHES := bias_start loop trim ring power
+crossings:
+	@rc=0; for b in $(CROSSING_BENCHES); do \
+	  echo "== $$b"; \
+	  signoff sim $(CROSSINGS) $$b --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/$$b || rc=1; \
+	done; exit $$rc
 
 clean:
 	rm -rf $(BUILD)
