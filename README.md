@@ -88,6 +88,9 @@ signoff/pending, which CI prints.
 
 `make sim CORNER=all` runs every corner and the fixed-seed mismatch run; `make sim-randinit`
 runs the whole macro with the logic's flops started at seeded random values.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's
+ranges (slow and hot, fast at low supply, passives against transistors), outside CI. The page
+Crossings holds the results.
 
 ## Layout of the repository
 
