@@ -95,7 +95,9 @@ XSbus nin pd bus vdd sg13_lv_pmos w=2u l=0.3u
 XSdc vss pd dump vdd sg13_lv_pmos w=1u l=0.3u
 
 * output diode at the full idrv, cascoded
-XNd nd ndg vss vss sg13_lv_nmos w=2.5u l=40u
+* 100 um^2 for matching; W/L 1/8 leaves the legs headroom at slow, 1.08 V, and its gate load
+* stays small enough for the wake limit
+XNd nd ndg vss vss sg13_lv_nmos w=3.5u l=28u
 * The input cascode is 1.4x wider than the output one. The output cascode sits at a far larger
 * V_DS, which lowers its V_GS, so the wider input cascode puts nd at the output copy's drain.
 XNdc nin busg nd vss sg13_lv_nmos w=2.8u l=8u
@@ -103,7 +105,7 @@ XLd2 ndg pdb nd vss sg13_lv_nmos w=0.15u l=0.13u
 XLdc busg pdb nin vss sg13_lv_nmos w=0.15u l=0.13u
 
 * output copy into the ring's drive diode
-XNo no ndg vss vss sg13_lv_nmos w=2.5u l=40u
+XNo no ndg vss vss sg13_lv_nmos w=3.5u l=28u
 XNoc noc busg no vss sg13_lv_nmos w=2u l=8u
 * w=3u: passes the full idrv at slow, 1.08 V; its gate tunnelling adds to idrv at fast
 XSo idrv pd noc vdd sg13_lv_pmos w=3u l=0.13u
