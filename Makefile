@@ -72,7 +72,8 @@ pytest:
 	$(PY) -m pytest -q tests
 
 signoff: layout-gds
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	  echo "== wall and CPU time of every run"; $(PY) -m drytick.benchtime $(BUILD)/signoff; exit $$rc
 
 test: build pytest
 	@echo "== signoff/pending"; cat signoff/pending

@@ -33,10 +33,10 @@ and at -10, 27 and 80 C, so their ranges below span those points too.
 | bias_start | ptat_na / vth_na | | 38.9 / 108.1 | 39.8 / 63.5 | 29.5 / 90.8 | 36.9 / 139.5 | 30.3 / 71.3 | 31.7 / 148.3 | 36.5 / 55.0 |
 | loop | vth_pm_deg | >= 45 deg | 78.5 | 83.4 | 73.9 | 67.9 | 82.2 | 61.1 | 85.4 |
 | loop | vth_ugf_khz | | 76.0 | 33.4 | 118.6 | 149.3 | 64.4 | 211.7 | 27.7 |
-| trim | gain_err_pct, codes 0, 32, 63 | ±1% | -0.35 .. -0.13 | +0.05 .. **+1.07** | -0.36 .. -0.10 | -0.40 .. -0.26 | -0.32 .. +0.08 | **-4.62** .. -0.28 | +0.16 .. **+1.45** |
-| trim | largest leg V_SD against the summing diode's (dv_*_mv) | ±10 mV | 0.93 mV | 0.85 mV | 0.57 mV | 1.37 mV | 0.49 mV | 1.63 mV | 0.93 mV |
-| trim | summing diode V_SD (vsd_ut) | | 7.74 UT | 3.53 UT | 9.74 UT | 11.64 UT | 6.79 UT | 14.84 UT | 3.34 UT |
-| trim | least hr_*_mv (beyond 4 UT) | | 90.0 (outdiode) | 2.5 (outdiode) | 118.0 (outdiode) | 13.1 (refcas) | 69.4 (outdiode) | **-51.4** (refcas) | **-5.2** (outdiode) |
+| trim | gain_err_pct, codes 0, 32, 63 | ±1% | -0.50 .. -0.24 | -0.29 .. +0.43 | -0.41 .. -0.08 | -0.54 .. -0.34 | -0.37 .. +0.08 | **-1.25** .. -0.37 | -0.27 .. +0.61 |
+| trim | largest leg V_SD against the summing diode's (dv_*_mv) | ±10 mV | 1.33 mV | 0.85 mV | 0.76 mV | 1.82 mV | 0.67 mV | 2.07 mV | 0.81 mV |
+| trim | summing diode V_SD (vsd_ut) | | 8.18 UT | 4.31 UT | 10.12 UT | 11.96 UT | 7.31 UT | 15.10 UT | 4.14 UT |
+| trim | least hr_*_mv (beyond 4 UT) | | 72.1 (outdiode) | -0.1 (outdiode) | 102.4 (outdiode) | -10.7 (refcas) | 57.4 (outdiode) | **-59.3** (refcas) | -6.5 (outdiode) |
 | ring | ring_f_khz at the crossing | | 343.1 | 342.3 | 365.3 | 384.2 | 329.8 | 384.1 | 323.1 |
 | ring | ring_supply_drift_pct | | 0 .. +1.71 | 0 .. +2.10 | -2.06 .. 0 | -0.88 .. +0.87 | -1.06 .. +0.98 | 0 .. +1.76 | -2.01 .. 0 |
 | ring | ring_f_khz at -10 / 80 C | | 351.9 / 343.1 | 357.8 / 342.3 | 365.3 / 349.5 | 387.5 / 377.2 | 333.7 / 320.0 | 384.1 / 373.8 | 337.0 / 323.1 |
@@ -57,20 +57,13 @@ dt_vthref starts within the 15 us limit at every crossing. The slowest is ff_wcs
 from PD release and 10.64 us from the 1 us ramp. Its loop keeps
 at least 61.1 deg of phase margin, the least at ss_bcs_cold.
 
-dt_trim misses the ±1% gain goal at three crossings:
+dt_trim misses the ±1% gain goal at one crossing, ss_bcs_cold: -1.25% at code 63 and 1.08 V.
+The reference sink's cascode sits 59.3 mV below 4 UT there (hr_refcas_mv), and the code-63 leg's
+cascode at 4 UT. The same point at 1.32 V stays within the goal. The trim rows above come from
+`signoff sim crossings/drytick_crossings.toml trim --corner` with all seven crossings, rerun after
+the mirror's output pair and output switch were resized.
 
-- ss_bcs_cold, code 63 at 1.08 V: -4.62%. The reference cascode sits 51.4 mV and the code-63 leg's
-  cascode 20.3 mV below 4 UT there (hr_refcas_mv, hr_legcas_mv). The same point at 1.32 V gives
-  -0.31%, and ss_bcs at 27 C keeps 13.1 mV of the reference cascode's headroom at 1.08 V.
-- ff_wcs_hot, code 0 at 1.32 V: +1.45% (+0.54% at 1.08 V). The output diode is 5.2 mV short of
-  4 UT at code 0 at both supplies (hr_outdiode_mv), with the summing diode at 3.34 UT.
-- ff_hot_low, at its 1.32 V point (ff, typ passives, 1.32 V, 80 C), code 0: +1.07%. At the
-  crossing's own 1.08 V the error is +0.05 to +0.30%. The fast corner, with bcs passives, gives
-  +0.75% at the same point (`signoff sim signoff/drytick.toml trim --corner fast`), so the typical
-  and high passives, which give the mirror less current (I_ref 44 nA and 37 nA against 53 nA),
-  push the gain past the goal.
-
-Every leg stays within 1.63 mV of the summing diode's V_SD at every crossing.
+Every leg stays within 2.07 mV of the summing diode's V_SD at every crossing.
 
 dt_ring oscillates at every crossing, between 320 and 388 kHz on its ideal drive, and moves at
 most 2.10% over the supply range.

@@ -219,3 +219,54 @@ Each item was found by `signoff run signoff/dt_bias.toml --only drc,lvs` on the 
 - Rows longer than 20 um with one tap at their start broke the latch-up rules (LU.a, LU.b), and dt_vthref's
   xm3 (l=60u) is longer than that on its own. Fix: a tap strip (ptap1, or ntap1 in the PMOS rows'
   well) along the top of every MOS row.
+
+## Power-down current from every pin (dt_ptat, dt_vthref, dt_ring, dt_buf)
+Figures from `signoff sim signoff/drytick.toml power --corner fast` unless named.
+- Counted at vdd alone the first cut drew 60.7 nA; counted from every source the bench drives
+  (vdd, pd and the code pins) it drew 114.4 nA, 53.7 nA of it at the pins. Cause: gates on pd
+  and on the code pins tunnel from those pins (~7.8 nA/um^2 for an lv NMOS at 1.32 V, 80 C).
+  Fix: power.pd_na sums every pin; pd-gated NMOS of minimum area.
+- Long off NMOS, chosen for low leakage, leaked more: at fast, 80 C, 1.32 V a 0.15u device
+  leaks 0.43 nA at l=0.13u, 2.9 nA at l=0.3u, 5.1 nA at l=1u and 1.7 nA at l=8u (single-device
+  deck). Cause: this kit's reverse short-channel effect. Fix: pd clamps and static-state pull-downs
+  at l=0.13u; the ring and buffer went from 24.7 to 5.3 nA in power-down (block deck).
+- A smaller sensor enable in the ring stage (to cut its ~1.4 nA of gate tunnelling) moved f by
+  +4.5 to +5% and doubled the ring's supply drift. Cause: its coupling into the sense node. Fix:
+  none; the enable stays 1u x 0.3u and its tunnelling stays in the figure.
+- bias_start's power-down state had no unique operating point (floating gate lines), and ngspice
+  fell back to gmin stepping. Fix: .ic at the state of a long power-down.
+- With the PMOS trim mirror the power-down current is 14.7 nA at fast.
+
+## PTAT share and re-centring after the PMOS array (dt_trim, dt_ring)
+Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... trim --corner C`.
+- The PTAT share had the wrong sign after the PMOS array (see the PMOS trim array notes). Fix:
+  I_ptat/2 added at the reference diode's drain through two of dt_ptat's PMOS units in series:
+  -0.28% at -10 C and -0.17% at 80 C at code 30 (typ), within the stretch row's 3%.
+- The larger reference (118 nA at typ instead of 86 nA) moved the typical code to the range's low
+  end. Fix: C_L from 9.6u x 9.6u to 11.2u x 11.2u; codes 30, 49 and 10 at typ, slow and fast
+  (supply bench's searches).
+- With the larger current the gain fell to -3.3% at slow, 1.08 V, code 63. Cause: the PMOS output
+  switch (w=1u) at V_SG ~0.5 V, near its threshold at ss, -10 C, starved the 200 nA of idrv. Fix:
+  w=3u (-0.55% there).
+- Doubling the output pair (5u x 40u) for the legs' headroom put wake at 16.9 us (slow, code 4):
+  the pair's gate line charges from idrv alone. Back at 2.5u x 40u, code 59 took 24.5 us at slow
+  because the legs' cascodes lost saturation at 1.08 V. Fix: W/L 1/8 at 100 um^2 (3.5u x 28u):
+  14.7 and 12.6 us (`signoff sim signoff/drytick.toml wake --corner slow`), 30 mV of leg headroom.
+
+## CI time levers (whole-macro transients)
+- reltol 3e-4 (and chgtol 1e-15) stopped the start-up deck with "timestep too small" at dt_ptat's
+  node da, at 35.8 to 172 us (typ, 250 us runs by hand). A 37 fF MIM on da made it stop earlier
+  (59.7 and 87.7 us), and Sa's bulk tied to its source moved the stop to the first WIN edge. At the
+  failing instant every node of dt_ptat was static. Not mended; reltol 2e-4 ran the 250 us at
+  1.15x the speed of 1e-4, too little for the risk, and is not used.
+- The first forced search in one paused transient looked stuck. Cause: its log was not flushed
+  between commands, so the log showed no progress while ngspice ran. Fix: the log is flushed at
+  every answer. A paused run also stored every node at every step until `save v(clk)` was given
+  before `tran`.
+- Per simulated microsecond a paused and resumed transient costs the same as a fresh one; the gain
+  is in the ramps and settling that a search no longer repeats (trim_mc at typ: 373 s before,
+  238 s after, with three periods measured after one skipped).
+- Wake at code 4 runs near 175 kHz at slow, and 46 us after PD release held only 6 edges: code 4
+  runs 72 us, code 59 40 us.
+- The layout script named dt_vthref's xmin1 after the generators' clean-up had removed it, which
+  stopped the first whole run at `make layout-gds`. Fix: the placement table follows the netlist.
