@@ -18,7 +18,7 @@ XMT r xout c vdd sg13_lv_pmos w=0.3u l=0.13u
 * effect), so the off reset steals least from the ramp
 XMR r xin vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* load capacitor, ~0.19 pF: the typical calibrated code near 28
+* load capacitor, ~0.19 pF: the typical calibrated code near 30
 XC r vss cap_cmim w=11.2u l=11.2u
 * wire estimate, ~20 um inside the stage
 Cw_r r vss 2f

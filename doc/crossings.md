@@ -40,9 +40,9 @@ and at -10, 27 and 80 C, so their ranges below span those points too.
 | ring | ring_f_khz at the crossing | | 343.1 | 342.3 | 365.3 | 384.2 | 329.8 | 384.1 | 323.1 |
 | ring | ring_supply_drift_pct | | 0 .. +1.71 | 0 .. +2.10 | -2.06 .. 0 | -0.88 .. +0.87 | -1.06 .. +0.98 | 0 .. +1.76 | -2.01 .. 0 |
 | ring | ring_f_khz at -10 / 80 C | | 351.9 / 343.1 | 357.8 / 342.3 | 365.3 / 349.5 | 387.5 / 377.2 | 333.7 / 320.0 | 384.1 / 373.8 | 337.0 / 323.1 |
-| power | active_uw, code 25 | 3 uW at typ | 1.05 | 0.77 | 1.28 | 1.50 | 0.90 | 1.37 | 0.96 |
-| power | pd_na | 50 nA at fast | 0.54 | 10.6 | 2.86 | 0.21 | 3.22 | 0.10 | 14.3 |
-| power | periods_averaged (clock running) | | 8 | 7 | 9 | 11 | 7 | 11 | 6 |
+| power | active_uw, code 25 | 3 uW at typ | 1.27 | 1.03 | 1.49 | 1.74 | 1.11 | 1.54 | 1.25 |
+| power | pd_na | 50 nA at fast | 0.59 | 10.97 | 2.90 | 0.25 | 3.28 | 0.31 | 14.7 |
+| power | periods_averaged (clock running) | | 8 | 8 | 8 | 10 | 7 | 10 | 7 |
 
 The ring bench drives dt_ring from an ideal V_GS/R current, so its frequency is the ring's own and
 carries no limit. The power limits apply at typ and at fast only and are printed here for
@@ -69,4 +69,5 @@ dt_ring oscillates at every crossing, between 320 and 388 kHz on its ideal drive
 most 2.10% over the supply range.
 
 The whole macro (dt_buf's only bench) gives a running clock at code 25 at every crossing. Its
-active power is at most 1.50 uW (ss_bcs) and its power-down current at most 14.3 nA (ff_wcs_hot).
+active power is at most 1.74 uW (ss_bcs) and its power-down current at most 14.7 nA (ff_wcs_hot).
+The power rows were rerun with the trim rows.
