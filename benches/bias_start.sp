@@ -80,6 +80,8 @@ echo "vth_su_na = $&vsu"
 alterparam sfl=0
 alterparam pdon=0
 alterparam trmp=1u
+* the count restarts at reset: keep this part's analysis time
+rusage time > bias_start_1.usage
 reset
 save time i(vop) i(vov) @n.xptat.xsense.nsg13_lv_pmos[ids] @n.xptat.xkick.nsg13_lv_pmos[ids] @n.xvth.xmku.nsg13_lv_nmos[ids] @n.xvth.xmpre.nsg13_lv_pmos[ids]
 tran 20n 61u 0 20n
@@ -102,6 +104,8 @@ echo "ptat_su_na = $&psu"
 echo "vth_su_na = $&vsu"
 * ---- (c) 50 us supply ramp, pd low ------------------------------------------------------
 alterparam trmp=50u
+* the count restarts at reset: keep this part's analysis time
+rusage time > bias_start_2.usage
 reset
 save time i(vop) i(vov)
 tran 20n 111u 0 20n

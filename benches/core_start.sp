@@ -42,6 +42,8 @@ echo "idrv_us = $&ts"
 * (b) 1 us supply ramp, pd low
 alterparam sfl=0
 alterparam pdon=0
+* the count restarts at reset: keep this part's analysis time
+rusage time > core_start_1.usage
 reset
 save time i(vmeas)
 tran 20n 61u 0 20n

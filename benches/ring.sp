@@ -32,7 +32,7 @@ Xring vdd 0 pd idrv osc dt_ring
 * load of the output buffer's input, roughly
 Cosc osc 0 5f
 * C_L replica: 100 nA from 1 us to 3 us
-XCr cr 0 cap_cmim w=9.6u l=9.6u
+XCr cr 0 cap_cmim w=11.2u l=11.2u
 Icr 0 cr pwl(0 0 1u 0 1.001u 100n 3u 100n 3.001u 0)
 Rcr cr 0 1e13
 
@@ -79,6 +79,8 @@ let cl_c = tran1.clnom
 
 * ---------- vdd_min ----------
 alterparam vdd = $&vmin
+* the count restarts at reset: keep this part's analysis time
+rusage time > ring_1.usage
 reset
 tran 20n 26u
 let vh = mean(v(vdd))/2
@@ -95,6 +97,8 @@ echo "ring_supply_drift_pct = $&dr"
 
 * ---------- vdd_max ----------
 alterparam vdd = $&vmax
+* the count restarts at reset: keep this part's analysis time
+rusage time > ring_2.usage
 reset
 tran 20n 26u
 let vh = mean(v(vdd))/2
@@ -111,6 +115,8 @@ echo "ring_supply_drift_pct = $&dr"
 
 * ---------- temperature at the corner's vdd (C_L is flat over temperature) ----------
 alterparam vdd = $vn0
+* the count restarts at reset: keep this part's analysis time
+rusage time > ring_3.usage
 reset
 foreach tc -10 27 80
   option temp = $tc

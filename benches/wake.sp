@@ -31,6 +31,8 @@ alterparam b2=0
 alterparam b3=1
 alterparam b4=1
 alterparam b5=1
+* the count restarts at reset: keep this part's analysis time
+rusage time > wake_1.usage
 reset
 tran 20n 40u 0 50n
 wrdata wake_c59.txt v(clk) v(pd)

@@ -24,49 +24,58 @@ A result marked pending is on signoff/pending with its reason.
      - high
      - Drain-side steering only, lines float in power-down, unit sigma from the accuracy budget,
        wake boost.
-     - wake from every line at its rail at codes 4 and 59; codestep (32, 16, 24) with a goal of
-       15 us; core_start on the drawn generators. Pending: wake boost, unit sigma <= 3%.
+     - wake from every line at its rail at codes 4 and 59: 14.69 us at most (slow, code 4);
+       codestep (32, 16, 24), goal 15 us: 4.9, 3.8, 3.6 us at typ, slow, fast; core_start on the
+       drawn generators: 27.0 us at slow (pending). Pending: wake boost, unit sigma <= 3%.
    * - R2
      - The ring's fall is contention-limited; a small PTAT share leaves ~-1,300 ppm/K.
      - high
      - The overdrive term in the equation, a PTAT share sized against it, R_v and R_p both rppd.
-     - ring (T*I/(5*C_L*V_GS) - 1 at -10, 27, 80 C and over the supply); tempco. Pending: model
-       agreement at codes 4, 25, 59.
+     - ring: ring_ov_ratio 0.38, 0.39, 0.42 at -10, 27, 80 C and -0.80..+0.80% over the supply
+       (``signoff sim signoff/drytick.toml ring --corner typ``); tempco: -0.30% and -0.18% at -10
+       and 80 C, code 30. Pending: model agreement at codes 4, 25, 59.
    * - R3
      - Start-ups fight the power-down clamps: ungated kick in power-down, or no kick on release.
      - high
      - Series switch off in PD, sense held at "not started" in PD, residual <= 2 nA.
-     - bias_start from PD release and a 1 us ramp at three corners with the residuals; the
-       planted fault ptat_kick_polarity.
+     - bias_start from PD release and a 1 us ramp at three corners: residuals 0.17 nA (PTAT)
+       and 0.064 nA (threshold loop) at fast at most; the planted fault ptat_kick_polarity is
+       caught at slow (42.4 us against 15).
    * - R4
      - Reset while CLK is stopped; random flop states hidden by two-state simulation; the
        counter wraps.
      - high
      - Asynchronous reset released through synchronisers, PD resets the search only, saturating
        counter.
-     - logic (Icarus reset test, CLK held at 0); ``make sim-randinit``. Pending: the logic bench.
+     - logic (Icarus reset test, CLK held at 0): 0 unknown bits; ``make sim-randinit`` (last run
+       in the previous cut). Pending: the logic bench.
    * - R5
      - A missed window costs 215 us, more than the cold-start margin.
      - high
      - Armed-time budget <= 100 us, first WIN at 120 us, a pulse high at arming skipped.
-     - startup prints armed_us, armed_slack_us, windows_used, f_win1_err_pct and code.
+     - startup: armed at 68.4, 73.8, 66.4 us (typ, slow, fast), slack 46.2 us at least, six
+       windows used, the clock at the first WIN within 0.0011% of the same trial's settled clock
+       (CI).
    * - R6
      - The trim-range rule had no margin and nothing showed the code.
      - medium
      - Codes 4..59 at every corner and at 3 sigma.
-     - startup, trim_mc and the forced searches print the code; a search ending at code 0 or
-       63 gives no figure. Pending: the code histogram of ``make yield``.
+     - startup codes 29, 50, 10 (typ, slow, fast), trim_mc codes 27-33 (CI); a search ending at
+       code 0 or 63 gives no
+       figure. Pending: the code histogram of ``make yield``.
    * - R7
      - bias_start timed from the start of a 50 us ramp cannot meet 15 us.
      - medium
      - PD release and a 1 us ramp timed; the 50 us ramp printed apart.
-     - bias_start (ptat_ramp50_us, vth_ramp50_us printed, not judged).
+     - bias_start: 31.1 us and 36.2 us from the start of the 50 us ramp at typ (printed, not
+       judged).
    * - R8
      - No CI time budget.
      - medium
      - Only startup runs real windows; forced searches; short benches for faults.
      - ``python3 -m drytick.benchtime`` after every CI run (wall and CPU time of every run
-       folder); ci_time pending.
+       folder): 34.9 minutes and 138.3 core-minutes for the whole CI run, the start-up deck
+       96.8 of them; ci_time pending.
    * - S1
      - EN held high through PD restarts a search.
      - medium
@@ -83,28 +92,32 @@ A result marked pending is on signoff/pending with its reason.
      - high
      - PMOS unit array, cascoded NMOS copies, a cascode for each leg biased from the summing
        branch, PMOS steering.
-     - trim at codes 0, 32, 63, at vdd, vdd_min and vdd_max, with its goal of +-1% on the gain.
+     - trim at codes 0, 32, 63, at vdd, vdd_min and vdd_max, goal +-1%: -0.55% to +0.28% over
+       the three corners; -1.25% at the crossing ss, bcs, 1.08 V, -10 C (doc/crossings.md).
    * - L2
      - The subtracted PTAT share compensated L1, not the ring.
      - high
      - Share re-sized from the no-share residual at codes 10, 30, 50, built from dt_ptat's unit.
-     - tempco. Pending: the residual at three codes and the re-sized share.
+     - Share re-sized by the no-share residual at codes 10, 30, 50 (forced-code runs by hand,
+       doc/failures.md): I_ptat/2 added; tempco -0.30% and -0.18%. Pending: tempco printing the
+       three codes.
    * - L3
      - Power-down current counted at vdd only; pd-gated NMOS tunnel from the pd pin.
      - high
      - Every pin counted; pd gates on NMOS of minimum area; l=0.13u where an off NMOS must leak
        least.
-     - power.pd_na from vdd, pd and the code pins at fast.
+     - power.pd_na from vdd, pd and the code pins: 14.7 nA at fast.
    * - L4
      - Figures taken from a search saturated at code 0; wake held one code.
      - medium
      - A search ending at code 0 or 63 exits non-zero with the reason; wake at codes 4 and 59.
-     - trim_mc, tempco, supply; wake.t_settle_us at both codes.
+     - supply searches end at codes 30, 49, 10; wake.t_settle_us at both codes (R1 above).
    * - L5
      - Mismatch seen at typ only; unit sigma 5.8%.
      - medium
      - Unit sigma <= 3%, the 31 -> 32 step printed, ``make mc`` at slow and fast.
-     - Pending: the step and the drifts in trim_mc, ``make mc``, unit sigma.
+     - trim_mc prints step_31_32_lsb (0.75 at the nominal sample). Pending: the drifts,
+       ``make mc``, unit sigma.
    * - L6
      - No wire loads in the schematics.
      - medium
@@ -116,7 +129,7 @@ A result marked pending is on signoff/pending with its reason.
      - ``set xtrtol=7``; forced searches in one paused transient; shorter windows; fewer trim
        devices. Looser tolerances stop gear at dt_ptat's node da (reltol 3e-4: "timestep too
        small" at 35-172 us), so they are not used.
-     - ``python3 -m drytick.benchtime``; ci_time pending with the measured figures.
+     - 34.9 minutes, 138.3 core-minutes (CI, 8 cores); ci_time pending with these figures.
    * - L8
      - Long summaries, history and figures in comments; one ring stage written five times.
      - low
@@ -126,7 +139,7 @@ A result marked pending is on signoff/pending with its reason.
      - No NMOS fix saturates the summing diode at fast.
      - high
      - PMOS summing diode and units.
-     - trim prints the diode's V_SD/UT and the gain at every corner.
+     - trim: the diode at 3.7 to 15.1 UT over corners and crossings, gain as L1.
    * - M2
      - Larger units break wake without the wake boost.
      - high
@@ -136,12 +149,13 @@ A result marked pending is on signoff/pending with its reason.
      - One interleaved core layout and listed leaf cells exclude each other.
      - high
      - Three drawn leaves, each with its own matching.
-     - signoff/dt_bias.toml (drc, lvs, pex on dt_ptat and dt_vthref). Pending: dt_trim.
+     - signoff/dt_bias.toml: drc clean, lvs match and pex on dt_ptat and dt_vthref. Pending:
+       dt_trim.
    * - M4
      - CI within 30 minutes is out of reach with the locked rows.
      - high
      - At most 60 minutes on 8 cores and 200 core-minutes, each bench's times recorded.
-     - ci_time pending with the measured figures.
+     - 34.9 minutes and 138.3 core-minutes (CI); ci_time pending with these figures.
    * - M5
      - The planted model fault was too small to be caught.
      - medium
@@ -156,7 +170,8 @@ A result marked pending is on signoff/pending with its reason.
      - One shared cascode misses the diode's V_SD at the code ends.
      - high
      - A cascode for each leg, scaled with its units, biased from the summing branch.
-     - trim prints each leg's V_SD against the diode's (dv_*_mv), within +-10 mV.
+     - trim prints each leg's V_SD against the diode's (dv_*_mv): 2.1 mV at most, corners and
+       crossings.
    * - P3
      - An NMOS copy of vbn_ptat into the summing node follows the supply.
      - medium

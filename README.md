@@ -4,9 +4,11 @@ Drytick is a self-calibrating 320 kHz clock macro for a batteryless UHF sensor t
 with sg13_lv devices, for 1.08 to 1.32 V and -10 to 80 C. Each time the reader powers the tag, the
 macro wakes from the rectified supply, trims out process spread against the reader's 200 us
 windows with a six-trial successive-approximation search, and then holds its frequency over
-temperature and supply with the code kept in flops through power-down. The circuits are
-hand-written SPICE, the calibration logic is SystemVerilog, and the benches' measurement and the
-model are Python.
+temperature and supply with the code kept in flops through power-down. A threshold-referenced
+current with an added PTAT share, scaled by a 6-bit PMOS mirror, starves a five-stage ring whose
+period is set by a MIM load and the trip threshold of an NMOS at the reference's current density.
+The circuits are hand-written SPICE, the calibration logic is SystemVerilog, and the benches'
+measurement and the model are Python.
 
 ```
  PD ─────┬───────────────┬────────────────────┬───────────────┬──────────────┐
@@ -18,7 +20,7 @@ model are Python.
    └─────┬─────┘  └────────────┘  _ptat ┌►└──────▲───────┘      └──────────┘     └─────────┘   │
          └──────────────────────────────┘        │ d[5:0]                                      │
              dt_bias = ptat + vthref + trim      │          ┌────────────────────────────┐     │
-             (the drawn core, not drawn yet)     └──────────│ dt_cal  (SystemVerilog)    │◄────┘
+             (drawn core: generators so far)     └──────────│ dt_cal  (SystemVerilog)    │◄────┘
                                        RST_N, EN, PD, WIN ─►│ sync, 8-bit counter, 6-trial│──► CODE[5:0],
                                                             │ SAR, code held in flops     │    DONE, BUSY
                                                             └────────────────────────────┘
@@ -26,80 +28,85 @@ model are Python.
 
 ## Results
 
-Every figure below comes from ngspice on transistors (schematic; the bias core is not drawn yet),
-from the last complete CI run, `bash .ci/run` on a clean clone of commit 63a5624 (the
-circuits are the same; since then only the forced-code window, the start-up deck's time limit and
-the trace reader changed), whose `make test` runs `signoff run signoff/drytick.toml` with each
-bench at the corners its rows name: typ = tt, 1.2 V, 27 C; slow = ss, 1.08 V, -10 C,
-passives wcs; fast = ff, 1.32 V, 80 C, passives bcs). Single-corner figures can be remade with
-`signoff sim signoff/drytick.toml BENCH --corner C`. "pending" rows are on signoff/pending with
-their reasons.
+Every figure comes from ngspice on the schematics (the generators are drawn, and their extracted
+netlists are simulated in signoff/dt_bias.toml only). The corners are typ (tt, 1.2 V, 27 C), slow
+(ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs passives, 1.32 V, 80 C). The figures of the
+rows come from the last complete CI run, `bash .ci/run` on a clean clone of commit 06b3917 (the circuits are those
+of this commit), core_startup from the same run's signoff/dt_bias.toml, and the power-down
+current at typ from `signoff sim signoff/drytick.toml power --corner typ`. "pending" rows are on signoff/pending
+with their reasons.
 
 | row | bench.figure | typ | slow | fast | limit | state |
 |---|---|---|---|---|---|---|
-| cal_freq | startup.freq_err_pct (search in the logic, real windows) | -0.57% (code 29)* | not measured here | ~+7.3% expected** | ±5% | pending at fast |
-| cold_start | startup.t_done_us (from a 50 us ramp) | 1,405.5 us* | not measured here | not measured here | 1,500 us | typ met* |
-| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.18 .. +0.65% (samples 2 and 7, which gave no value before the window fix, rerun by hand from the same header and netlist: +0.13%, +0.09%) | | | ±5% | met |
-| temp_drift | tempco.drift_pct (held code from 27 C; `signoff sim signoff/drytick.toml tempco --corner typ`, this commit) | +3.81% at -10 C, -0.32% at 80 C (code 30) | | | ±6% (stretch ±3%) | met (stretch missed) |
-| supply_drift | supply.drift_pct (held code, 1.08-1.32 V; typ from `signoff sim ... supply --corner typ`, this commit) | -0.80 / +0.71% | +1.38% | -4.58% | ±5% | met |
-| wake | wake.t_settle_us (lines at their rails) | 7.63 us | 7.84 us | 4.22 us | 15 us | met |
-| active_power | power.active_uw | 0.976 uW | | | 3 uW (budget 1.56) | met |
-| pd_current | power.pd_na | (1.96 nA) | | 60.7 nA | 50 nA at fast | pending |
-| vth_loop_stability | loop.vth_pm_deg | 75.3 deg | 66.1 deg | 81.0 deg | >= 45 deg | met |
-| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 1.80, 2.29 us | 1.82, 3.02 us | 1.51, 1.83 us | 15 us | met |
-| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 5.57, 6.37 us | 6.82, 7.54 us | 5.13, 5.27 us | 15 us | met |
+| cal_freq | startup.freq_err_pct (search in the logic, real windows) | -0.43% (code 29) | +0.80% (code 50) | -0.15% (code 10) | ±5% | met |
+| cold_start | startup.t_done_us (from a 50 us ramp) | 1,404.5 us | 1,405.7 us | 1,405.0 us | 1,500 us | met |
+| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.15 .. +0.75% (codes 27-33) | | | ±5% | met |
+| temp_drift | tempco.drift_pct at -10 and 80 C, code 30 | -0.30, -0.18% | | | ±6% (stretch ±3%) | met |
+| supply_drift | supply.drift_pct over 1.08-1.32 V | -0.99, +0.94% (code 30) | +1.98% (code 49) | -2.27% (code 10) | ±5% | met |
+| wake | wake.t_settle_us at codes 4, 59 (lines at their rails) | 10.97, 8.64 us | 14.69, 12.59 us | 7.20, 5.41 us | 15 us | met |
+| active_power | power.active_uw | 1.38 uW | | | 3 uW | met |
+| pd_current | power.pd_na (every pin) | 0.83 nA | | 14.7 nA | 50 nA at fast | met |
+| vth_loop_stability | loop.vth_pm_deg | 75.3 deg | 66.1 deg | 80.9 deg | >= 45 deg | met |
+| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 1.74, 2.28 us | 1.80, 2.88 us | 1.46, 1.84 us | 15 us | met |
+| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 5.54, 6.37 us | 6.79, 7.60 us | 4.56, 5.28 us | 15 us | met |
+| core_startup | core_start.idrv_us (signoff/dt_bias.toml, drawn generators) | 8.2, 12.8 us | 11.4, 27.0 us | 15.6, 18.0 us | 15 us | pending |
 | model_agreement | model.freq_err_pct | | | | ±2% | pending: not built |
-| logic_reset | logic.reset_unknowns (Icarus, CLK held at 0 through reset; `signoff sim signoff/drytick.toml logic`) | 0 (and 0 mismatches: code 32, done 0, busy 0) | | | 0 | met |
+| logic_reset | logic.reset_unknowns (Icarus, CLK held at 0) | 0 | | | 0 | met |
 | logic_bench | logic.failures | | | | 0 | pending: not built |
 | flow_violations, flow_setup, flow_hold | flow.* | | | | 0, >= 0 ns | pending: not built |
-| jitter (stretch) | jitter.period_rms_pct | | | | 0.2% | pending: not built |
+| jitter (stretch) | jitter.period_rms_pct | | | | 0.2% | not built |
 
-Other figures of the same run: start-up residual currents 0.019 nA (PTAT) and 0.0007 nA
-(threshold loop) at typ, 0.84 nA and 0.064 nA at fast (bias_start.ptat_su_na, vth_su_na; limit
-2 nA); I_vth 101.7 / 116.4 / 74.1 nA and I_ptat 33.3 / 25.5 / 45.5 nA at typ / slow / fast
-(bias_start); the 50 us ramp's start-up times 31.1 us (PTAT) and 36.3 us (threshold loop) at typ;
-active current 813 nA at typ, 1,091 nA at fast (power.active_na).
+Goals of the project's own, in signoff/drytick.toml, from `signoff sim signoff/drytick.toml
+trim --corner typ,slow,fast` and `... codestep ...` (signoff run measures no figure of a bench
+that feeds no row, so both stand on signoff/pending under a 'tool:' reason): the trim mirror's gain against
+(38 + code)/63 within ±1% at codes 0, 32 and 63 and at 1.08, 1.2 and 1.32 V (trim.gain_err_pct:
+-0.46 to -0.21% at typ, -0.55 to -0.36% at slow, -0.31 to +0.28% at fast), and review R1's code
+step settling within 0.5% in under 15 us (codestep.t_settle_us: 4.9, 3.8 and 3.6 us at most).
+Each sample of trim_mc also prints its 31 to 32 step in units of the nominal step
+(trim_mc.step_31_32_lsb, 0.49 to 0.96 over the ten samples). The start-up deck arms the search
+at 68.4, 73.8 and 66.4 us (typ, slow, fast), at least 46 us before the first window, and uses
+six windows at every corner (CI run). The drawn generators pass DRC and LVS (`make layout`; dt_ptat
+9,966 um^2, dt_vthref 37,172 um^2).
 
-\* From `make sim-randinit` (the typ deck of `make sim CORNER=typ`, with the logic's flops started
-at seeded random values, review R4), run in this session with trapezoidal integration before the
-decks moved to gear: six windows used, DONE at 1,405.5 us, armed slack not meaningful there (BUSY
-started high from the random state until the reset acted). The start-up deck's own runs at typ,
-slow and fast (gear, 1.45 ms of the whole macro) take longer than this session had left after the
-last change, so their figures come from CI's run of this commit.
-\** The forced-code search of the supply bench at fast (same CI run) ends at code 0 with
-343 kHz: the trim range does not reach down far enough there (signoff/pending).
-
-CI time (review R8): `signoff run` took 2,400 s in the spec check of the last complete CI run, where
-the start-up deck hit its then 40-minute limit at all three corners; the other benches' run folders
-spanned about 7-8 min (trim_mc, ten samples in parallel), 2.5 min (tempco), 2.5-11 min (supply),
-1.5-3 min (wake, power) and seconds (loop, bias_start), with eight runs at once on 8 cores. The
-start-up deck now has 100 minutes; CI's 30-minute aim is not met.
+CI time (review R8, M4): the whole `bash .ci/run` of commit 06b3917 took 34.9 minutes of wall time
+and 138.3 core-minutes of user time on 8 cores (`time make test`); ngspice's analysis time was
+96.8 core-minutes for the start-up deck at its three corners (1,816 to 2,057 s a corner),
+21.2 for trim_mc's ten samples, 8.1 for supply, 3.0 for tempco, 2.1 for power and under one
+each for the rest (`python3 -m drytick.benchtime`, which counted only the last part of the
+decks that reset between parts, wake among them). The specification's 30-minute aim is missed
+(signoff/pending, ci_time).
 
 ## Set-up and use
 
 The project needs the tools of its machine: ngspice 45 with Verilator (for `ngspice vlnggen`),
-Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
-**`signoff`**, the project's sign-off tool. Only a last line `SIGNOFF PASS` from `signoff run` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list,
-signoff/pending, which CI prints.
+Icarus Verilog, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy
+and pytest, and **`signoff`**, the project's sign-off tool. Only a last line `SIGNOFF PASS` from
+`signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
+list, signoff/pending, which CI prints.
 
     make sim CORNER=typ        # build the logic, then the whole macro from supply ramp to clock
-    bash .ci/run               # install, build, pytest, then signoff run on each configuration
+    bash .ci/run               # install, then make test: build, pytest, signoff run on each configuration
 
 `make sim CORNER=all` runs every corner and the fixed-seed mismatch run; `make sim-randinit`
-runs the whole macro with the logic's flops started at seeded random values.
-`make crossings` runs each block's shortest bench once at the crossings of the specification's
-ranges (slow and hot, fast at low supply, passives against transistors), outside CI. The page
-Crossings holds the results.
+runs the whole macro with the logic's flops started at seeded random values. `make layout` draws
+the bias core's generators (layout/dt_bias.py) and runs their DRC and LVS; `make layout-png`
+remakes the picture doc/dt_bias_layout.png. `make crossings` runs each block's shortest bench once
+at the crossings of the specification's ranges, outside CI; doc/crossings.md holds the results.
+After the sign-off runs, `make test` prints the wall and CPU time of every run folder
+(`python3 -m drytick.benchtime`).
 
 ## Layout of the repository
 
     cells/     one block a file: dt_ptat, dt_vthref, dt_trim, dt_ring, dt_buf; levels dt_bias, dt_analog
+    layout/    dt_bias.py (klayout.db script drawing the bias core's leaves)
     rtl/       dt_cal.sv (calibration logic), dt_cal_cosim.v (its d_cosim wrapper)
     tb/        test wrappers of the logic
-    benches/   plain ngspice decks, one for each bench of signoff/drytick.toml
+    benches/   plain ngspice decks, one for each deck bench of signoff/
     drytick/   measure.py (edges, periods, frequency), post.py (figures from traces),
-               forced.py (forced-code benches), model.py (the search replay)
-    signoff/   drytick.toml, the locked limits, pending
-    tests/     pytest
-    docs/      failures.md (design failures: cause, fix), review.md (review findings: tests, results)
+               forced.py (forced-code benches in one paused transient), model.py (the search
+               replay), benchtime.py (wall and CPU time of the runs)
+    signoff/   drytick.toml, dt_bias.toml, the locked limits, pending
+    crossings/ the crossings' configuration (not run by CI)
+    tests/     pytest; cases/ (the project's own inputs), faults/ (planted bugs)
+    doc/       failures.md (design failures: cause, fix), design_review.rst (review findings,
+               tests, results), crossings.md, dt_bias_layout.png

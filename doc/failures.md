@@ -264,9 +264,12 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   every answer. A paused run also stored every node at every step until `save v(clk)` was given
   before `tran`.
 - Per simulated microsecond a paused and resumed transient costs the same as a fresh one; the gain
-  is in the ramps and settling that a search no longer repeats (trim_mc at typ: 373 s before,
-  238 s after, with three periods measured after one skipped).
+  is in the ramps and settling that a search no longer repeats: the nominal trim_mc search at typ
+  computes 48,000 time points instead of 75,000. Seconds per run moved by up to 25% with the
+  machine's load, so only runs made side by side compare.
 - Wake at code 4 runs near 175 kHz at slow, and 46 us after PD release held only 6 edges: code 4
   runs 72 us, code 59 40 us.
 - The layout script named dt_vthref's xmin1 after the generators' clean-up had removed it, which
   stopped the first whole run at `make layout-gds`. Fix: the placement table follows the netlist.
+- The ring bench's C_L replica stayed at 9.6u x 9.6u after the ring's load grew to 11.2u x 11.2u,
+  so ring_ov_ratio read 0.89 at 27 C. Fix: the replica follows the load (0.39).
