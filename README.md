@@ -69,13 +69,11 @@ six windows at every corner (CI run). The drawn generators pass DRC and LVS (`ma
 9,966 um^2, dt_vthref 37,172 um^2).
 
 CI time (review R8, M4): the whole `bash .ci/run` of commit c8c3f0b on a clean clone took 36.4
-minutes of wall time and 140.6 core-minutes of user time on 8 cores (`time make test`), ending
-SIGNOFF OPEN for both configurations; the run of 06b3917 before it took 34.9 and 138.3; ngspice's analysis time was
-96.8 core-minutes for the start-up deck at its three corners (1,816 to 2,057 s a corner),
-21.2 for trim_mc's ten samples, 8.1 for supply, 3.0 for tempco, 2.1 for power and under one
-each for the rest (`python3 -m drytick.benchtime`, which counted only the last part of the
-decks that reset between parts, wake among them). The specification's 30-minute aim is missed
-(signoff/pending, ci_time).
+minutes of wall time and 140.6 core-minutes of user time on 8 cores (`time make test`), and ended
+SIGNOFF OPEN for both configurations. ngspice's analysis time in that run was 99.2 core-minutes
+for the start-up deck at its three corners, 21.6 for trim_mc's ten samples and 6.1 for wake,
+7.5 for supply, 2.8 for tempco and 2.1 for power (`python3 -m drytick.benchtime`, printed at
+the end of every CI run). The specification's 30-minute aim is missed (signoff/pending, ci_time).
 
 ## Set-up and use
 
