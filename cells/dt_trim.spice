@@ -111,4 +111,24 @@ XNoc noc busg no vss sg13_lv_nmos w=2u l=8u
 XSo idrv pd noc vdd sg13_lv_pmos w=3u l=0.13u
 * wire estimate: the gate line runs ~150 um across the unit array
 Cw_vg vg vss 15f
+
+* wake boost, a one-shot of a few us from pd falling or from the supply ramp
+* It pulls ~0.1-1 uA through the reference and summing branches, so their gate lines slew to near
+* their final levels at once instead of on I_in alone; they then settle as diodes. pd discharges
+* the timing cap, and the long PMOS recharges it with no current left once it is charged.
+XBr bt pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+XBc bt pd vdd vdd sg13_lv_pmos w=0.15u l=40u
+XCbt bt vss cap_cmim w=12u l=12u
+
+* boost = nor(bt, pd)
+XBn1 bst bt vss vss sg13_lv_nmos w=0.15u l=0.13u
+XBn2 bst pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+XBp1 bq bt vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XBp2 bst pd bq vdd sg13_lv_pmos w=0.3u l=0.13u
+XBip bstb bst vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XBin bstb bst vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* boost currents
+XBa nac bstb vdd vdd sg13_lv_pmos w=0.3u l=16u
+XBs vcp bst vss vss sg13_lv_nmos w=0.15u l=24u
 .ends

@@ -1,11 +1,13 @@
 * dt_vthref: threshold-referenced current I_vth = V_GS(Mr)/R_v
 
 .subckt dt_vthref vdd vss pd vbp_vth
-* pdb for the precharge switch
-* The NMOS is minimum area because its gate tunnels from pd. Its off-leakage flows only while
-* running, against an on PMOS.
-xmip pdb pd vdd vdd sg13_lv_pmos w=0.3u l=1u
-xmin pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+* start-up timer
+* pd discharges bt and a long PMOS recharges it in ~2 us once pd falls or the supply ramps, so
+* the precharge of s holds through a ramp, which the coupling of s to its wiring would otherwise
+* pull below vdd. Both pd gates are minimum area: pd tunnels into them in power-down.
+xtr bt pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtc bt pd vdd vdd sg13_lv_pmos w=0.15u l=40u
+xct bt vss cap_cmim w=10u l=10u
 
 * branch 1, compares I_vth with I_Mr(V_X)
 xp1 d1 vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
@@ -39,10 +41,9 @@ xs3 vbp_vth pd d3 vdd sg13_lv_pmos w=0.5u l=1u
 xm3 vbp_vth y vss vss sg13_lv_nmos w=0.15u l=60u
 
 * start-up state
-* s high means not started. It is precharged in power-down and follows vdd on a supply ramp
-* through xcs.
+* s high means not started. It is precharged in power-down and until the timer runs out.
 xcs vdd s cap_cmim w=8u l=8u
-xmpre s pdb vdd vdd sg13_lv_pmos w=0.3u l=1u
+xmpre s bt vdd vdd sg13_lv_pmos w=0.3u l=1u
 
 * start-up sense
 * It discharges s only once both x and cz are up. Sensing y instead ended the kick on y's first

@@ -1,0 +1,359 @@
+"""The model bench: block simulations -> model parameters -> model against the transistors.
+
+    python3 -m drytick.modelbench            (a command bench of the sign-off tool, one corner)
+    python3 -m drytick.modelbench gather RUN_DIR ...   (make model: the committed parameter file)
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from drytick import forced, model
+from drytick.forced import SimError, _env
+from drytick.measure import fmt
+
+TEMPS = (-10.0, 27.0, 80.0)
+COMPARE_CODES = (4, 25, 59)
+# ring currents against I_in: codes 0 and 63 of the trim
+RING_SHARES = (38 / 63, 101 / 63)
+BIAS_CODE = 25
+WORKERS = 2
+
+GENERATORS = """Xptat vdd 0 pd vbp_ptat vbn_ptat dt_ptat
+Xvth vdd 0 pd vbp_vth dt_vthref
+.nodeset v(xvth.x)=0.28 v(xvth.y)=0.4 v(vbp_vth)={vsup_m042} v(xvth.s)=0
++ v(vbp_ptat)={vsup_m033} v(vbn_ptat)=0.18 v(xptat.kn)={vsup}
+"""
+
+
+def _header(title: str, temp: float) -> str:
+    return (f"{title}\n.include {_env('SIGNOFF_HEADER')}\n.include {_env('SIGNOFF_NETLIST')}\n"
+            f".temp {temp}\n.option method=gear reltol=1e-4 chgtol=1e-16\n")
+
+
+def _bias_core(vsup: float, code: int) -> str:
+    bits = "\n".join(f"Vd{b} d{b} 0 {vsup if code >> b & 1 else 0}" for b in range(6))
+    gen = GENERATORS.format(vsup=vsup, vsup_m042=vsup - 0.42, vsup_m033=vsup - 0.33)
+    return f"""Vdd vdd 0 {vsup}
+Vpd pd 0 0
+{bits}
+{gen}Xtrim vdd 0 pd vbp_vth vbp_ptat vbn_ptat d0 d1 d2 d3 d4 d5 idrv dt_trim
+* the ring's drive diode
+XMD idrv idrv vdd vdd sg13_lv_pmos w=1u l=5u
+* input copies' replicas, drains held where the trim's own copies end
+Enac rnac 0 xtrim.nac 0 1
+Ena rna 0 xtrim.na 0 1
+XRv rv vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
+Vmv rv rnac 0
+XRp1 rp1 vbp_ptat vdd vdd sg13_lv_pmos w=1u l=4u
+XRp2 rp2 vbp_ptat rp1 vdd sg13_lv_pmos w=1u l=4u
+Vmp rp2 rna 0
+"""
+
+
+def run_deck(name: str, text: str) -> list[str]:
+    """Run one batch deck in the run folder; its printed lines, or SimError."""
+    run = Path(_env("SIGNOFF_DIR"))
+    (run / f"{name}.sp").write_text(text)
+    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, text=True,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (run / f"{name}.log").write_text(p.stdout)
+    bad = [ln for ln in p.stdout.splitlines()
+           if re.search(r"\berror\b|too small|aborted|singular", ln, re.I)]
+    if p.returncode != 0 or bad:
+        why = bad[0].strip() if bad else f"exit {p.returncode}"
+        raise SimError(f"{name}.sp failed: {why}")
+    return p.stdout.splitlines()
+
+
+def values(lines: list[str], name: str) -> list[float]:
+    """Every 'name = number' that a deck echoed, in order."""
+    out = []
+    for ln in lines:
+        m = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\S+)\s*", ln)
+        if m:
+            out.append(float(m.group(1)))
+    return out
+
+
+def one(lines: list[str], name: str, deck: str) -> float:
+    v = values(lines, name)
+    if len(v) != 1 or not math.isfinite(v[0]):
+        raise SimError(f"{deck}: expected one value of {name}, got {v}")
+    return v[0]
+
+
+def bias_point(temp: float, vsup: float) -> tuple[float, float]:
+    """The trim's input current at one point: (I_vth copy, PTAT share) in A."""
+    name = f"bias_t{temp:g}_v{vsup:.3f}"
+    text = _header(f"model block: bias core ({name})", temp) + _bias_core(vsup, BIAS_CODE) + """
+.control
+op
+let iv = i(vmv)
+let ip = i(vmp)
+echo "iv = $&iv"
+echo "ip = $&ip"
+rusage time > {name}.usage
+.endc
+.end
+""".replace("{name}", name)
+    lines = run_deck(name, text)
+    return one(lines, "iv", name), one(lines, "ip", name)
+
+
+def ring_runs(temp: float, vsup: float, currents: list[float]) -> list[tuple[float, float]]:
+    """The ring with its buffer, driven by an ideal sink of each current: (period, V_GS) each.
+    The V_GS is the threshold reference device's at that current, the sensor's trip point."""
+    name = f"ring_t{temp:g}_v{vsup:.3f}"
+    runs = []
+    for k, cur in enumerate(currents):
+        t_stop = 0.3e-6 + 4 * model.N_STAGES * 190e-15 * 0.45 / cur
+        runs.append(f"""alter iring dc = {cur:.6g}
+alter ir dc = {cur:.6g}
+tran 20n {t_stop:.4g} 0 50n
+let vh = {vsup / 2}
+meas tran ta when v(osc)=$&vh rise=2
+meas tran tb when v(osc)=$&vh rise=3
+meas tran vg find v(gr) at=$&tb
+let per = tb - ta
+echo "ring_period = $&per"
+echo "ring_vgs = $&vg"
+""")
+    text = _header(f"model block: ring ({name})", temp) + f"""Vdd vdd 0 {vsup}
+Vpd pd 0 pwl(0 {vsup} 0.2u {vsup} 0.21u 0)
+Iring idrv 0 dc 100n
+* the trim's output capacitance, roughly
+Cdrv idrv 0 100f
+Xring vdd 0 pd idrv osc dt_ring
+Xbuf vdd 0 pd osc clk dt_buf
+* the logic's clock input, roughly
+Cclk clk 0 5f
+* trip point: the threshold reference's device at the stage current
+XMr gr gr 0 0 sg13_lv_nmos w=0.5u l=8u
+Ir 0 gr dc 100n
+.nodeset v(gr)=0.3
+.save v(osc) v(gr)
+.control
+{''.join(runs)}rusage time > {name}.usage
+.endc
+.end
+"""
+    lines = run_deck(name, text)
+    per, vgs = values(lines, "ring_period"), values(lines, "ring_vgs")
+    if len(per) != len(currents) or len(vgs) != len(currents):
+        raise SimError(f"{name}: {len(per)} periods and {len(vgs)} trip points for {len(currents)} currents")
+    return list(zip(per, vgs))
+
+
+def c_load(temp: float) -> float:
+    """C_L of one stage: a replica of its MIM charged by 50 nA for 2 us."""
+    name = f"cload_t{temp:g}"
+    text = _header(f"model block: load capacitor ({name})", temp) + """XCr cr 0 cap_cmim w=11.2u l=11.2u
+Icr 0 cr pwl(0 0 1u 0 1.001u 50n 3u 50n 3.001u 0)
+Rcr cr 0 1e13
+.control
+tran 10n 3.5u
+meas tran v1 find v(cr) at=1.001u
+meas tran v2 find v(cr) at=3u
+let cl = 50e-9*1.999e-6/(v2 - v1)
+echo "cl = $&cl"
+rusage time > {name}.usage
+.endc
+.end
+""".replace("{name}", name)
+    return one(run_deck(name, text), "cl", name)
+
+
+def noise(temp: float, vsup: float) -> dict:
+    """Current noise at a stage source's drain, at the clock frequency: its total and the part
+    that the shared drive line brings (common to the five stages)."""
+    name = f"noise_t{temp:g}_v{vsup:.3f}"
+    text = _header(f"model block: noise ({name})", temp) + _bias_core(vsup, BIAS_CODE) + f"""
+* one stage's source, read by a current-controlled source (noiseless)
+Vg gx idrv 0
+XMS sd gx vdd vdd sg13_lv_pmos w=1u l=5u
+Vs sd 0 {vsup / 2}
+Hn hn 0 Vs 1
+Rhn hn 0 1meg
+* noise analysis's nominal input
+Vin nin 0 dc 0 ac 1
+Rin nin 0 1k
+.control
+op
+let i0 = i(vs)
+echo "current = $&i0"
+alter vg dc = 1e-3
+op
+let gm = abs(i(vs) - op1.i0)/1e-3
+echo "gm = $&gm"
+alter vg dc = 0
+noise v(hn) vin lin 1 {model.F_TARGET} {model.F_TARGET}
+let n_total = onoise_spectrum
+echo "n_total = $&n_total"
+noise v(idrv) vin lin 1 {model.F_TARGET} {model.F_TARGET}
+let n_line = onoise_spectrum
+echo "n_line = $&n_line"
+rusage time > {name}.usage
+.endc
+.end
+"""
+    lines = run_deck(name, text)
+    s_tot, s_line = one(lines, "n_total", name) ** 2, one(lines, "n_line", name) ** 2
+    gm, cur = one(lines, "gm", name), one(lines, "current", name)
+    s_common = gm * gm * s_line
+    return {"current": cur, "s_own": max(s_tot - s_common, 0.0), "s_common": s_common,
+            "s_total": s_tot, "gm": gm}
+
+
+def fit_line(xs: list[float], ys: list[float]) -> tuple[float, float]:
+    slope, icpt = np.polyfit(np.asarray(xs), np.asarray(ys), 1)
+    return float(icpt), float(slope)
+
+
+def block_parameters(vdd: float, vmin: float, vmax: float, t_corner: float) -> dict:
+    vdds = [vmin, vdd, vmax]
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        jobs = {(t, v): ex.submit(bias_point, t, v) for t in TEMPS for v in vdds}
+        c_l_job = ex.submit(c_load, t_corner)
+        bias = {k: j.result() for k, j in jobs.items()}
+        c_l = c_l_job.result()
+        i_in = {k: iv + ip for k, (iv, ip) in bias.items()}
+        ring_jobs = {t: ex.submit(ring_runs, t, vdd, [s * i_in[(t, vdd)] for s in RING_SHARES])
+                     for t in TEMPS}
+        sup_jobs = {v: ex.submit(ring_runs, t_corner, v, [RING_SHARES[-1] * i_in[(t_corner, vdd)]])
+                    for v in (vmin, vmax)}
+        noise_job = ex.submit(noise, t_corner, vdd)
+        rings = {t: j.result() for t, j in ring_jobs.items()}
+        sup = {v: j.result()[0][0] for v, j in sup_jobs.items()}
+        jit = noise_job.result()
+
+    ring = {"c_l": c_l, "v0": [], "s": [], "a": [], "b": []}
+    for t in TEMPS:
+        cur = [s * i_in[(t, vdd)] for s in RING_SHARES]
+        x = [math.log(s) for s in RING_SHARES]
+        per = [p for p, _ in rings[t]]
+        vgs = [g for _, g in rings[t]]
+        ov = [p * i / (model.N_STAGES * c_l * g) - 1 for p, i, g in zip(per, cur, vgs)]
+        v0, s = fit_line(x, vgs)
+        a, b = fit_line(x, ov)
+        for key, val in zip(("v0", "s", "a", "b"), (v0, s, a, b)):
+            ring[key].append(val)
+    p_nom = rings[t_corner][-1][0]
+    ring["supply_ratio"] = [p_nom / sup[vmin], 1.0, p_nom / sup[vmax]]
+    return {
+        "vdd": vdd,
+        "temps": list(TEMPS),
+        "vdds": vdds,
+        "i_in": [[i_in[(t, v)] for v in vdds] for t in TEMPS],
+        "i_vth": [[bias[(t, v)][0] for v in vdds] for t in TEMPS],
+        "i_ptat": [[bias[(t, v)][1] for v in vdds] for t in TEMPS],
+        "ring": ring,
+        "jitter": jit,
+    }
+
+
+def transistor_freqs(vdd: float) -> dict[tuple[float, int], float]:
+    """The whole macro at forced codes, one transient per temperature."""
+    def one_temp(t: float) -> dict[int, float]:
+        s = forced.Session(COMPARE_CODES[0], vdd, t, f"macro_t{t:g}")
+        try:
+            return {c: s.frequency(c) for c in COMPARE_CODES}
+        finally:
+            s.close()
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        res = dict(zip(TEMPS, ex.map(one_temp, TEMPS)))
+    return {(t, c): f for t, fs in res.items() for c, f in fs.items()}
+
+
+def bench() -> int:
+    vdd = float(_env("SIGNOFF_VDD"))
+    vmin, vmax = float(_env("SIGNOFF_VDD_MIN")), float(_env("SIGNOFF_VDD_MAX"))
+    t_corner = float(_env("SIGNOFF_TEMP"))
+    corner = _env("SIGNOFF_CORNER")
+    if t_corner not in TEMPS:
+        raise SimError(f"the corner's temperature {t_corner:g} C is not one of {TEMPS}")
+    params = block_parameters(vdd, vmin, vmax, t_corner)
+    params["corner"] = corner
+    run = Path(_env("SIGNOFF_DIR"))
+    (run / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    m = model.Model(params)
+    measured = transistor_freqs(vdd)
+    lines = []
+    for (t, c), f_tr in sorted(measured.items()):
+        f_m = m.freq(c, t, vdd)
+        err = 100 * (f_m / f_tr - 1)
+        print(f"code {c:2d} at {t:5.1f} C: transistors {f_tr / 1e3:8.3f} kHz, "
+              f"model {f_m / 1e3:8.3f} kHz, {err:+.2f} %", file=sys.stderr)
+        lines.append(fmt("freq_err_pct", err))
+        lines.append(fmt(f"f_c{c}_t{'m10' if t < 0 else int(t)}_khz", f_tr / 1e3))
+    code, f_cal = m.search(t_corner, vdd)
+    lines.append(fmt("cal_code", code))
+    lines.append(fmt("cal_err_pct", 100 * (f_cal / model.F_TARGET - 1)))
+    print("\n".join(lines))
+    return 0
+
+
+def jitter() -> int:
+    """The jitter estimate at code 25, where the stage current is I_in: the model's equation
+    with the ring's period measured at that current."""
+    vdd = float(_env("SIGNOFF_VDD"))
+    t_corner = float(_env("SIGNOFF_TEMP"))
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        bias_job = ex.submit(bias_point, t_corner, vdd)
+        noise_job = ex.submit(noise, t_corner, vdd)
+        i_in = sum(bias_job.result())
+        j = noise_job.result()
+    period = ring_runs(t_corner, vdd, [i_in])[0][0]
+    s = (j["s_own"] + model.N_STAGES * j["s_common"]) * i_in / j["current"]
+    print(f"stage source noise at {model.F_TARGET / 1e3:g} kHz: own {j['s_own']:.3g} A^2/Hz, "
+          f"drive line {j['s_common']:.3g} A^2/Hz, at {j['current'] * 1e9:.1f} nA", file=sys.stderr)
+    print(fmt("f_khz", 1e-3 / period))
+    print(fmt("period_rms_pct", 100 * math.sqrt(s / (2 * period)) / i_in))
+    return 0
+
+
+def gather(run_dirs: list[str]) -> int:
+    """make model: the run folders' parameters into the committed file."""
+    corners = {}
+    for d in run_dirs:
+        path = Path(d) / "model_params.json"
+        p = json.loads(path.read_text())
+        corners[p["corner"]] = p
+    for need in ("typ", "slow", "fast"):
+        if need not in corners:
+            print(f"drytick.modelbench gather: no parameters for corner {need}", file=sys.stderr)
+            return 1
+    out = {"generated_by": "make model (python3 -m drytick.modelbench gather), from the model "
+                           "bench's block simulations at each corner; not edited by hand",
+           "corners": corners}
+    model.PARAMS_FILE.write_text(json.dumps(out, indent=1) + "\n")
+    return 0
+
+
+def main(argv: list[str]) -> int:
+    try:
+        if argv[:1] == ["gather"]:
+            return gather(argv[1:])
+        if argv == ["jitter"]:
+            return jitter()
+        if argv:
+            print("usage: python3 -m drytick.modelbench [jitter | gather RUN_DIR ...]", file=sys.stderr)
+            return 2
+        return bench()
+    except (SimError, forced.TraceError, OSError, KeyError, ValueError) as exc:
+        print(f"drytick.modelbench: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
