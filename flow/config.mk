@@ -1,0 +1,29 @@
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = dt_cal
+export DESIGN_NICKNAME = dt_cal
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/dt_cal.sv
+export SDC_FILE = $(FLOW_DIR)/dt_cal.sdc
+
+# floorplan
+export CORE_UTILIZATION = 30
+# room between the power ring and the pins on the die edge
+export CORE_MARGIN = 20
+export PLACE_DENSITY = 0.6
+
+# both library corners in every repair
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# the library's fanout limit of 8 holds on the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# tracks on the cells' grid
+export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# decap cells placed after detailed routing break the Metal1 rules
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,88 @@
+#!/usr/bin/env bash
+# The calibration logic through the kit's stock OpenROAD flow up to detailed routing, then timed
+# with OpenSTA at the slow and at the fast library corner, one corner a session, 5% derate.
+# LVS is left out: the flow's `make lvs` fails as installed for ihp-sg13g2.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+root=$PWD
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
+platform=$FLOW_HOME/platforms/ihp-sg13g2
+
+work=$root/build/flow
+rm -rf "$work"
+mkdir -p "$work"
+
+fail() { echo "flow: $*" >&2; exit 1; }
+
+# synthesis to routing
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 route \
+  > "$work/make.log" 2>&1 || { tail -n 40 "$work/make.log" >&2; fail "the flow stopped, see $work/make.log"; }
+results=$work/results/ihp-sg13g2/dt_cal/base
+logs=$work/logs/ihp-sg13g2/dt_cal/base
+odb=$results/5_route.odb
+[[ -f $odb ]] || fail "no routed database"
+
+# parasitics
+export ODB=$odb SPEF=$work/dt_cal.spef RCX_RULES=$platform/rcx_patterns.rules
+openroad -exit -no_init -threads 2 "$root/flow/extract.tcl" > "$work/extract.log" 2>&1 \
+  || { cat "$work/extract.log" >&2; fail "extraction failed"; }
+[[ -s $SPEF ]] || fail "no parasitics written"
+
+# timing, one library corner a session
+export SDC=$root/flow/dt_cal.sdc
+for corner in slow fast typ; do
+  case $corner in
+    slow) LIB=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+    fast) LIB=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    typ)  LIB=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib ;;
+  esac
+  export LIB REPORT=$work/sta_$corner.rpt
+  openroad -exit -no_init -threads 2 "$root/flow/sta.tcl" > "$work/sta_$corner.log" 2>&1 \
+    || { cat "$work/sta_$corner.log" >&2; fail "timing at $corner failed"; }
+done
+
+number='^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$'
+value() {
+  local file=$1 key=$2 found
+  found=$(awk -v key="$key" '$1 == key { print $2 }' "$file" 2>/dev/null || true)
+  [[ $(wc -l <<< "$found") -eq 1 && $found =~ $number ]] || fail "no $key in $file"
+  echo "$found"
+}
+
+# timing figures
+setup=() hold=() timing_violations=0
+for corner in slow fast; do
+  report=$work/sta_$corner.rpt
+  slack=$(value "$report" setup_slack_ns)
+  setup+=("$slack")
+  slack=$(value "$report" hold_slack_ns)
+  hold+=("$slack")
+  for key in setup_violations hold_violations slew_violations cap_violations fanout_violations; do
+    count=$(value "$report" $key)
+    timing_violations=$((timing_violations + count))
+  done
+done
+
+# leakage at the typical library (1.2 V, 25 C)
+leakage=$(value "$work/sta_typ.rpt" leakage_nw)
+
+# violations: routing drc and antenna from the detailed router, and the timing counts at
+# both corners (setup, hold, slew, capacitance and fanout)
+route_json=$logs/5_2_route.json
+[[ -f $route_json ]] || fail "no metrics of detailed routing"
+metric() {
+  local found
+  found=$(jq -r --arg key "$1" '.[$key] // empty' "$route_json")
+  [[ $found =~ ^[0-9]+$ ]] || fail "no $1 in $route_json"
+  echo "$found"
+}
+drc=$(metric detailedroute__route__drc_errors)
+antenna=$(metric detailedroute__antenna__violating__nets)
+
+worst() { printf '%s\n' "$@" | sort -g | head -n 1; }
+worst_setup=$(worst "${setup[@]}")
+worst_hold=$(worst "${hold[@]}")
+echo "flow.violations = $((drc + antenna + timing_violations))"
+printf 'flow.setup_slack_ns = %.3f\n' "$worst_setup"
+printf 'flow.hold_slack_ns = %.3f\n' "$worst_hold"
+printf 'flow.leakage_nw = %.1f\n' "$leakage"
