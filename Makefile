@@ -7,6 +7,7 @@
 #   make layout-png       the picture of the drawn bias core in doc/
 #   make test             build, pytest, then `signoff run` on each configuration in signoff/
 #   make crossings        each block's shortest bench once at the crossings (not run by CI)
+#   make flow             the calibration logic through the stock OpenROAD flow, routed and timed
 SHELL := /bin/bash
 PY ?= python3
 CORNER ?= typ
@@ -18,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_EXE ?= python3
 
-.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-png crossings
+.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-png crossings flow
 
 build: $(SO) $(SO_RAND)
 
@@ -70,6 +71,9 @@ layout-png:
 
 pytest:
 	$(PY) -m pytest -q tests
+
+flow:
+	bash flow/run.sh
 
 signoff: layout-gds
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \

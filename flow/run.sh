@@ -82,7 +82,7 @@ antenna=$(metric detailedroute__antenna__violating__nets)
 worst() { printf '%s\n' "$@" | sort -g | head -n 1; }
 worst_setup=$(worst "${setup[@]}")
 worst_hold=$(worst "${hold[@]}")
-echo "flow.violations = $((drc + antenna + timing_violations))"
-printf 'flow.setup_slack_ns = %.3f\n' "$worst_setup"
-printf 'flow.hold_slack_ns = %.3f\n' "$worst_hold"
-printf 'flow.leakage_nw = %.1f\n' "$leakage"
+echo "violations = $((drc + antenna + timing_violations))"
+printf 'setup_slack_ns = %.3f\n' "$worst_setup"
+printf 'hold_slack_ns = %.3f\n' "$worst_hold"
+printf 'leakage_nw = %.1f\n' "$leakage"

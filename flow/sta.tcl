@@ -13,11 +13,20 @@ report_power
 
 # the fanout count crashes unless a check report has run first
 report_check_types -max_slew -max_capacitance -max_fanout -violators
-check_setup -verbose
+
+# an endpoint left untimed must fail the run, not read as slack
+if { ![check_setup -verbose] } {
+  error "check_setup found untimed or unclocked logic"
+}
+set setup [sta::worst_slack_cmd max]
+set hold [sta::worst_slack_cmd min]
+if { abs($setup) > 1e-3 || abs($hold) > 1e-3 } {
+  error "no timed path at this corner"
+}
 
 set report [open $::env(REPORT) w]
-puts $report "setup_slack_ns [expr {[sta::worst_slack_cmd max] * 1e9}]"
-puts $report "hold_slack_ns [expr {[sta::worst_slack_cmd min] * 1e9}]"
+puts $report "setup_slack_ns [expr {$setup * 1e9}]"
+puts $report "hold_slack_ns [expr {$hold * 1e9}]"
 puts $report "setup_violations [sta::endpoint_violation_count max]"
 puts $report "hold_violations [sta::endpoint_violation_count min]"
 puts $report "slew_violations [sta::max_slew_violation_count]"

@@ -85,6 +85,7 @@ list, signoff/pending, which CI prints.
 
     make sim CORNER=typ        # build the logic, then the whole macro from supply ramp to clock
     bash .ci/run               # install, then make test: build, pytest, signoff run on each configuration
+    make flow                  # the calibration logic through the stock OpenROAD flow, routed and timed
 
 `make sim CORNER=all` runs every corner and the fixed-seed mismatch run; `make sim-randinit`
 runs the whole macro with the logic's flops started at seeded random values. `make layout` draws
@@ -98,6 +99,7 @@ After the sign-off runs, `make test` prints the wall and CPU time of every run f
 
     cells/     one block a file: dt_ptat, dt_vthref, dt_trim, dt_ring, dt_buf; levels dt_bias, dt_analog
     layout/    dt_bias.py (klayout.db script drawing the bias core's leaves)
+    flow/      run.sh, config.mk and dt_cal.sdc: the logic through the kit's OpenROAD flow
     rtl/       dt_cal.sv (calibration logic), dt_cal_cosim.v (its d_cosim wrapper)
     tb/        test wrappers of the logic
     benches/   plain ngspice decks, one for each deck bench of signoff/
