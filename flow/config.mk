@@ -25,5 +25,6 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# decap cells placed after detailed routing break the Metal1 rules
+# fill goes in after detailed routing, so only cells with nothing but the rails: the decap
+# cells' Metal1 would meet the routes unchecked
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

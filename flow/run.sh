@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# The calibration logic through the kit's stock OpenROAD flow up to detailed routing, then timed
-# with OpenSTA at the slow and at the fast library corner, one corner a session, 5% derate.
-# LVS is left out: the flow's `make lvs` fails as installed for ihp-sg13g2.
+# LVS is left out because the flow's `make lvs` fails as installed for ihp-sg13g2.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
