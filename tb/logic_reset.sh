@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# The logic's reset test (review R4) in Icarus Verilog, run by the sign-off tool as part of the
-# bench "logic" (no corners). Prints the figure lines; exits non-zero if the build or the run
-# fails or a figure is missing. The self-checking bench around the model is not built yet.
+# The logic's reset test (review R4) in Icarus Verilog, run first by tb/logic.sh in the bench
+# "logic" (no corners). Prints the figure lines; exits non-zero if the build or the run fails or
+# a figure is missing.
 set -euo pipefail
 out=build/tb
 mkdir -p "$out"
