@@ -48,7 +48,14 @@ A result marked pending is on signoff/pending with its reason.
      - Asynchronous reset released through synchronisers, PD resets the search only, saturating
        counter.
      - logic (Icarus reset test, CLK held at 0): 0 unknown bits; ``make sim-randinit`` (last run
-       in the previous cut). Pending: the logic bench.
+       in the previous cut). logic's cases against the model's search rule, the clock stopped in
+       PD: search_x0.70, search_x0.85, search_x1.00, search_x1.20, search_x1.50, search_end_63,
+       search_end_0, count_64_kept, count_saturates, win_high_at_arming, en_rise_inside_win,
+       win_stuck_high, pd_inside_window, pd_window_last_cycle, pd_at_decision, en_toggle_in_pd,
+       en_high_through_pd, rst_inside_search. All 18 pass with 0 failures
+       (``signoff sim signoff/drytick.toml logic``, the clock from the stand-in table, pending).
+       With the planted fault logic_count_ge, 28 checks in 10 cases fail (``bash tb/logic.sh``
+       in a patched copy).
    * - R5
      - A missed window costs 215 us, more than the cold-start margin.
      - high
@@ -80,7 +87,9 @@ A result marked pending is on signoff/pending with its reason.
      - EN held high through PD restarts a search.
      - medium
      - Only RST_N resets the EN and WIN synchronisers and their edge flops.
-     - Rule in rtl/dt_cal.sv. Pending: the logic-bench case.
+     - Rule in rtl/dt_cal.sv. logic's cases en_high_through_pd (PD pulsed in a gap and inside a
+       window, BUSY never rises, CODE held), pd_inside_window and win_stuck_high (no search after
+       the release): pass (``signoff sim signoff/drytick.toml logic``).
    * - S2
      - No whole-macro run with the extracted core.
      - high

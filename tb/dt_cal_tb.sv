@@ -1,7 +1,7 @@
 // dt_cal_tb: the calibration logic against the search rule of the model (drytick/model.py).
 // The clock follows the model's f(code) at typ, scaled by a process factor, and the reader's
 // windows are real 200 us pulses with 15 us gaps. Each case computes what the logic must do from
-// the clock and the windows it generates. Reads the frequency table named by +table=FILE.
+// the clock and the windows it generates.
 `timescale 1ps/10fs
 module dt_cal_tb;
     localparam real T_WIN = 200e6;            // ps
@@ -401,11 +401,14 @@ module dt_cal_tb;
             begin
                 align(0.5);
                 fall_at = $realtime + T_WIN;
-                while (last_rise + 2.0 * clk_period < fall_at) @(posedge clk);
-                @(posedge clk);
+                do begin
+                    @(posedge clk);
+                    #0.02;
+                end while (last_rise + clk_period < fall_at);
                 #((fall_at - $realtime) / 2.0);
                 set_pd(1'b1);
-                check(win === 1'b1, "PD came after the window's end (bench timing)");
+                check(win === 1'b1 && $realtime < last_rise + clk_period,
+                      "PD came after the window's last cycle (bench timing)");
                 #(1);
                 check_outputs("PD in the window's last cycle", 32, 1'b0, 1'b0);
                 #(100e6);

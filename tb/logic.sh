@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The bench "logic": the reset test, then the calibration logic's cases in Icarus against the
-# model's search rule. Prints reset_unknowns, reset_mismatches and failures; exits non-zero when
-# a build or a run fails, a case does not end, or a figure is missing.
+# model's search rule. It exits non-zero when a build or a run fails, a case does not end or a
+# figure is missing.
 set -euo pipefail
 out=build/tb
 mkdir -p "$out"
