@@ -99,7 +99,7 @@ After the sign-off runs, `make test` prints the wall and CPU time of every run f
     cells/     one block a file: dt_ptat, dt_vthref, dt_trim, dt_ring, dt_buf; levels dt_bias, dt_analog
     layout/    dt_bias.py (klayout.db script drawing the bias core's leaves)
     rtl/       dt_cal.sv (calibration logic), dt_cal_cosim.v (its d_cosim wrapper)
-    tb/        test wrappers of the logic
+    tb/        the logic's testbenches (logic.sh runs the bench "logic") and its test wrappers
     benches/   plain ngspice decks, one for each deck bench of signoff/
     drytick/   measure.py (edges, periods, frequency), post.py (figures from traces),
                forced.py (forced-code benches in one paused transient), model.py (the search
