@@ -8,6 +8,7 @@
 #   make test             build, pytest, then `signoff run` on each configuration in signoff/
 #   make crossings        each block's shortest bench once at the crossings (not run by CI)
 #   make flow             the calibration logic through the stock OpenROAD flow, routed and timed
+#   make model            the model's parameters at every corner, from its bench's block simulations
 SHELL := /bin/bash
 PY ?= python3
 CORNER ?= typ
@@ -19,7 +20,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_EXE ?= python3
 
-.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-png crossings flow
+.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-png crossings flow model
 
 build: $(SO) $(SO_RAND)
 
@@ -71,6 +72,11 @@ layout-png:
 
 pytest:
 	$(PY) -m pytest -q tests
+
+model:
+	signoff sim signoff/drytick.toml model --corner typ,slow,fast --out $(BUILD)/signoff/model
+	$(PY) -m drytick.modelbench gather $(BUILD)/signoff/model/spec/model/typ \
+	  $(BUILD)/signoff/model/spec/model/slow $(BUILD)/signoff/model/spec/model/fast
 
 flow:
 	bash flow/run.sh
