@@ -1,7 +1,11 @@
 trim -- dt_trim on its own generators: summing diode, leg V_SD and gain at codes 0, 32, 63
-* I_ref is read through Vref, a zero-volt source in series with the summing diode's sink inside
-* dt_trim; idrv through Vo in the testbench's own wiring. The hr_ figures are each cascode's or
-* diode's V_DS beyond 4 UT.
+* The gain is taken end to end, from the trim's input current to idrv. The input current I_in is
+* read on replicas of the trim's input copies (XPv on vbp_vth, XPs1 and XPs2 in series on
+* vbp_ptat), each drain held by a VCVS at its copy's own drain node (pv, ps2) through Vrv and Vrs.
+* Holding both at na instead read I_in 0.6% high, because pv sits a cascode V_GS above na. No
+* ammeter is needed inside dt_trim, so the deck also runs on the extracted cell. idrv is read
+* through Vo in the testbench's own wiring. The hr_ figures are each cascode's or diode's V_DS
+* beyond 4 UT.
 .csparam vnom={vdd}
 .csparam vmin={vdd_min}
 .csparam vmax={vdd_max}
@@ -19,6 +23,15 @@ Vd5 d5 0 0
 Xptat vdd 0 pd vbp_ptat vbn_ptat dt_ptat
 Xvth vdd 0 pd vbp_vth dt_vthref
 Xtrim vddt 0 pd vbp_vth vbp_ptat vbn_ptat d0 d1 d2 d3 d4 d5 idrv dt_trim
+
+* input copies' replicas
+Epv npv 0 xtrim.pv 0 1
+Eps nps 0 xtrim.ps2 0 1
+Vrv npv rv 0
+Vrs nps rs 0
+XRv rv vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
+XRs1 rs1 vbp_ptat vdd vdd sg13_lv_pmos w=1u l=4u
+XRs2 rs vbp_ptat rs1 vdd sg13_lv_pmos w=1u l=4u
 
 * the ring's drive diode
 Vo idrv ring 0
@@ -64,10 +77,10 @@ foreach vs $&vnom $&vmin $&vmax
     let dv_b3_mv = 1e3*(v(vdd) - v(xtrim.x3) - vsd)
     let dv_b4_mv = 1e3*(v(vdd) - v(xtrim.x4) - vsd)
     let dv_b5_mv = 1e3*(v(vdd) - v(xtrim.x5) - vsd)
-    let iref_na = 1e9*i(v.xtrim.vref)
+    let iin_na = -1e9*(i(vrv) + i(vrs))
     let idrv_na = -1e9*i(vo)
     let idd_na = -1e9*i(vdt)
-    let gain_err_pct = 100*(idrv_na/iref_na/((38 + $c)/63) - 1)
+    let gain_err_pct = 100*(idrv_na/iin_na/((38 + $c)/63) - 1)
     let hr_legcas_mv = 1e3*(v(xtrim.x5) - v(xtrim.y5) - 4*ut)
     let hr_fixcas_mv = 1e3*(v(xtrim.xf) - v(xtrim.bus) - 4*ut)
     let hr_refcas_mv = 1e3*(v(xtrim.nbc) - v(xtrim.nb) - 4*ut)
@@ -84,7 +97,7 @@ foreach vs $&vnom $&vmin $&vmax
     echo "dv_b3_mv = $&dv_b3_mv"
     echo "dv_b4_mv = $&dv_b4_mv"
     echo "dv_b5_mv = $&dv_b5_mv"
-    echo "iref_na = $&iref_na"
+    echo "iin_na = $&iin_na"
     echo "idrv_na = $&idrv_na"
     echo "idd_na = $&idd_na"
     echo "gain_err_pct = $&gain_err_pct"

@@ -51,11 +51,9 @@ XSs na pd ps2 vdd sg13_lv_pmos w=0.5u l=0.5u
 * reference sink
 XNb nb nag vss vss sg13_lv_nmos w=2.5u l=40u
 XNbc nbc nacg nb vss sg13_lv_nmos w=2u l=8u
-* Vref only reads I_ref for the trim testbench.
-Vref vcp vs 0
 * The sink is opened in power-down, or the cascodes' gate tunnelling would flow through it. NMOS,
 * because vcp sits too low at slow for a PMOS switch; minimum area, gate at pdb.
-XSb vs pdb nbc vss sg13_lv_nmos w=0.15u l=0.13u
+XSb vcp pdb nbc vss sg13_lv_nmos w=0.15u l=0.13u
 
 * summing diode, 63 units
 XPd sd vg vdd vdd sg13_lv_pmos w=63u l=4u ng=63
@@ -109,6 +107,4 @@ XNo no ndg vss vss sg13_lv_nmos w=3.5u l=28u
 XNoc noc busg no vss sg13_lv_nmos w=2u l=8u
 * w=3u: passes the full idrv at slow, 1.08 V; its gate tunnelling adds to idrv at fast
 XSo idrv pd noc vdd sg13_lv_pmos w=3u l=0.13u
-* wire estimate: the gate line runs ~150 um across the unit array
-Cw_vg vg vss 15f
 .ends
