@@ -23,6 +23,49 @@ BUS_PITCH = 0.8
 DEVICE_GAP = 1.2
 ROW_MARGIN = 0.9
 
+def unit_array(legs, first_row, rows, columns, aspect=2.0):
+    # Mirror pairs of places about the array's centre, innermost first; each pair goes to the leg
+    # with the largest share of its units still to place, so every leg is spread from the centre
+    # out. The single units of odd legs share the innermost pairs. Places left over and both ends
+    # of every row hold dummies.
+    middle_row, middle_column = (rows - 1) / 2, (columns - 1) / 2
+    pairs = [((r, c), (rows - 1 - r, columns - 1 - c)) for r in range(rows) for c in range(columns)
+             if (r, c) < (rows - 1 - r, columns - 1 - c)]
+    pairs.sort(key=lambda pair: (aspect * (pair[0][0] - middle_row)) ** 2 + (pair[0][1] - middle_column) ** 2)
+    if rows * columns % 2 or sum(legs.values()) > rows * columns:
+        raise SystemExit("unit array: no room for the legs in mirror pairs")
+
+    odd = [leg for leg, count in legs.items() if count % 2]
+    if len(odd) % 2:
+        raise SystemExit("unit array: an odd number of legs with an odd count")
+    owners = {}
+    for first, second in zip(odd[::2], odd[1::2]):
+        left, right = pairs.pop(0)
+        owners[left], owners[right] = first, second
+    remaining = {leg: count // 2 for leg, count in legs.items()}
+    totals = dict(remaining)
+    for left, right in pairs:
+        open_legs = [leg for leg in remaining if remaining[leg]]
+        if not open_legs:
+            break
+        leg = max(open_legs, key=lambda name: remaining[name] / totals[name])
+        remaining[leg] -= 1
+        owners[left] = owners[right] = leg
+
+    table, used, dummies = {}, {leg: 0 for leg in legs}, 0
+    for r in range(rows):
+        for c in range(-1, columns + 1):
+            leg = owners.get((r, c))
+            if leg is None:
+                dummies += 1
+                name = f"dummy.{dummies}"
+            else:
+                used[leg] += 1
+                name = f"{leg}.{used[leg]}"
+            table[name] = (first_row + r, c + 2)
+    return table
+
+
 # placement: instance -> (row, slot); rows are drawn bottom up, slots left to right.
 # every MOS row gets a tap strip along its top, drawn by draw_leaf
 PLACEMENT = {
@@ -48,7 +91,32 @@ PLACEMENT = {
         "xp1": (5, 1), "xp2": (5, 2), "xp3": (5, 3),
         "xs1": (5, 4), "xs2": (5, 5), "xs3": (5, 6), "xmip": (5, 7), "xmpre": (5, 8), "xsku": (5, 9),
     },
+    "dt_trim": {
+        # matched NMOS pairs side by side, all of one orientation
+        "XNa": (0, 1), "XNb": (0, 2), "XNd": (0, 3), "XNo": (0, 4),
+        "XLa": (0, 5), "XLac": (0, 6), "XSb": (0, 7),
+        "XNac": (1, 1), "XNbc": (1, 2), "XNdc": (1, 3), "XNoc": (1, 4),
+        "XLd2": (1, 5), "XLdc": (1, 6), "XIpn": (1, 7),
+        "XI0n": (1, 8), "XI1n": (1, 9), "XI2n": (1, 10), "XI3n": (1, 11), "XI4n": (1, 12), "XI5n": (1, 13),
+        # input copies in their references' unit and orientation
+        "XPv": (2, 1), "XPs1": (2, 2), "XPs2": (2, 3), "XSv": (2, 4), "XSs": (2, 5),
+        "XIpp": (2, 6), "XSc": (2, 7),
+        "XI0p": (2, 8), "XI1p": (2, 9), "XI2p": (2, 10), "XI3p": (2, 11), "XI4p": (2, 12), "XI5p": (2, 13),
+        "XLd": (2, 14), "XSd": (2, 15), "XSbus": (2, 16), "XSdc": (2, 17), "XSo": (2, 18),
+        "Xs0.XSon": (2, 19), "Xs0.XSdump": (2, 20), "Xs1.XSon": (2, 21), "Xs1.XSdump": (2, 22),
+        "Xs2.XSon": (2, 23), "Xs2.XSdump": (2, 24), "Xs3.XSon": (2, 25), "Xs3.XSdump": (2, 26),
+        "Xs4.XSon": (2, 27), "Xs4.XSdump": (2, 28), "Xs5.XSon": (2, 29), "Xs5.XSdump": (2, 30),
+        # cascodes beside the unit array
+        "XCd": (3, 1), "XC0": (3, 2), "XC1": (3, 3), "XC2": (3, 4), "XC3": (3, 5),
+        "XCf": (4, 1), "XC4": (4, 2), "XC5": (4, 3),
+        # summing diode and legs, w=1u l=4u units in one common-centroid array
+        **unit_array({"XPd": 63, "XPf": 38, "XP0": 1, "XP1": 2, "XP2": 4, "XP3": 8, "XP4": 16, "XP5": 32},
+                      first_row=5, rows=7, columns=24),
+    },
 }
+
+# ports with no device on them in the schematic
+UNUSED_PORTS = {"dt_trim": {"vbn_ptat"}}
 
 # resistors drawn turned by 90 degrees, so that long legs lie along the row
 TURNED = {"xrv", "xrzy"}
@@ -71,24 +139,63 @@ def read_subckt(cell):
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    devices, inside = {}, False
+    subckts, current = {}, None
     for line in lines:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            inside = words[1] == cell
-            if inside:
-                PORT_ORDER[cell] = words[2:]
+            current = words[1]
+            subckts[current] = (words[2:], {})
             continue
         if head.startswith(".ends"):
-            inside = False
+            current = None
             continue
-        if not inside or not head.startswith("x"):
+        if current is None or not head.startswith("x"):
             continue
         nets = [w for w in words[1:] if "=" not in w]
         params = dict(w.split("=") for w in words[1:] if "=" in w)
-        devices[words[0]] = {"model": nets[-1], "nets": nets[:-1], "params": params}
+        subckts[current][1][words[0]] = {"model": nets[-1], "nets": nets[:-1], "params": params}
+    PORT_ORDER[cell] = subckts[cell][0]
+
+    # instances of the file's own subcircuits are drawn flat, as instance.device
+    devices = {}
+    for name, device in subckts[cell][1].items():
+        if device["model"] not in subckts:
+            devices[name] = device
+            continue
+        ports, inner = subckts[device["model"]]
+        nets = dict(zip(ports, device["nets"]))
+        for inner_name, inner_device in inner.items():
+            devices[f"{name}.{inner_name}"] = dict(
+                inner_device, nets=[nets.get(n, f"{name}_{n}") for n in inner_device["nets"]])
     return devices
+
+
+def unit_devices(devices, placement):
+    # a placed NAME.k is the k-th unit finger of NAME (w/ng, one finger), dummy.k a unit tied to
+    # the well: gate, drain and source at vdd (PMOS) or vss (NMOS)
+    units, split = {}, {}
+    for name in placement:
+        base, _, index = name.rpartition(".")
+        if not index.isdigit() or name in devices:
+            continue
+        if base == "dummy":
+            units[name] = None
+            continue
+        device = devices[base]
+        fingers = int(device["params"].get("ng", "1"))
+        split.setdefault(base, set()).add(int(index))
+        params = dict(device["params"], ng="1", w=f"{value_um(device['params']['w']) / fingers:g}u")
+        units[name] = dict(device, params=params)
+    for base, indices in split.items():
+        if indices != set(range(1, int(devices[base]["params"].get("ng", "1")) + 1)):
+            raise SystemExit(f"{base}: units placed {sorted(indices)}, not each finger once")
+    legs = [units[n] for n in units if units[n] is not None]
+    for name in [n for n in units if units[n] is None]:
+        model, params = legs[0]["model"], legs[0]["params"]
+        rail = "vdd" if "pmos" in model else "vss"
+        units[name] = {"model": model, "nets": [rail] * 4, "params": dict(params)}
+    return units, set(split)
 
 
 class Drawing:
@@ -256,7 +363,9 @@ def tap_part(drawing, name, well, length):
 def draw_leaf(drawing, cell_name):
     devices = read_subckt(cell_name)
     placement = PLACEMENT[cell_name]
-    missing = set(devices) - set(placement)
+    units, split = unit_devices(devices, placement)
+    devices.update(units)
+    missing = set(devices) - set(placement) - split
     if missing:
         raise SystemExit(f"{cell_name}: no place for {sorted(missing)}")
     top = drawing.layout.create_cell(cell_name)
@@ -271,7 +380,7 @@ def draw_leaf(drawing, cell_name):
     for name in placement:
         device = devices[name]
         if "_lv_" in device["model"]:
-            parts[name] = mos_part(drawing, f"{cell_name}_{name}", device)
+            parts[name] = mos_part(drawing, f"{cell_name}_{name.replace('.', '_')}", device)
         elif device["model"] == "rppd":
             parts[name] = resistor_part(drawing, f"{cell_name}_{name}", device)
         elif device["model"] == "cap_cmim":
@@ -292,16 +401,16 @@ def draw_leaf(drawing, cell_name):
     down_nets = {row: sorted({t[0] for _, n in rows[row] for t in parts[n].terminals if t[3] == "down"}) for row in order}
     channels = [[], *([up_nets[r] for r in order])]
     uppers = [*([down_nets[r] for r in order]), []]
-    channel_height = max(len(a) + len(b) for a, b in zip(channels, uppers)) * BUS_PITCH + 2 * ROW_MARGIN
+    channel_height = [(len(a) + len(b)) * BUS_PITCH + 2 * ROW_MARGIN for a, b in zip(channels, uppers)]
 
     # rows
     y = 0.0
     placed, row_top, row_bottom, right = {}, {}, {}, 0.0
-    for row in order:
+    for index, row in enumerate(order):
         x = 0.0
         devices_in_row = sorted((slot, n) for slot, n in rows[row] if slot is not None)
         height = max(parts[n].footprint.height() for _, n in devices_in_row)
-        y += channel_height
+        y += channel_height[index]
         row_bottom[row] = y
         if row in mos_rows:
             strip = parts[f"tap_{row}"]
@@ -327,12 +436,12 @@ def draw_leaf(drawing, cell_name):
     for index in range(len(order) + 1):
         below = order[index - 1] if index > 0 else None
         above = order[index] if index < len(order) else None
-        bottom = row_top[below] if below is not None else row_bottom[above] - channel_height
+        bottom = row_top[below] if below is not None else row_bottom[above] - channel_height[index]
         lane = bottom + ROW_MARGIN
         for net in up_nets.get(below, []):
             lanes.append((net, lane, below, "up"))
             lane += BUS_PITCH
-        lane = bottom + channel_height - ROW_MARGIN
+        lane = bottom + channel_height[index] - ROW_MARGIN
         for net in reversed(down_nets.get(above, [])):
             lanes.append((net, lane, above, "down"))
             lane -= BUS_PITCH
@@ -363,7 +472,15 @@ def draw_leaf(drawing, cell_name):
         wire(top, drawing, "Metal4", x, min(lanes_of_net), x, max(lanes_of_net))
 
     # port labels on Metal1, at the left end of each port's lowest bus
+    # A port that the schematic leaves open gets a labelled pad of its own, left of the labels.
+    spare = 0
     for net in PORT_ORDER[cell_name]:
+        if net not in buses and net in UNUSED_PORTS.get(cell_name, ()):
+            x, y = left - 1.5 - spare, min(entry[1] for entry in lanes)
+            box(top, drawing, "Metal1", x - 0.25, y - 0.2, x + 0.25, y + 0.2)
+            top.shapes(drawing.layers["Metal1.text"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+            spare += 1.0
+            continue
         if net not in buses:
             raise SystemExit(f"{cell_name}: port {net} has no wire")
         lane, low, high = min(buses[net])
@@ -378,16 +495,8 @@ def draw_leaf(drawing, cell_name):
     return top
 
 
-def draw_ptat(drawing):
-    return draw_leaf(drawing, "dt_ptat")
-
-
-def draw_vthref(drawing):
-    return draw_leaf(drawing, "dt_vthref")
-
-
 def draw_bias(drawing, leaves):
-    # the bias core for the picture: the trim mirror's place is left empty until it is drawn
+    # the bias core for the picture
     top = drawing.layout.create_cell("dt_bias")
     x = 0.0
     for leaf in leaves:
@@ -415,7 +524,7 @@ def picture(path):
 def main():
     os.makedirs(BUILD, exist_ok=True)
     drawing = Drawing()
-    leaves = [draw_ptat(drawing), draw_vthref(drawing)]
+    leaves = [draw_leaf(drawing, name) for name in ("dt_ptat", "dt_vthref", "dt_trim")]
     bias = draw_bias(drawing, leaves)
     for cell in leaves + [bias]:
         write(drawing, cell, os.path.join(BUILD, cell.name + ".gds"))
