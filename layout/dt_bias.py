@@ -19,8 +19,11 @@ LAYER = {
 }
 
 WIRE = 0.3
-BUS_PITCH = 0.8
+BUS_PITCH = 0.65
+TRUNK_PITCH = 0.8
 DEVICE_GAP = 1.2
+# the trim's rows hold little but MOS, which stand closer
+CELL_GAP = {"dt_trim": 0.5}
 ROW_MARGIN = 0.9
 
 def unit_array(legs, first_row, rows, columns, aspect=2.0):
@@ -369,6 +372,7 @@ def draw_leaf(drawing, cell_name):
     if missing:
         raise SystemExit(f"{cell_name}: no place for {sorted(missing)}")
     top = drawing.layout.create_cell(cell_name)
+    gap = CELL_GAP.get(cell_name, DEVICE_GAP)
 
     rows = {}
     for name, (row, slot) in placement.items():
@@ -390,7 +394,7 @@ def draw_leaf(drawing, cell_name):
 
     mos_rows = {row for name, (row, _) in placement.items() if "_lv_" in devices[name]["model"]}
     for row in mos_rows:
-        length = sum(parts[n].footprint.width() + DEVICE_GAP for _, n in rows[row]) + 1.5 - DEVICE_GAP
+        length = sum(parts[n].footprint.width() + gap for _, n in rows[row]) + 1.5 - gap
         name = f"tap_{row}"
         parts[name] = tap_part(drawing, f"{cell_name}_{name}", row in pmos_rows, length)
         rows[row].append((None, name))
@@ -422,13 +426,13 @@ def draw_leaf(drawing, cell_name):
             origin = db.DVector(x - part.footprint.left, y - part.footprint.bottom)
             place(top, part.cell, origin.x, origin.y)
             placed[name] = origin
-            x += part.footprint.width() + DEVICE_GAP
+            x += part.footprint.width() + gap
         right = max(right, x)
         if row in mos_rows:
             height += 0.5 + parts[f"tap_{row}"].footprint.height()
         row_top[row] = y + height
         if row in pmos_rows:
-            box(top, drawing, "NWell", -1.8, y - 0.3, x - DEVICE_GAP + 0.6, y + height + 0.1)
+            box(top, drawing, "NWell", -1.8, y - 0.3, x - gap + 0.6, y + height + 0.1)
         y += height
 
     # buses: channel i lies under row i, its lower lanes for the row below, its upper lanes for row i
@@ -448,7 +452,7 @@ def draw_leaf(drawing, cell_name):
 
     buses = {}
     trunk_nets = sorted({net for net, *_ in lanes if sum(1 for n, *_ in lanes if n == net) > 1})
-    trunk_x = {net: right + 1.5 + k * 1.0 for k, net in enumerate(trunk_nets)}
+    trunk_x = {net: right + 1.5 + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
     left = -2.0
     for net, lane, row, side in lanes:
         xs = []
@@ -472,11 +476,17 @@ def draw_leaf(drawing, cell_name):
         wire(top, drawing, "Metal4", x, min(lanes_of_net), x, max(lanes_of_net))
 
     # port labels on Metal1, at the left end of each port's lowest bus
-    # A port that the schematic leaves open gets a labelled pad of its own, left of the labels.
+    # Labels on lanes closer than a via's pitch take turns between two columns. A port that the
+    # schematic leaves open gets a labelled pad of its own, left of the labels.
+    wired = sorted((min(buses[net])[0], net) for net in PORT_ORDER[cell_name] if net in buses)
+    column, previous = {}, None
+    for lane, net in wired:
+        column[net] = 1 - column[previous[1]] if previous and lane - previous[0] < 1.0 else 0
+        previous = (lane, net)
     spare = 0
     for net in PORT_ORDER[cell_name]:
         if net not in buses and net in UNUSED_PORTS.get(cell_name, ()):
-            x, y = left - 1.5 - spare, min(entry[1] for entry in lanes)
+            x, y = left - 2.5 - spare, min(entry[1] for entry in lanes)
             box(top, drawing, "Metal1", x - 0.25, y - 0.2, x + 0.25, y + 0.2)
             top.shapes(drawing.layers["Metal1.text"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
             spare += 1.0
@@ -484,10 +494,11 @@ def draw_leaf(drawing, cell_name):
         if net not in buses:
             raise SystemExit(f"{cell_name}: port {net} has no wire")
         lane, low, high = min(buses[net])
-        buses[net] = [(lane, left, high)] + [b for b in buses[net] if b[0] != lane]
-        via(top, drawing, left, lane, "Metal1", "Metal3")
-        box(top, drawing, "Metal1", left - 0.25, lane - 0.2, left + 0.25, lane + 0.2)
-        top.shapes(drawing.layers["Metal1.text"]).insert(db.DText(net, db.DTrans(db.DVector(left, lane))))
+        x = left - TRUNK_PITCH * column[net]
+        buses[net] = [(lane, x, high)] + [b for b in buses[net] if b[0] != lane]
+        via(top, drawing, x, lane, "Metal1", "Metal3")
+        box(top, drawing, "Metal1", x - 0.25, lane - 0.2, x + 0.25, lane + 0.2)
+        top.shapes(drawing.layers["Metal1.text"]).insert(db.DText(net, db.DTrans(db.DVector(x, lane))))
 
     for net, spans in buses.items():
         for lane, low, high in spans:
