@@ -7,8 +7,6 @@ Drytick core_start: the drawn bias core at a held code, from PD release and from
 * Settling: from t0 to the last instant at which idrv is outside +-5% of its final value (the mean
 * over the last 1 us). Printed: idrv_us once for each case, idrv_na for each final value.
 .include cells/dt_bias.spice
-* the trim mirror has no layout yet: its schematic
-.include cells/dt_trim.spice
 .option method=gear reltol=1e-4
 .param sfl=1 tsup=1u trmp=1u pdon=1 tpd=5u
 Vdd vdd 0 pwl(0 {vdd*sfl} {tsup} {vdd*sfl} {tsup+trmp} {vdd})

@@ -118,6 +118,9 @@ PLACEMENT = {
     },
 }
 
+# cells with no MIM, whose trunks may run over the rows
+INNER_TRUNKS = {"dt_trim"}
+
 # ports with no device on them in the schematic
 UNUSED_PORTS = {"dt_trim": {"vbn_ptat"}}
 
@@ -363,6 +366,29 @@ def tap_part(drawing, name, well, length):
     return Part(cell, pcell.dbbox(), [("vdd" if well else "vss", 0.5, 0.5, "up")])
 
 
+def inner_trunks(nets, stubs, right):
+    # Each trunk is put on a free column near the middle of its net's stubs, so that its lanes
+    # stay short. A column keeps 0.55 um from every stub via on its own lanes and the next ones,
+    # of any net, or two Metal3 pads would leave a gap or notch under the minimum space.
+    columns = [0.4 + k * TRUNK_PITCH for k in range(int(right / TRUNK_PITCH))]
+    taken, chosen = set(), {}
+    spans = {net: [x for n, _, xs in stubs if n == net for x, _ in xs] for net in nets}
+    for net in sorted(nets, key=lambda n: max(spans[n]) - min(spans[n]), reverse=True):
+        xs = sorted(spans[net])
+        middle = xs[len(xs) // 2]
+        own = [lane for n, lane, _ in stubs if n == net]
+        near = [x for _, lane, points in stubs if any(abs(lane - o) < 1.0 for o in own)
+                for x, _ in points]
+        for index in sorted(range(len(columns)), key=lambda k: abs(columns[k] - middle)):
+            if index not in taken and all(abs(columns[index] - x) >= 0.55 for x in near):
+                taken.add(index)
+                chosen[net] = columns[index]
+                break
+        else:
+            raise SystemExit(f"no column for the trunk of {net}")
+    return chosen
+
+
 def draw_leaf(drawing, cell_name):
     devices = read_subckt(cell_name)
     placement = PLACEMENT[cell_name]
@@ -450,25 +476,31 @@ def draw_leaf(drawing, cell_name):
             lanes.append((net, lane, above, "down"))
             lane -= BUS_PITCH
 
-    buses = {}
-    trunk_nets = sorted({net for net, *_ in lanes if sum(1 for n, *_ in lanes if n == net) > 1})
-    trunk_x = {net: right + 1.5 + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
-    left = -2.0
+    stubs = []
     for net, lane, row, side in lanes:
         xs = []
         for _, name in rows[row]:
             origin = placed[name]
             for tnet, tx, ty, tside in parts[name].terminals:
-                if tnet != net or tside != side:
-                    continue
-                x, ty = tx + origin.x, ty + origin.y
-                wire(top, drawing, "Metal2", x, ty, x, lane)
-                via(top, drawing, x, lane, "Metal2", "Metal3")
-                xs.append(x)
-        low, high = min(xs), max(xs)
+                if tnet == net and tside == side:
+                    xs.append((tx + origin.x, ty + origin.y))
+        stubs.append((net, lane, xs))
+
+    trunk_nets = sorted({net for net, *_ in lanes if sum(1 for n, *_ in lanes if n == net) > 1})
+    if cell_name in INNER_TRUNKS:
+        trunk_x = inner_trunks(trunk_nets, stubs, right)
+    else:
+        trunk_x = {net: right + 1.5 + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
+    buses = {}
+    left = -2.0
+    for net, lane, xs in stubs:
+        for x, ty in xs:
+            wire(top, drawing, "Metal2", x, ty, x, lane)
+            via(top, drawing, x, lane, "Metal2", "Metal3")
+        low, high = min(x for x, _ in xs), max(x for x, _ in xs)
         if net in trunk_x:
-            high = trunk_x[net]
-            via(top, drawing, high, lane, "Metal3", "Metal4")
+            low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
+            via(top, drawing, trunk_x[net], lane, "Metal3", "Metal4")
         buses.setdefault(net, []).append((lane, low, high))
 
     for net, x in trunk_x.items():
