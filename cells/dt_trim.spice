@@ -31,6 +31,8 @@ XI5p d5b d5 vc vdd sg13_lv_pmos w=0.3u l=0.13u
 XI5n d5b d5 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * threshold current copy, the loop's unit
+* XPv, XPs1 and XPs2 are drawn as their references' w=1u l=4u units, in the same orientation, but
+* apart from them. Their static mismatch only scales I_ref, which the calibration takes out.
 XPv pv vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 XSv nac pd pv vdd sg13_lv_pmos w=0.5u l=0.5u
 

@@ -273,3 +273,23 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   stopped the first whole run at `make layout-gds`. Fix: the placement table follows the netlist.
 - The ring bench's C_L replica stayed at 9.6u x 9.6u after the ring's load grew to 11.2u x 11.2u,
   so ring_ov_ratio read 0.89 at 27 C. Fix: the replica follows the load (0.39).
+
+## Trim mirror's drawn wiring (dt_trim layout)
+- Seen: core_startup at typ went from 12.8 us on the trim's schematic to 15.6 us on its first
+  extracted layout, with 3.2 pF of wiring, 455 fF of it on the gate line vg (`signoff run
+  signoff/dt_bias.toml --only drc,lvs,pex`, then `signoff sim signoff/dt_bias.toml core_start
+  --corner typ`).
+- Cause: every net that crosses rows ran its lanes out to a trunk at the cell's right edge, so
+  most lanes spanned the whole 170 um array width. The schematic's estimate on vg was 15 fF.
+- Fix: the trunks run over the rows, each on a free column near the middle of its net's stubs.
+  Wiring fell to 1.8 pF (vg 394 fF) and core_startup at typ to 15.3 us. The rest waits for the
+  wake boost.
+
+## Trim bench read the input current high (benches/trim.sp)
+- Seen: with the ammeter inside dt_trim replaced by bench replicas of the input copies, their
+  drains held at the reference diode's node na, gain_err_pct read -1.17% at typ, 1.08 V, code 63
+  (goal +-1%).
+- Cause: XPv's drain sits at pv, a cascode V_GS above na, so its replica saw a larger V_SD and
+  carried 0.6% more current.
+- Fix: each replica's drain follows its own copy's drain node (pv, ps2). gain_err_pct is then
+  -0.61% to -0.26% at typ (`signoff sim signoff/drytick.toml trim --corner typ`).
