@@ -3,11 +3,13 @@
 #   make sim CORNER=typ   the whole macro from supply ramp to calibrated clock at one corner
 #   make sim CORNER=all   every corner, then the fixed-seed mismatch run
 #   make sim-randinit     the whole macro once more with the logic's flops at seeded random values
-#   make layout           the bias core's leaves drawn (layout/dt_bias.py), then their drc and lvs
+#   make layout           the bias core's leaves drawn (layout/dt_bias.py), drc, lvs, pex, then startup
+#                         at typ on the extracted core
 #   make layout-png       the picture of the drawn bias core in doc/
 #   make test             build, pytest, then `signoff run` on each configuration in signoff/
 #   make crossings        each block's shortest bench once at the crossings (not run by CI)
 #   make flow             the calibration logic through the stock OpenROAD flow, routed and timed
+#   make yield            calibrated error over 1,000 mismatch draws a corner and energy per wake-up
 #   make model            the model's parameters at every corner, from its bench's block simulations
 SHELL := /bin/bash
 PY ?= python3
@@ -20,7 +22,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_EXE ?= python3
 
-.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-png crossings flow model
+.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-png crossings flow model yield
 
 build: $(SO) $(SO_RAND)
 
@@ -64,14 +66,30 @@ sim-randinit: build
 layout-gds:
 	$(PYTHON_EXE) layout/dt_bias.py
 
-layout: layout-gds
-	signoff run signoff/dt_bias.toml --only drc,lvs
+# Magic's netlists with each array's parallel units merged: the benches simulate these
+LEAVES := dt_ptat dt_vthref dt_trim
+layout-extract: layout-gds
+	signoff extract signoff/dt_bias.toml $(LEAVES)
+	mkdir -p $(BUILD)/extracted/merged
+	for c in $(LEAVES); do \
+	  $(PY) layout/merge_parallel.py $(BUILD)/extracted/$$c.spice $(BUILD)/extracted/merged/$$c.spice || exit 1; \
+	done
+
+layout: layout-extract
+	signoff run signoff/dt_bias.toml --only drc,lvs,pex
+	signoff sim signoff/drytick.toml startup --corner typ
 
 layout-png:
 	$(PYTHON_EXE) layout/dt_bias.py --png doc/dt_bias_layout.png
 
 pytest:
 	$(PY) -m pytest -q tests
+
+yield:
+	signoff sim signoff/drytick.toml blockmc --corner typ,slow,fast --samples 10 --out $(BUILD)/signoff/yield
+	signoff sim signoff/drytick.toml power --corner typ,slow,fast --out $(BUILD)/signoff/yield_power \
+	  > $(BUILD)/signoff/yield_power.log
+	$(PY) -m drytick.yieldrun report $(BUILD)/signoff/yield $(BUILD)/signoff/yield_power.log doc/yield.md
 
 model:
 	signoff sim signoff/drytick.toml model --corner typ,slow,fast --out $(BUILD)/signoff/model
@@ -81,7 +99,7 @@ model:
 flow:
 	bash flow/run.sh
 
-signoff: layout-gds
+signoff: layout-extract
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	  echo "== wall and CPU time of every run"; $(PY) -m drytick.benchtime $(BUILD)/signoff; exit $$rc
 

@@ -17,8 +17,9 @@
 *  ptat_ramp50_us, vth_ramp50_us   (c), from the start of the 50 us ramp
 *  ptat_na, vth_na          final currents of (a), nA
 *  ptat_pd_na, vth_pd_na    each generator's supply current with pd high, mean over 21-24 us of (a)
-*  ptat_su_na, vth_su_na    start-up devices' current once started, end of (a) and (b), positive nA:
-*                           dt_ptat: kick + sense; dt_vthref: kick follower + precharge (as its file names them)
+*  ptat_kn_mv, vth_s_mv     each start-up state's distance from its "started" rail at the end of (a) and
+*                           (b), mV: dt_ptat's kn below vdd, dt_vthref's s above ground. Nets, not device
+*                           currents, since an extracted netlist renumbers devices.
 * Fixed step limits (20 ns), no wall-clock limit.
 
 .option method=gear reltol=1e-4
@@ -51,7 +52,7 @@ alterparam sfl=1
 alterparam pdon=1
 alterparam tpd=25u
 reset
-save time i(vop) i(vov) i(vdp) i(vdv) @n.xptat.xsense.nsg13_lv_pmos[ids] @n.xptat.xkick.nsg13_lv_pmos[ids] @n.xvth.xmku.nsg13_lv_nmos[ids] @n.xvth.xmpre.nsg13_lv_pmos[ids]
+save time i(vop) i(vov) i(vdp) i(vdv) v(vddp) v(xptat.kn) v(xvth.s)
 tran 20n 85u 0 20n
 let ip = i(vop)*1e9
 let iv = i(vov)*1e9
@@ -64,18 +65,16 @@ let ipd = -i(vdp)*1e9
 let ivd = -i(vdv)*1e9
 meas tran ptat_pd_na avg ipd from=21u to=24u
 meas tran vth_pd_na avg ivd from=21u to=24u
-let ps1 = @n.xptat.xsense.nsg13_lv_pmos[ids]
-let ps2 = @n.xptat.xkick.nsg13_lv_pmos[ids]
-let psu = (abs(ps1[n])+abs(ps2[n]))*1e9
-let vs1 = @n.xvth.xmku.nsg13_lv_nmos[ids]
-let vs2 = @n.xvth.xmpre.nsg13_lv_pmos[ids]
-let vsu = (abs(vs1[n])+abs(vs2[n]))*1e9
+let knd = v(vddp) - v(xptat.kn)
+let psu = knd[n]*1e3
+let sv = v(xvth.s)
+let vsu = sv[n]*1e3
 echo "ptat_na = $&ipf"
 echo "vth_na = $&ivf"
 echo "ptat_us = $&tp"
 echo "vth_us = $&tv"
-echo "ptat_su_na = $&psu"
-echo "vth_su_na = $&vsu"
+echo "ptat_kn_mv = $&psu"
+echo "vth_s_mv = $&vsu"
 * ---- (b) 1 us supply ramp, pd low -------------------------------------------------------
 alterparam sfl=0
 alterparam pdon=0
@@ -83,7 +82,7 @@ alterparam trmp=1u
 * the count restarts at reset: keep this part's analysis time
 rusage time > bias_start_1.usage
 reset
-save time i(vop) i(vov) @n.xptat.xsense.nsg13_lv_pmos[ids] @n.xptat.xkick.nsg13_lv_pmos[ids] @n.xvth.xmku.nsg13_lv_nmos[ids] @n.xvth.xmpre.nsg13_lv_pmos[ids]
+save time i(vop) i(vov) v(vddp) v(xptat.kn) v(xvth.s)
 tran 20n 61u 0 20n
 let ip = i(vop)*1e9
 let iv = i(vov)*1e9
@@ -92,16 +91,14 @@ let ipf = mean(ip[n-50,n])
 let ivf = mean(iv[n-50,n])
 let tp = (vecmax((abs(ip-ipf) gt 0.05*ipf)*time)-1u)*1e6
 let tv = (vecmax((abs(iv-ivf) gt 0.05*ivf)*time)-1u)*1e6
-let ps1 = @n.xptat.xsense.nsg13_lv_pmos[ids]
-let ps2 = @n.xptat.xkick.nsg13_lv_pmos[ids]
-let psu = (abs(ps1[n])+abs(ps2[n]))*1e9
-let vs1 = @n.xvth.xmku.nsg13_lv_nmos[ids]
-let vs2 = @n.xvth.xmpre.nsg13_lv_pmos[ids]
-let vsu = (abs(vs1[n])+abs(vs2[n]))*1e9
+let knd = v(vddp) - v(xptat.kn)
+let psu = knd[n]*1e3
+let sv = v(xvth.s)
+let vsu = sv[n]*1e3
 echo "ptat_us = $&tp"
 echo "vth_us = $&tv"
-echo "ptat_su_na = $&psu"
-echo "vth_su_na = $&vsu"
+echo "ptat_kn_mv = $&psu"
+echo "vth_s_mv = $&vsu"
 * ---- (c) 50 us supply ramp, pd low ------------------------------------------------------
 alterparam trmp=50u
 * the count restarts at reset: keep this part's analysis time

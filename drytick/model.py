@@ -11,7 +11,7 @@ ramp (the sensor's own delay and the output inverter) is the overdrive term ov, 
 
     P(I, T)      = 5 * C_L * V_trip(I, T) * (1 + ov(I, T)) / I
     V_trip(I, T) = v0(T) + s(T) * ln(I / I_in(T))
-    ov(I, T)     = a(T) + b(T) * ln(I / I_in(T))
+    ov(I, T)     = a(T) + b(T) * x + c(T) * x^2,    x = ln(I / I_in(T))
     f(code, T, V) = r(V) / P(idrv, T)
 
 where r(V) is the ring's own frequency ratio against the supply at a held current (the supply's
@@ -116,7 +116,7 @@ class Model:
 
     def overdrive(self, current: float, temp: float) -> float:
         x = math.log(current / self.i_in(temp, self.p["vdd"]))
-        return self._ring("a", temp) + self._ring("b", temp) * x
+        return self._ring("a", temp) + self._ring("b", temp) * x + self._ring("c", temp) * x * x
 
     def period(self, current: float, temp: float) -> float:
         c_l = self.p["ring"]["c_l"]

@@ -22,8 +22,8 @@ from drytick.measure import fmt
 
 TEMPS = (-10.0, 27.0, 80.0)
 COMPARE_CODES = (4, 25, 59)
-# ring currents against I_in: codes 0 and 63 of the trim
-RING_SHARES = (38 / 63, 101 / 63)
+# ring currents against I_in: codes 0, 25 and 63 of the trim
+RING_SHARES = (38 / 63, 1.0, 101 / 63)
 BIAS_CODE = 25
 WORKERS = 2
 
@@ -219,7 +219,12 @@ def fit_line(xs: list[float], ys: list[float]) -> tuple[float, float]:
 
 
 def block_parameters(vdd: float, vmin: float, vmax: float, t_corner: float) -> dict:
-    vdds = [vmin, vdd, vmax]
+    # the supply grid holds the corner's own vdd, at either end or in the middle
+    vdds = [vmin, round((vmin + vmax) / 2, 6), vmax]
+    if not any(abs(v - vdd) < 1e-9 for v in vdds):
+        raise SimError(f"the corner's supply {vdd:g} V is not on the grid {vdds}")
+    vdd = min(vdds, key=lambda v: abs(v - vdd))
+    others = [v for v in vdds if v != vdd]
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         jobs = {(t, v): ex.submit(bias_point, t, v) for t in TEMPS for v in vdds}
         c_l_job = ex.submit(c_load, t_corner)
@@ -229,13 +234,13 @@ def block_parameters(vdd: float, vmin: float, vmax: float, t_corner: float) -> d
         ring_jobs = {t: ex.submit(ring_runs, t, vdd, [s * i_in[(t, vdd)] for s in RING_SHARES])
                      for t in TEMPS}
         sup_jobs = {v: ex.submit(ring_runs, t_corner, v, [RING_SHARES[-1] * i_in[(t_corner, vdd)]])
-                    for v in (vmin, vmax)}
+                    for v in others}
         noise_job = ex.submit(noise, t_corner, vdd)
         rings = {t: j.result() for t, j in ring_jobs.items()}
         sup = {v: j.result()[0][0] for v, j in sup_jobs.items()}
         jit = noise_job.result()
 
-    ring = {"c_l": c_l, "v0": [], "s": [], "a": [], "b": []}
+    ring = {"c_l": c_l, "v0": [], "s": [], "a": [], "b": [], "c": []}
     for t in TEMPS:
         cur = [s * i_in[(t, vdd)] for s in RING_SHARES]
         x = [math.log(s) for s in RING_SHARES]
@@ -243,11 +248,11 @@ def block_parameters(vdd: float, vmin: float, vmax: float, t_corner: float) -> d
         vgs = [g for _, g in rings[t]]
         ov = [p * i / (model.N_STAGES * c_l * g) - 1 for p, i, g in zip(per, cur, vgs)]
         v0, s = fit_line(x, vgs)
-        a, b = fit_line(x, ov)
-        for key, val in zip(("v0", "s", "a", "b"), (v0, s, a, b)):
+        c, b, a = (float(k) for k in np.polyfit(np.asarray(x), np.asarray(ov), 2))
+        for key, val in zip(("v0", "s", "a", "b", "c"), (v0, s, a, b, c)):
             ring[key].append(val)
-    p_nom = rings[t_corner][-1][0]
-    ring["supply_ratio"] = [p_nom / sup[vmin], 1.0, p_nom / sup[vmax]]
+    sup[vdd] = rings[t_corner][-1][0]
+    ring["supply_ratio"] = [sup[vdd] / sup[v] for v in vdds]
     return {
         "vdd": vdd,
         "temps": list(TEMPS),

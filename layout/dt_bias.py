@@ -86,21 +86,24 @@ PLACEMENT = {
     },
     "dt_vthref": {
         "xrv": (0, 1),
-        "xcy": (2, 1), "xcs": (2, 2), "xrzy": (2, 3),
+        "xcy": (2, 1), "xcs": (2, 2), "xrzy": (2, 3), "xct": (2, 4),
         "xmr": (3, 1), "xm3": (3, 2),
         "xmsen": (4, 1), "xmsen2": (4, 2), "xmku": (4, 3),
-        "xcly": (4, 4), "xmin": (4, 5),
+        "xcly": (4, 4), "xtr": (4, 5),
         # loop mirror: xp2 between xp1 and xp3, all of one orientation
         "xp1": (5, 1), "xp2": (5, 2), "xp3": (5, 3),
-        "xs1": (5, 4), "xs2": (5, 5), "xs3": (5, 6), "xmip": (5, 7), "xmpre": (5, 8), "xsku": (5, 9),
+        "xs1": (5, 4), "xs2": (5, 5), "xs3": (5, 6), "xtc": (5, 7), "xmpre": (5, 8), "xsku": (5, 9),
     },
     "dt_trim": {
         # matched NMOS pairs side by side, all of one orientation
         "XNa": (0, 1), "XNb": (0, 2), "XNd": (0, 3), "XNo": (0, 4),
         "XLa": (0, 5), "XLac": (0, 6), "XSb": (0, 7),
+        # wake boost: its timing cap at the row's end, away from the trunks
+        "XCbt": (0, 8),
         "XNac": (1, 1), "XNbc": (1, 2), "XNdc": (1, 3), "XNoc": (1, 4),
         "XLd2": (1, 5), "XLdc": (1, 6), "XIpn": (1, 7),
         "XI0n": (1, 8), "XI1n": (1, 9), "XI2n": (1, 10), "XI3n": (1, 11), "XI4n": (1, 12), "XI5n": (1, 13),
+        "XBr": (1, 14), "XBn1": (1, 15), "XBn2": (1, 16), "XBin": (1, 17), "XBs": (1, 18),
         # input copies in their references' unit and orientation
         "XPv": (2, 1), "XPs1": (2, 2), "XPs2": (2, 3), "XSv": (2, 4), "XSs": (2, 5),
         "XIpp": (2, 6), "XSc": (2, 7),
@@ -109,6 +112,7 @@ PLACEMENT = {
         "Xs0.XSon": (2, 19), "Xs0.XSdump": (2, 20), "Xs1.XSon": (2, 21), "Xs1.XSdump": (2, 22),
         "Xs2.XSon": (2, 23), "Xs2.XSdump": (2, 24), "Xs3.XSon": (2, 25), "Xs3.XSdump": (2, 26),
         "Xs4.XSon": (2, 27), "Xs4.XSdump": (2, 28), "Xs5.XSon": (2, 29), "Xs5.XSdump": (2, 30),
+        "XBc": (2, 31), "XBp1": (2, 32), "XBp2": (2, 33), "XBip": (2, 34), "XBa": (2, 35),
         # cascodes beside the unit array
         "XCd": (3, 1), "XC0": (3, 2), "XC1": (3, 3), "XC2": (3, 4), "XC3": (3, 5),
         "XCf": (4, 1), "XC4": (4, 2), "XC5": (4, 3),

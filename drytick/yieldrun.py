@@ -1,0 +1,202 @@
+"""make yield: the calibrated error over many mismatch draws, and the energy per wake-up.
+
+    python3 -m drytick.yieldrun block               (bench blockmc: one mismatch sample's blocks)
+    python3 -m drytick.yieldrun report RUN_DIR POWER_LOG OUT.md
+
+Each draw scales the model's f(code) at the corner by the spreads that the blockmc samples show:
+the trim's input current, the ring's charge per period, and each leg of the trim mirror. The
+logic's search is then replayed with a random window phase for every trial.
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from drytick import model
+from drytick.forced import SimError, _env
+from drytick.measure import fmt
+from drytick.modelbench import _bias_core, _header, one, ring_runs, run_deck
+
+LEGS = ("fixed", "b0", "b1", "b2", "b3", "b4", "b5")
+WEIGHTS = (38, 1, 2, 4, 8, 16, 32)
+DRAWS = 1000
+SEED = 20261223
+CORNERS = ("typ", "slow", "fast")
+
+# read sequence for the energy figure: one wake-up every 10 ms, 1 ms of clock after the wake, and
+# a calibration at one wake-up in ten
+T_PERIOD = 10e-3
+T_ACTIVE = 1e-3
+CAL_EVERY = 10
+T_CAL = 1.45e-3
+
+
+def block() -> int:
+    """One mismatch sample: I_in, each leg's current against its designed share, and the ring's
+    charge per period at I_in."""
+    vdd = float(_env("SIGNOFF_VDD"))
+    temp = float(_env("SIGNOFF_TEMP"))
+    codes = [0] + [1 << k for k in range(6)]
+    ops = []
+    for code in codes:
+        alters = "\n".join(f"alter vd{b} dc = {vdd if code >> b & 1 else 0}" for b in range(6))
+        ops.append(f"""{alters}
+op
+let iin = i(vmv) + i(vmp)
+let idrv = i(vmeas)
+echo "iin_{code} = $&iin"
+echo "idrv_{code} = $&idrv"
+""")
+    name = "trim_legs"
+    text = _header("blockmc: trim legs", temp) + _bias_core(vdd, 0).replace(
+        "XMD idrv idrv vdd vdd", "XMD nmeas nmeas vdd vdd") + "Vmeas nmeas idrv 0\n" + f""".control
+{''.join(ops)}rusage time > {name}.usage
+.endc
+.end
+"""
+    lines = run_deck(name, text)
+    iin = one(lines, "iin_0", name)
+    idrv0 = one(lines, "idrv_0", name)
+    out = {"iin": iin, "fixed": idrv0 / (iin * 38 / 63)}
+    for k in range(6):
+        leg = one(lines, f"idrv_{1 << k}", name) - idrv0
+        out[f"b{k}"] = leg / (iin * (1 << k) / 63)
+    period = ring_runs(temp, vdd, [iin])[0][0]
+    out["ring_q"] = period * iin
+    Path(_env("SIGNOFF_DIR"), "blockmc.json").write_text(json.dumps(out) + "\n")
+    print(fmt("iin_na", iin * 1e9))
+    for leg in LEGS:
+        print(fmt(f"{leg}_ratio", out[leg]))
+    print(fmt("ring_q_fc", out["ring_q"] * 1e15))
+    return 0
+
+
+def spreads(samples: list[dict]) -> dict:
+    """Relative sigma of each block figure over the samples (and the legs' mean ratios)."""
+    if len(samples) < 3:
+        raise ValueError(f"{len(samples)} samples cannot give a spread")
+    out = {}
+    for key in ("iin", "ring_q") + LEGS:
+        v = np.array([s[key] for s in samples])
+        out[key] = {"mean": float(v.mean()), "sigma": float(v.std(ddof=1) / abs(v.mean()))}
+    return out
+
+
+def draws(m: model.Model, temp: float, vdd: float, spread: dict, n: int, seed: int) -> list[dict]:
+    """n draws: the search replayed on each, window phases random."""
+    rng = np.random.default_rng(seed)
+    f_nom = [m.freq(c, temp, vdd) for c in range(64)]
+    out = []
+    for _ in range(n):
+        k_in = rng.normal(1.0, spread["iin"]["sigma"])
+        k_ring = rng.normal(1.0, spread["ring_q"]["sigma"])
+        legs = [rng.normal(1.0, spread[leg]["sigma"]) for leg in LEGS]
+
+        def f_of(code: int) -> float:
+            units = WEIGHTS[0] * legs[0] + sum(w * legs[1 + b] for b, w in enumerate(WEIGHTS[1:])
+                                               if code >> b & 1)
+            return f_nom[code] * k_in / k_ring * units / (38 + code)
+
+        code = 0
+        for b in range(model.N_BITS - 1, -1, -1):
+            trial = code | (1 << b)
+            if model.count(f_of(trial), float(rng.random())) <= model.TARGET_COUNT:
+                code = trial
+        f = f_of(code)
+        out.append({"code": code, "err_pct": 100 * (f / model.F_TARGET - 1)})
+    return out
+
+
+def histogram(values: list[float], edges: list[float]) -> list[tuple[str, int]]:
+    counts, _ = np.histogram(values, bins=edges)
+    return [(f"{lo:+.1f} .. {hi:+.1f}", int(c)) for lo, hi, c in zip(edges[:-1], edges[1:], counts)]
+
+
+def power_figures(log: str) -> dict[str, dict[str, float]]:
+    """'power CORNER: active_uw=..., pd_na=...' lines of `signoff sim ... power`."""
+    out = {}
+    for ln in Path(log).read_text().splitlines():
+        m = re.match(r"power (\w+): (.*)", ln)
+        if m:
+            figs = dict(kv.split("=") for kv in m.group(2).replace(" ", "").split(","))
+            out[m.group(1)] = {k: float(v) for k, v in figs.items()}
+    for c in CORNERS:
+        if c not in out or "active_uw" not in out[c] or "pd_na" not in out[c]:
+            raise ValueError(f"{log}: no power figures for {c}")
+    return out
+
+
+def report(run_dir: str, power_log: str, out_md: str) -> int:
+    power = power_figures(power_log)
+    lines = ["# Yield and energy per wake-up", "",
+             "Written by `make yield` (python3 -m drytick.yieldrun report); not edited by hand.",
+             f"Block spreads from `signoff sim signoff/drytick.toml blockmc --corner typ,slow,fast "
+             f"--samples N` (schematic blocks, the kit's mismatch, fixed seeds); {DRAWS} draws a corner "
+             f"(seed {SEED}) replay the search on the model's f(code) at the corner's temperature and "
+             f"supply. Power from `signoff sim signoff/drytick.toml power --corner typ,slow,fast`.", ""]
+    summary = []
+    for corner in CORNERS:
+        files = sorted(Path(run_dir).glob(f"spec/blockmc/{corner}*/**/blockmc.json")) + \
+            sorted(Path(run_dir).glob(f"spec/blockmc/{corner}*/blockmc.json"))
+        samples = [json.loads(f.read_text()) for f in dict.fromkeys(files)]
+        sp = spreads(samples)
+        m = model.load(corner)
+        vdd = m.p["vdd"]
+        temp = {"typ": 27.0, "slow": -10.0, "fast": 80.0}[corner]
+        res = draws(m, temp, vdd, sp, DRAWS, SEED)
+        err = np.array([r["err_pct"] for r in res])
+        codes = [r["code"] for r in res]
+        misses = [r for r in res if abs(r["err_pct"]) > 5 or r["code"] in (0, 63)]
+        mu, sd = float(err.mean()), float(err.std(ddof=1))
+        p = power[corner]
+        e_wake = p["active_uw"] * 1e-6 * T_ACTIVE
+        e_cal = p["active_uw"] * 1e-6 * T_CAL * (1.0 / CAL_EVERY + len(misses) / DRAWS)
+        e_pd = p["pd_na"] * 1e-9 * vdd * (T_PERIOD - T_ACTIVE)
+        energy_nj = (e_wake + e_cal + e_pd) * 1e9
+        summary.append((corner, len(samples), mu, sd, mu - 3 * sd, mu + 3 * sd, len(misses), energy_nj))
+        lines += [f"## {corner}", "",
+                  f"{len(samples)} mismatch samples of the blocks: sigma of I_in {100 * sp['iin']['sigma']:.2f} %, "
+                  f"of the ring's charge per period {100 * sp['ring_q']['sigma']:.2f} %, of the legs "
+                  + ", ".join(f"{leg} {100 * sp[leg]['sigma']:.2f} %" for leg in LEGS) + ".", "",
+                  "| calibrated error (%) | draws |", "|---|---|"]
+        lines += [f"| {b} | {c} |" for b, c in histogram(list(err), list(np.arange(-6, 6.5, 1.0)))]
+        lines += ["", "| code | draws |", "|---|---|"]
+        for c in sorted(set(codes)):
+            lines.append(f"| {c} | {codes.count(c)} |")
+        lines += ["", f"Misses (outside +-5 % or at an end of the code range): {len(misses)}."]
+        lines += [f"- draw with code {r['code']}, error {r['err_pct']:+.2f} %" for r in misses[:20]]
+        lines.append("")
+    lines += ["## Summary", "",
+              "| corner | block samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | misses | energy per wake-up (nJ) |",
+              "|---|---|---|---|---|---|---|---|"]
+    lines += [f"| {c} | {n} | {mu:+.2f} | {sd:.2f} | {lo:+.2f} | {hi:+.2f} | {mi} | {e:.3f} |"
+              for c, n, mu, sd, lo, hi, mi, e in summary]
+    lines += ["", f"The energy per wake-up covers one read sequence period of {T_PERIOD * 1e3:g} ms: "
+              f"{T_ACTIVE * 1e3:g} ms of clock at the measured active power, a {T_CAL * 1e3:g} ms "
+              f"calibration at one wake-up in {CAL_EVERY} plus one more for each miss, and power-down "
+              f"for the rest at the measured power-down current (every pin) and the corner's supply.", ""]
+    Path(out_md).write_text("\n".join(lines))
+    print("\n".join(lines[-(len(summary) + 5):]))
+    return 0
+
+
+def main(argv: list[str]) -> int:
+    try:
+        if argv == ["block"]:
+            return block()
+        if len(argv) == 4 and argv[0] == "report":
+            return report(*argv[1:])
+        print("usage: python3 -m drytick.yieldrun block | report RUN_DIR POWER_LOG OUT.md",
+              file=sys.stderr)
+        return 2
+    except (SimError, OSError, KeyError, ValueError) as exc:
+        print(f"drytick.yieldrun: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
