@@ -69,7 +69,7 @@ layout-gds:
 # Magic's netlists with each array's parallel units merged: the benches simulate these
 LEAVES := dt_ptat dt_vthref dt_trim
 layout-extract: layout-gds
-	signoff extract signoff/dt_bias.toml $(LEAVES)
+	signoff extract -D merged= signoff/dt_bias.toml $(LEAVES)
 	mkdir -p $(BUILD)/extracted/merged
 	for c in $(LEAVES); do \
 	  $(PY) layout/merge_parallel.py $(BUILD)/extracted/$$c.spice $(BUILD)/extracted/merged/$$c.spice || exit 1; \

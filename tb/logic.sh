@@ -15,8 +15,7 @@ cases=(search_x0.70 search_x0.85 search_x1.00 search_x1.20 search_x1.50 search_e
 
 # frequency table at typ, 64 lines "code freq_hz"
 table="$out/freq_typ.txt"
-# stand-in until drytick.model prints its table: the nominal trim gain, 320 kHz at code 30
-python3 -c 'for code in range(64): print(code, 320e3 * (38 + code) / (38 + 30))' > "$table"
+python3 -m drytick.model table --corner typ > "$table"
 
 iverilog -g2012 -o "$out/dt_cal_tb.vvp" tb/dt_cal_tb.sv rtl/dt_cal.sv 2> "$out/iverilog_tb.log" \
   || { cat "$out/iverilog_tb.log" >&2; exit 1; }
