@@ -10,6 +10,8 @@
 #   make crossings        each block's shortest bench once at the crossings (not run by CI)
 #   make flow             the calibration logic through the stock OpenROAD flow, routed and timed
 #   make yield            calibrated error over 1,000 mismatch draws a corner and energy per wake-up
+#   make plots            the datasheet's curves in doc/, from make model's runs and startup at typ
+#   make mc               trim_mc's ten mismatch samples at slow and fast (not run by CI)
 #   make model            the model's parameters at every corner, from its bench's block simulations
 SHELL := /bin/bash
 PY ?= python3
@@ -22,7 +24,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_EXE ?= python3
 
-.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-png crossings flow model yield
+.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-png crossings flow model yield plots mc
 
 build: $(SO) $(SO_RAND)
 
@@ -90,6 +92,14 @@ yield:
 	signoff sim signoff/drytick.toml power --corner typ,slow,fast --out $(BUILD)/signoff/yield_power \
 	  > $(BUILD)/signoff/yield_power.log
 	$(PY) -m drytick.yieldrun report $(BUILD)/signoff/yield $(BUILD)/signoff/yield_power.log doc/yield.md
+
+plots:
+	test -f $(BUILD)/signoff/plot_startup/spec/startup/typ/startup.txt || \
+	  signoff sim signoff/drytick.toml startup --corner typ --out $(BUILD)/signoff/plot_startup
+	$(PY) -m drytick.plots $(BUILD)/signoff/model $(BUILD)/signoff/plot_startup/spec/startup/typ/startup.txt doc
+
+mc: build
+	signoff sim signoff/drytick.toml trim_mc --corner slow,fast --samples 10 --out $(BUILD)/signoff/mc
 
 model:
 	signoff sim signoff/drytick.toml model --corner typ,slow,fast --out $(BUILD)/signoff/model

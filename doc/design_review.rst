@@ -24,23 +24,29 @@ A result marked pending is on signoff/pending with its reason.
      - high
      - Drain-side steering only, lines float in power-down, unit sigma from the accuracy budget,
        wake boost.
-     - wake from every line at its rail at codes 4 and 59: 14.69 us at most (slow, code 4);
-       codestep (32, 16, 24), goal 15 us: 4.9, 3.8, 3.6 us at typ, slow, fast; core_start on the
-       drawn generators: 27.0 us at slow (pending). Pending: wake boost, unit sigma <= 3%.
+     - wake from every line at its rail at codes 4 and 59, extracted core, wake boost built:
+       WAKE_CI; codestep (32, 16, 24), goal 15 us: 4.9, 3.8, 3.6 us at typ, slow, fast
+       (schematic); core_start on the drawn core: 19.7 us at fast, 12.9 us at slow, 13.6 us at
+       typ (pending). Pending: unit sigma <= 3%.
    * - R2
      - The ring's fall is contention-limited; a small PTAT share leaves ~-1,300 ppm/K.
      - high
      - The overdrive term in the equation, a PTAT share sized against it, R_v and R_p both rppd.
      - ring: ring_ov_ratio 0.38, 0.39, 0.42 at -10, 27, 80 C and -0.80..+0.80% over the supply
        (``signoff sim signoff/drytick.toml ring --corner typ``); tempco: -0.30% and -0.18% at -10
-       and 80 C, code 30. Pending: model agreement at codes 4, 25, 59.
+       and 80 C, code 30. model (block simulations against forced-code transistor runs at codes
+       4, 25, 59 and -10, 27, 80 C, extracted core): MODEL_CI; the planted fault
+       trim_fixed_leg_34 gives +3.4 to +8.6% at typ (``signoff sim ... model`` in a patched
+       copy).
    * - R3
      - Start-ups fight the power-down clamps: ungated kick in power-down, or no kick on release.
      - high
      - Series switch off in PD, sense held at "not started" in PD, residual <= 2 nA.
-     - bias_start from PD release and a 1 us ramp at three corners: residuals 0.17 nA (PTAT)
-       and 0.064 nA (threshold loop) at fast at most; the planted fault ptat_kick_polarity is
-       caught at slow (42.4 us against 15).
+     - bias_start from PD release and a 1 us ramp at three corners on the extracted
+       generators: each start-up state ends at its "started" rail (kn 0.16 mV below vdd, s
+       0.70 mV above ground at fast, at most), read as nets since an extracted netlist renumbers
+       devices (the device-current residuals were 0.17 nA and 0.064 nA on the schematic); the
+       planted fault ptat_kick_polarity is caught at slow (42.4 us against 15).
    * - R4
      - Reset while CLK is stopped; random flop states hidden by two-state simulation; the
        counter wraps.
@@ -69,7 +75,7 @@ A result marked pending is on signoff/pending with its reason.
      - Codes 4..59 at every corner and at 3 sigma.
      - startup codes 29, 50, 10 (typ, slow, fast), trim_mc codes 27-33 (CI); a search ending at
        code 0 or 63 gives no
-       figure. Pending: the code histogram of ``make yield``.
+       figure. ``make yield``: YIELD_RESULT
    * - R7
      - bias_start timed from the start of a 50 us ramp cannot meet 15 us.
      - medium
@@ -94,7 +100,9 @@ A result marked pending is on signoff/pending with its reason.
      - No whole-macro run with the extracted core.
      - high
      - startup on the extracted dt_bias.
-     - Pending: the trim mirror is not drawn yet.
+     - startup (and every other bench of signoff/drytick.toml) simulates the extracted bias
+       core, drawn and extracted in the same CI run (``make signoff`` depends on ``make
+       layout-extract``): STARTUP_CI.
    * - L1
      - At ff, 1.32 V, 80 C the NMOS summing diode sits at 0.3 UT and idrv spans 1.31x instead
        of 2.66x.
@@ -125,8 +133,8 @@ A result marked pending is on signoff/pending with its reason.
      - Mismatch seen at typ only; unit sigma 5.8%.
      - medium
      - Unit sigma <= 3%, the 31 -> 32 step printed, ``make mc`` at slow and fast.
-     - trim_mc prints step_31_32_lsb (0.75 at the nominal sample). Pending: the drifts,
-       ``make mc``, unit sigma.
+     - trim_mc prints step_31_32_lsb (0.75 at the nominal sample). ``make mc`` is a target, not
+       run yet. Pending: the drifts, ``make mc``'s record, unit sigma.
    * - L6
      - No wire loads in the schematics.
      - medium
@@ -153,13 +161,16 @@ A result marked pending is on signoff/pending with its reason.
      - Larger units break wake without the wake boost.
      - high
      - The boost comes with the larger units.
-     - Pending: wake boost and larger units; wake and codestep at three corners.
+     - Wake boost built (a ~3 us one-shot in dt_trim pulling 0.2 to 1.1 uA through the
+       reference and summing branches); wake at codes 4 and 59 at three corners on the extracted
+       core (R1). Larger units pending: core_startup still misses at fast.
    * - M3
      - One interleaved core layout and listed leaf cells exclude each other.
      - high
      - Three drawn leaves, each with its own matching.
-     - signoff/dt_bias.toml: drc clean, lvs match and pex on dt_ptat and dt_vthref. Pending:
-       dt_trim.
+     - signoff/dt_bias.toml: drc clean, lvs match and pex on dt_ptat, dt_vthref and dt_trim; the
+       planted layout fault trim_gate_strap (one unit without its gate strap) fails lvs. Area
+       72,650 um^2 against 0.05 mm^2 (pending).
    * - M4
      - CI within 30 minutes is out of reach with the locked rows.
      - high
@@ -169,7 +180,8 @@ A result marked pending is on signoff/pending with its reason.
      - The planted model fault was too small to be caught.
      - medium
      - The model uses the designed gain; the fault is the fixed leg drawn with 34 units.
-     - Pending: the model bench.
+     - The fault trim_fixed_leg_34 (schematic and layout) is caught by model_agreement: +3.4 to
+       +8.6% at typ against +-2% (R2).
    * - P1
      - Uncascoded NMOS copies follow VDD by 10-19%.
      - high

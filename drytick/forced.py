@@ -23,7 +23,7 @@ from drytick import measure, model
 from drytick.measure import TraceError, fmt
 
 ROOT = Path(__file__).resolve().parent.parent
-T_SETTLE = 15e-6          # from the 1 us ramp: the bias lines and ring settle well inside this
+T_SETTLE = 25e-6          # from the 1 us ramp: the drawn core settles in 20 us at fast
 N_SKIP = 1                # the whole period after a code step is left out: a ramp may straddle the step
 N_MEAS = 2                # whole periods measured at each code
 T_CHUNK = 2e-6            # the transient is resumed in steps of this until enough edges exist

@@ -4,7 +4,8 @@
     python3 -m drytick.yieldrun report RUN_DIR POWER_LOG OUT.md
 
 Each draw scales the model's f(code) at the corner by the spreads that the blockmc samples show:
-the trim's input current, the ring's charge per period, and each leg of the trim mirror. The
+the drive current at code 0, the ring's charge per period, and each bit leg against the fixed
+leg. The
 logic's search is then replayed with a random window phase for every trial.
 """
 from __future__ import annotations
@@ -19,7 +20,7 @@ import numpy as np
 from drytick import model
 from drytick.forced import SimError, _env
 from drytick.measure import fmt
-from drytick.modelbench import _bias_core, _header, one, ring_runs, run_deck
+from drytick.modelbench import _bias_core, _header, one, ring_runs, run_deck, settled_nodes
 
 LEGS = ("fixed", "b0", "b1", "b2", "b3", "b4", "b5")
 WEIGHTS = (38, 1, 2, 4, 8, 16, 32)
@@ -52,8 +53,10 @@ echo "iin_{code} = $&iin"
 echo "idrv_{code} = $&idrv"
 """)
     name = "trim_legs"
+    state = settled_nodes(temp, vdd, 0)
     text = _header("blockmc: trim legs", temp) + _bias_core(vdd, 0).replace(
-        "XMD idrv idrv vdd vdd", "XMD nmeas nmeas vdd vdd") + "Vmeas nmeas idrv 0\n" + f""".control
+        "XMD idrv idrv vdd vdd", "XMD nmeas nmeas vdd vdd") + "Vmeas nmeas idrv 0\n" + state + f"""
+.control
 {''.join(ops)}rusage time > {name}.usage
 .endc
 .end
@@ -76,12 +79,18 @@ echo "idrv_{code} = $&idrv"
 
 
 def spreads(samples: list[dict]) -> dict:
-    """Relative sigma of each block figure over the samples (and the legs' mean ratios)."""
+    """Relative sigma over the samples of the drive current at code 0 (generators, input copies,
+    reference pair and fixed leg together), of the ring's charge per period, and of each bit leg
+    against the fixed leg (the steps' own mismatch)."""
     if len(samples) < 3:
         raise ValueError(f"{len(samples)} samples cannot give a spread")
+    rows = {"idrv0": [s["fixed"] * s["iin"] * 38 / 63 for s in samples],
+            "ring_q": [s["ring_q"] for s in samples]}
+    for b in range(6):
+        rows[f"b{b}"] = [s[f"b{b}"] / s["fixed"] for s in samples]
     out = {}
-    for key in ("iin", "ring_q") + LEGS:
-        v = np.array([s[key] for s in samples])
+    for key, vals in rows.items():
+        v = np.array(vals)
         out[key] = {"mean": float(v.mean()), "sigma": float(v.std(ddof=1) / abs(v.mean()))}
     return out
 
@@ -92,9 +101,9 @@ def draws(m: model.Model, temp: float, vdd: float, spread: dict, n: int, seed: i
     f_nom = [m.freq(c, temp, vdd) for c in range(64)]
     out = []
     for _ in range(n):
-        k_in = rng.normal(1.0, spread["iin"]["sigma"])
+        k_in = rng.normal(1.0, spread["idrv0"]["sigma"])
         k_ring = rng.normal(1.0, spread["ring_q"]["sigma"])
-        legs = [rng.normal(1.0, spread[leg]["sigma"]) for leg in LEGS]
+        legs = [1.0] + [rng.normal(1.0, spread[f"b{b}"]["sigma"]) for b in range(6)]
 
         def f_of(code: int) -> float:
             units = WEIGHTS[0] * legs[0] + sum(w * legs[1 + b] for b, w in enumerate(WEIGHTS[1:])
@@ -159,9 +168,10 @@ def report(run_dir: str, power_log: str, out_md: str) -> int:
         energy_nj = (e_wake + e_cal + e_pd) * 1e9
         summary.append((corner, len(samples), mu, sd, mu - 3 * sd, mu + 3 * sd, len(misses), energy_nj))
         lines += [f"## {corner}", "",
-                  f"{len(samples)} mismatch samples of the blocks: sigma of I_in {100 * sp['iin']['sigma']:.2f} %, "
-                  f"of the ring's charge per period {100 * sp['ring_q']['sigma']:.2f} %, of the legs "
-                  + ", ".join(f"{leg} {100 * sp[leg]['sigma']:.2f} %" for leg in LEGS) + ".", "",
+                  f"{len(samples)} mismatch samples of the blocks: sigma of the drive current at code 0 "
+                  f"{100 * sp['idrv0']['sigma']:.2f} %, of the ring's charge per period "
+                  f"{100 * sp['ring_q']['sigma']:.2f} %, of each bit leg against the fixed leg "
+                  + ", ".join(f"b{b} {100 * sp[f'b{b}']['sigma']:.2f} %" for b in range(6)) + ".", "",
                   "| calibrated error (%) | draws |", "|---|---|"]
         lines += [f"| {b} | {c} |" for b, c in histogram(list(err), list(np.arange(-6, 6.5, 1.0)))]
         lines += ["", "| code | draws |", "|---|---|"]

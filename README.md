@@ -20,7 +20,7 @@ measurement and the model are Python.
    └─────┬─────┘  └────────────┘  _ptat ┌►└──────▲───────┘      └──────────┘     └─────────┘   │
          └──────────────────────────────┘        │ d[5:0]                                      │
              dt_bias = ptat + vthref + trim      │          ┌────────────────────────────┐     │
-             (drawn core: generators so far)     └──────────│ dt_cal  (SystemVerilog)    │◄────┘
+             (drawn core: all three leaves)      └──────────│ dt_cal  (SystemVerilog)    │◄────┘
                                        RST_N, EN, PD, WIN ─►│ sync, 8-bit counter, 6-trial│──► CODE[5:0],
                                                             │ SAR, code held in flops     │    DONE, BUSY
                                                             └────────────────────────────┘
@@ -78,19 +78,26 @@ the end of every CI run). The specification's 30-minute aim is missed (signoff/p
 ## Set-up and use
 
 The project needs the tools of its machine: ngspice 45 with Verilator (for `ngspice vlnggen`),
-Icarus Verilog, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy
-and pytest, and **`signoff`**, the project's sign-off tool. Only a last line `SIGNOFF PASS` from
+Icarus Verilog, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy,
+matplotlib and pytest, and **`signoff`**, the project's sign-off tool. Only a last line `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list, signoff/pending, which CI prints.
 
     make sim CORNER=typ        # build the logic, then the whole macro from supply ramp to clock
     bash .ci/run               # install, then make test: build, pytest, signoff run on each configuration
     make flow                  # the calibration logic through the stock OpenROAD flow, routed and timed
+    python -m drytick.model predict --code 40 --temp 80 --vdd 1.08   # frequency, calibrated error, jitter
 
 `make sim CORNER=all` runs every corner and the fixed-seed mismatch run; `make sim-randinit`
 runs the whole macro with the logic's flops started at seeded random values. `make layout` draws
-the bias core's generators (layout/dt_bias.py) and runs their DRC and LVS; `make layout-png`
-remakes the picture doc/dt_bias_layout.png. `make crossings` runs each block's shortest bench once
+the bias core's three leaves (layout/dt_bias.py), extracts them (`make layout-extract`: Magic's
+netlists with each array's parallel units merged, which every bench simulates), runs DRC, LVS and
+PEX, and reruns the start-up deck at typ on the extracted core; `make layout-png` remakes the
+picture doc/dt_bias_layout.png. `make model` writes the model's parameters
+(drytick/model_params.json) from the model bench's block simulations at the three corners,
+`make yield` records the calibrated error over 1,000 mismatch draws a corner and the energy per
+wake-up in doc/yield.md, `make plots` remakes the datasheet's curves, and `make mc` runs
+trim_mc's ten samples at slow and fast. `make crossings` runs each block's shortest bench once
 at the crossings of the specification's ranges, outside CI; doc/crossings.md holds the results.
 After the sign-off runs, `make test` prints the wall and CPU time of every run folder
 (`python3 -m drytick.benchtime`).
@@ -98,16 +105,20 @@ After the sign-off runs, `make test` prints the wall and CPU time of every run f
 ## Layout of the repository
 
     cells/     one block a file: dt_ptat, dt_vthref, dt_trim, dt_ring, dt_buf; levels dt_bias, dt_analog
-    layout/    dt_bias.py (klayout.db script drawing the bias core's leaves)
+    layout/    dt_bias.py (klayout.db script drawing the bias core's leaves), merge_parallel.py
+               (the project's extraction: Magic's netlist with parallel units merged)
     flow/      run.sh, config.mk and dt_cal.sdc: the logic through the kit's OpenROAD flow
     rtl/       dt_cal.sv (calibration logic), dt_cal_cosim.v (its d_cosim wrapper)
     tb/        the logic's testbenches (logic.sh runs the bench "logic") and its test wrappers
     benches/   plain ngspice decks, one for each deck bench of signoff/
     drytick/   measure.py (edges, periods, frequency), post.py (figures from traces),
-               forced.py (forced-code benches in one paused transient), model.py (the search
-               replay), benchtime.py (wall and CPU time of the runs)
+               forced.py (forced-code benches in one paused transient), model.py (the
+               behavioural model and `predict`), modelbench.py (the model's block simulations and
+               its comparison with the transistors; the jitter estimate), yieldrun.py (make
+               yield), plots.py (the datasheet's curves), benchtime.py (wall and CPU time of the
+               runs)
     signoff/   drytick.toml, dt_bias.toml, the locked limits, pending
     crossings/ the crossings' configuration (not run by CI)
     tests/     pytest; cases/ (the project's own inputs), faults/ (planted bugs)
-    doc/       failures.md (design failures: cause, fix), design_review.rst (review findings,
-               tests, results), crossings.md, dt_bias_layout.png
+    doc/       datasheet.md and its curves, failures.md (design failures: cause, fix),
+               design_review.rst (review findings, tests, results), crossings.md, yield.md

@@ -293,3 +293,57 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   carried 0.6% more current.
 - Fix: each replica's drain follows its own copy's drain node (pv, ps2). gain_err_pct is then
   -0.61% to -0.26% at typ (`signoff sim signoff/drytick.toml trim --corner typ`).
+
+## Threshold loop's start-up on the drawn generator (dt_vthref)
+- Seen: with the drawn generators, core_start settled in 27.0 us (then 35.7 us with the drawn
+  trim) from a 1 us supply ramp at slow (`signoff sim signoff/dt_bias.toml core_start --corner
+  slow`). The start-up state s rose to only 0.70 V with the supply at 1.08 V.
+- Cause: s followed the ramp through its 8 um x 8 um MIM alone, and the drawn wiring of s adds
+  ~180 fF, half of it to ground and pd, so s settled at ~65% of vdd. The kick follower then passed
+  little current, and the loop crept up from its low-current state.
+- Fix: a start-up timer (pd discharges a 10 um x 10 um MIM, a w=0.15u l=40u PMOS recharges it)
+  now gates the precharge switch, so s is held at vdd through a ramp for ~2 us. Slow from a 1 us
+  ramp: 12.9 us (same bench, extracted core).
+- Not fixed: at fast the loop still settles slowly after the kick (vth_startup 16.9 us on the
+  extracted generator from a 1 us ramp, `signoff sim signoff/drytick.toml bias_start --corner
+  fast`; core_start 19.3 and 19.7 us). A kick bound of half the current (xsku l=16u) gave 16.7
+  and 16.5 us at fast but 15.8 and 16.2 us at slow; twice the current (l=4u) gave 18.2 and 18.7 us
+  at fast and 10.5 and 11.1 us at slow; a stronger start-up sense (xmsen2 l=24u or 16u) ended the
+  kick early and gave 25.8 to 28.2 us at fast (ngspice decks of the extracted core, PD release and
+  1 us ramp). The loop's own settling at fast sets the tail.
+
+## Wake boost overshoot at fast (dt_trim)
+- Seen: the first wake boost (sources w=0.3u l=4u and w=0.15u l=6u) pulled 2.8 uA of idrv at
+  fast and the lines then took ~6 us to come back (ngspice deck of the bias core, schematic, fast,
+  PD release).
+- Cause: the boost sources are strong-inversion devices at 1.32 V, so their current spreads ~10x
+  over the corners.
+- Fix: four times longer sources (l=16u, l=24u): 1.1 uA at fast, 0.2 uA at slow; the settling
+  from a 1 us ramp at slow went from ~12.5 us without the boost to 9.2 us (schematic).
+
+## Extracted trim array made every bench four times slower
+- Seen: a 35 us transient of the bias core took 16.1 s on the extracted netlist and 3.9 s on the
+  schematic, with the same number of time points; the wake bench's first part took 237 s.
+- Cause: Magic lists every unit of the common-centroid array as its own device (406 MOS in
+  dt_trim against 66), and each PSP instance is evaluated at every time step.
+- Fix: the project's own extraction (layout/merge_parallel.py, `make layout-extract`) merges
+  parallel units with equal gate, bulk, length and drain/source pair, sums their widths, junction
+  areas and perimeters and sets ng, and keeps every capacitor. 4.06 s for the same run, with the
+  same settling time and final current to the printed digits.
+
+## Operating point of the extracted generators (model bench)
+- Seen: with the extracted core, the model's block simulation read I_vth as 92.6 nA at typ,
+  27 C, 1.2 V against 101.7 nA settled in a transient, and the model missed the transistors by
+  -3 to -13% (`make model`).
+- Cause: floating nets of the drawn dummy resistors make the matrix singular, and the gmin
+  stepping that follows lands the threshold loop off its started state despite the nodesets.
+- Fix: the block simulation now settles the core from a 1 us ramp for 60 us and reads the
+  currents at the end; the noise deck and the trim-leg deck of blockmc take a .nodeset of the
+  generators' nets from such a transient.
+
+## Model's ring fit at two currents
+- Seen: the model missed the transistors by -1.99% at fast, code 25, 80 C (`make model`, schematic).
+- Cause: the ring's overdrive term is curved in ln(I); a line through the currents of codes 0
+  and 63 is furthest off in the middle.
+- Fix: three currents (codes 0, 25 and 63) and a parabola for the overdrive term: -1.27 to
+  +1.02% over the three corners (schematic).

@@ -1,0 +1,98 @@
+# Drytick datasheet
+
+Drytick is a 320 kHz clock macro for a batteryless UHF sensor tag on IHP SG13G2 (sg13_lv devices,
+1.08 to 1.32 V, -10 to 80 C). A threshold-referenced current with an added PTAT share is scaled by
+a 6-bit PMOS mirror and starves a five-stage ring. Every time the tag powers up, a
+successive-approximation search of six trials trims the mirror so that 64 clock cycles fit one of
+the reader's 200 us windows. The code is then held in flops through power-down, and the clock
+holds its frequency over temperature and supply.
+
+## Blocks
+
+| block | cell | function |
+|---|---|---|
+| PTAT generator | dt_ptat | self-biased beta multiplier (1:8 pair, R_p of rppd) with a start-up kick |
+| threshold reference | dt_vthref | I_vth = V_GS(Mr) / R_v, loop closed through a PMOS mirror, start-up kick, start-up timer |
+| trim mirror | dt_trim | idrv = (I_vth + I_ptat / 2) x (38 + code) / 63, 63-unit PMOS summing diode, cascoded legs, wake boost |
+| ring | dt_ring | five current-starved stages, each a 190 fF MIM load tripping an NMOS at the reference's current density |
+| output buffer | dt_buf | restores the ring's slow edges to a rail-to-rail CLK |
+| calibration logic | dt_cal | synchronisers, 8-bit window counter, six-trial search, held code |
+
+The bias core (dt_ptat, dt_vthref, dt_trim) is drawn by layout/dt_bias.py and simulated from its
+extracted netlist in every bench. The ring and the buffer are simulated from their schematics with
+estimated wire loads.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| pd | input | power-down, active high; opens every current path, holds CLK low |
+| d0 .. d5 | input | trim code from dt_cal (CODE[5:0]) |
+| clk | output | the clock, 320 kHz after calibration |
+| RST_N | input (dt_cal) | power-on reset, asynchronous assertion, released on CLK |
+| EN | input (dt_cal) | a rising EN arms a search |
+| WIN | input (dt_cal) | the reader's 200 us window, one trial a pulse |
+| CODE[5:0], DONE, BUSY | output (dt_cal) | trim code, search completed, search running |
+
+## Operation
+
+After power-up the code is 32. A rising EN arms a search. Each trial sets one bit of the code,
+counts rising CLK edges over the next whole WIN pulse and clears the bit again if the count is
+above 64. BUSY is high during the search, and DONE rises when its sixth trial has been decided.
+PD stops the ring and the bias core within a few nanoseconds and keeps the held code. A search
+interrupted by PD is abandoned, and CODE returns to the held code. On PD falling or on a supply
+ramp the start-up circuits kick both generators, and a one-shot of about 3 us (the wake boost)
+pulls the trim mirror's gate lines to near their final levels.
+
+| timing | value |
+|---|---|
+| search | six WIN pulses after arming, 1.2 ms plus the gaps |
+| cold start, 50 us supply ramp to DONE | 1.41 ms (startup deck, every corner) |
+| wake from power-down to within 5% of the calibrated frequency | below 15 us except as listed under Results |
+| code step 32 to 16 to 24, settling to 0.5% | 4.9 us at most (codestep bench) |
+
+## Results
+
+The table lists every row of the specification at every corner that it names. Corners are typ
+(tt, 1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs passives, 1.32 V,
+80 C). "Extracted" means the bias core's extracted netlist with the ring and buffer as schematics.
+The run of each figure is named in the column "run".
+
+RESULTS_TABLE
+
+## Curves
+
+Frequency against temperature at the code that the search finds at each corner (model):
+
+![frequency against temperature](plot_freq_temp.png)
+
+Frequency against code, model against the transistors at the codes compared by the model bench:
+
+![frequency against code](plot_freq_code.png)
+
+Cold start at typ: the trim code, WIN, BUSY and DONE from the start of the 50 us supply ramp:
+
+![cold start](plot_cold_start.png)
+
+The drawn bias core (dt_ptat, dt_vthref, dt_trim):
+
+![layout](dt_bias_layout.png)
+
+The curves are made by `make plots` (python3 -m drytick.plots) from the runs of `make model`
+and of `signoff sim signoff/drytick.toml startup --corner typ`; the layout picture by
+`make layout-png`.
+
+## Model
+
+`python -m drytick.model predict --code 40 --temp 80 --vdd 1.08` prints the frequency at a code,
+the code that the search finds at that temperature and supply with its error, and a jitter
+estimate, with the corner it assumes (`--corner`, default typ). Its parameters come from block
+simulations of the generators and of the ring at each corner, written by `make model` to
+drytick/model_params.json. The jitter figure is an estimate from .noise, since ngspice has no
+periodic noise analysis.
+
+## Yield and energy
+
+`make yield` replays the search on 1,000 mismatch draws a corner and computes the energy of a
+duty-cycled read sequence. Its results are in the yield report (doc/yield.md).
