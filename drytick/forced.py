@@ -152,13 +152,13 @@ class Session:
                                f"at code {self.code}")
             t_goal = self.t_now + T_CHUNK
 
-    def frequency(self, code: int) -> float:
-        """Frequency at this code: N_MEAS whole periods, after T_SETTLE from the ramp or
+    def frequency(self, code: int, n_meas: int = N_MEAS) -> float:
+        """Frequency at this code: n_meas whole periods, after T_SETTLE from the ramp or
         N_SKIP periods after the code step."""
         self.set_code(code)
         t_from, skip = (T_SETTLE, 0) if self.t_code == 0.0 else (self.t_code, N_SKIP)
-        e = self.edges(t_from, skip + N_MEAS + 1)[skip:]
-        return N_MEAS / float(e[-1] - e[0])
+        e = self.edges(t_from, skip + n_meas + 1)[skip:]
+        return n_meas / float(e[-1] - e[0])
 
     def close(self) -> None:
         try:

@@ -143,7 +143,7 @@ def ring_runs(temp: float, vsup: float, currents: list[float]) -> list[tuple[flo
     name = f"ring_t{temp:g}_v{vsup:.3f}"
     runs = []
     for k, cur in enumerate(currents):
-        t_stop = 0.3e-6 + 4 * model.N_STAGES * 190e-15 * 0.45 / cur
+        t_stop = 0.3e-6 + 3.6 * model.N_STAGES * 190e-15 * 0.45 / cur
         runs.append(f"""alter iring dc = {cur:.6g}
 alter ir dc = {cur:.6g}
 tran 20n {t_stop:.4g} 0 50n
@@ -299,7 +299,8 @@ def transistor_freqs(vdd: float) -> dict[tuple[float, int], float]:
     def one_temp(t: float) -> dict[int, float]:
         s = forced.Session(COMPARE_CODES[0], vdd, t, f"macro_t{t:g}")
         try:
-            return {c: s.frequency(c) for c in COMPARE_CODES}
+            # one whole period a code, to save CPU time: within 0.5% of two periods at fast
+            return {c: s.frequency(c, n_meas=1) for c in COMPARE_CODES}
         finally:
             s.close()
 
