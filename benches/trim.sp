@@ -10,9 +10,9 @@ trim -- dt_trim on its own generators: summing diode, leg V_SD and gain at codes
 .csparam vmin={vdd_min}
 .csparam vmax={vdd_max}
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 1u {vdd})
 * dt_trim's own supply, for its current
-Vdt vddt 0 {vdd}
+Vdt vddt 0 pwl(0 0 1u {vdd})
 Vpd pd 0 0
 Vd0 d0 0 0
 Vd1 d1 0 0
@@ -41,16 +41,16 @@ XMD ring ring vdd vdd sg13_lv_pmos w=1u l=5u
 Bt temp 0 V=temper
 Rt temp 0 1meg
 
-* the generators' started state
-.nodeset v(xvth.x)=0.28 v(xvth.y)=0.4 v(vbp_vth)={vdd-0.42} v(xvth.s)=0
-+ v(vbp_ptat)={vdd-0.33} v(vbn_ptat)=0.18 v(xptat.kn)={vdd}
+* Each point is the end of a 40 us run from a 1 us supply ramp. An operating point of the
+* extracted generators lands off their started state (gmin stepping on the drawn dummies' floating
+* nets), and nodesets do not hold it.
 
 .option method=gear reltol=1e-4 chgtol=1e-16
 
 .control
 foreach vs $&vnom $&vmin $&vmax
-  alter vdd dc = $vs
-  alter vdt dc = $vs
+  alter @vdd[pwl] = [ 0 0 1u $vs ]
+  alter @vdt[pwl] = [ 0 0 1u $vs ]
   foreach c 0 32 63
     let lo = 0
     let hi = 0
@@ -66,28 +66,29 @@ foreach vs $&vnom $&vmin $&vmax
     alter vd3 dc = $&lo
     alter vd4 dc = $&lo
     alter vd5 dc = $&hi
-    op
-    let ut = 8.617333e-5*(v(temp)+273.15)
-    let vsd = v(vdd) - v(xtrim.sd)
+    tran 20n 40u 0 50n
+    let k = length(time) - 1
+    let ut = 8.617333e-5*(v(temp)[k]+273.15)
+    let vsd = v(vdd)[k] - v(xtrim.sd)[k]
     let vsd_ut = vsd/ut
-    let dv_fixed_mv = 1e3*(v(vdd) - v(xtrim.xf) - vsd)
-    let dv_b0_mv = 1e3*(v(vdd) - v(xtrim.x0) - vsd)
-    let dv_b1_mv = 1e3*(v(vdd) - v(xtrim.x1) - vsd)
-    let dv_b2_mv = 1e3*(v(vdd) - v(xtrim.x2) - vsd)
-    let dv_b3_mv = 1e3*(v(vdd) - v(xtrim.x3) - vsd)
-    let dv_b4_mv = 1e3*(v(vdd) - v(xtrim.x4) - vsd)
-    let dv_b5_mv = 1e3*(v(vdd) - v(xtrim.x5) - vsd)
-    let iin_na = -1e9*(i(vrv) + i(vrs))
-    let idrv_na = -1e9*i(vo)
-    let idd_na = -1e9*i(vdt)
+    let dv_fixed_mv = 1e3*(v(vdd)[k] - v(xtrim.xf)[k] - vsd)
+    let dv_b0_mv = 1e3*(v(vdd)[k] - v(xtrim.x0)[k] - vsd)
+    let dv_b1_mv = 1e3*(v(vdd)[k] - v(xtrim.x1)[k] - vsd)
+    let dv_b2_mv = 1e3*(v(vdd)[k] - v(xtrim.x2)[k] - vsd)
+    let dv_b3_mv = 1e3*(v(vdd)[k] - v(xtrim.x3)[k] - vsd)
+    let dv_b4_mv = 1e3*(v(vdd)[k] - v(xtrim.x4)[k] - vsd)
+    let dv_b5_mv = 1e3*(v(vdd)[k] - v(xtrim.x5)[k] - vsd)
+    let iin_na = -1e9*(i(vrv)[k] + i(vrs)[k])
+    let idrv_na = -1e9*i(vo)[k]
+    let idd_na = -1e9*i(vdt)[k]
     let gain_err_pct = 100*(idrv_na/iin_na/((38 + $c)/63) - 1)
-    let hr_legcas_mv = 1e3*(v(xtrim.x5) - v(xtrim.y5) - 4*ut)
-    let hr_fixcas_mv = 1e3*(v(xtrim.xf) - v(xtrim.bus) - 4*ut)
-    let hr_refcas_mv = 1e3*(v(xtrim.nbc) - v(xtrim.nb) - 4*ut)
-    let hr_outcas_mv = 1e3*(v(idrv) - v(xtrim.no) - 4*ut)
-    let hr_vth_mv = 1e3*(v(vdd) - v(xtrim.pv) - 4*ut)
-    let hr_refdiode_mv = 1e3*(v(xtrim.na) - 4*ut)
-    let hr_outdiode_mv = 1e3*(v(xtrim.nd) - 4*ut)
+    let hr_legcas_mv = 1e3*(v(xtrim.x5)[k] - v(xtrim.y5)[k] - 4*ut)
+    let hr_fixcas_mv = 1e3*(v(xtrim.xf)[k] - v(xtrim.bus)[k] - 4*ut)
+    let hr_refcas_mv = 1e3*(v(xtrim.nbc)[k] - v(xtrim.nb)[k] - 4*ut)
+    let hr_outcas_mv = 1e3*(v(idrv)[k] - v(xtrim.no)[k] - 4*ut)
+    let hr_vth_mv = 1e3*(v(vdd)[k] - v(xtrim.pv)[k] - 4*ut)
+    let hr_refdiode_mv = 1e3*(v(xtrim.na)[k] - 4*ut)
+    let hr_outdiode_mv = 1e3*(v(xtrim.nd)[k] - 4*ut)
     echo "point: vdd $vs code $c"
     echo "vsd_ut = $&vsd_ut"
     echo "dv_fixed_mv = $&dv_fixed_mv"
