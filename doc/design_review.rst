@@ -46,7 +46,8 @@ A result marked pending is on signoff/pending with its reason.
        generators: each start-up state ends at its "started" rail (kn 0.16 mV below vdd, s
        0.70 mV above ground at fast, at most), read as nets since an extracted netlist renumbers
        devices (the device-current residuals were 0.17 nA and 0.064 nA on the schematic); the
-       planted fault ptat_kick_polarity is caught at slow (42.4 us against 15).
+       planted fault ptat_kick_gate (the kick switch's gate on vdd, drawn and extracted) is caught
+       at slow (50.3 us against 15).
    * - R4
      - Reset while CLK is stopped; random flop states hidden by two-state simulation; the
        counter wraps.
