@@ -25,7 +25,7 @@ A result marked pending is on signoff/pending with its reason.
      - Drain-side steering only, lines float in power-down, unit sigma from the accuracy budget,
        wake boost.
      - wake from every line at its rail at codes 4 and 59, extracted core, wake boost built:
-       WAKE_CI; codestep (32, 16, 24), goal 15 us: 4.9, 3.8, 3.6 us at typ, slow, fast
+       wake 10.81, 10.18 us, 11.67, 11.95 us, 13.09, 11.83 us (typ | slow | fast, codes 4 and 59, CI); codestep (32, 16, 24), goal 15 us: 4.9, 3.8, 3.6 us at typ, slow, fast
        (schematic); core_start on the drawn core: 19.7 us at fast, 12.9 us at slow, 13.6 us at
        typ (pending). Pending: unit sigma <= 3%.
    * - R2
@@ -35,7 +35,7 @@ A result marked pending is on signoff/pending with its reason.
      - ring: ring_ov_ratio 0.38, 0.39, 0.42 at -10, 27, 80 C and -0.80..+0.80% over the supply
        (``signoff sim signoff/drytick.toml ring --corner typ``); tempco: -0.30% and -0.18% at -10
        and 80 C, code 30. model (block simulations against forced-code transistor runs at codes
-       4, 25, 59 and -10, 27, 80 C, extracted core): MODEL_CI; the planted fault
+       4, 25, 59 and -10, 27, 80 C, extracted core): -0.52 .. +0.77%, -0.11 .. +1.25%, -1.27 .. +0.60% at typ, slow, fast (CI); the planted fault
        trim_fixed_leg_34 gives +3.4 to +8.6% at typ (``signoff sim ... model`` in a patched
        copy).
    * - R3
@@ -60,7 +60,7 @@ A result marked pending is on signoff/pending with its reason.
        search_end_0, count_64_kept, count_saturates, win_high_at_arming, en_rise_inside_win,
        win_stuck_high, pd_inside_window, pd_window_last_cycle, pd_at_decision, en_toggle_in_pd,
        en_high_through_pd, rst_inside_search. All 18 pass with 0 failures
-       (``signoff sim signoff/drytick.toml logic``, the clock from the stand-in table, pending).
+       (``signoff sim signoff/drytick.toml logic``, the clock from the model's table at typ).
        With the planted fault logic_count_ge, 28 checks in 10 cases fail (``bash tb/logic.sh``
        in a patched copy).
    * - R5
@@ -74,9 +74,11 @@ A result marked pending is on signoff/pending with its reason.
      - The trim-range rule had no margin and nothing showed the code.
      - medium
      - Codes 4..59 at every corner and at 3 sigma.
-     - startup codes 29, 50, 10 (typ, slow, fast), trim_mc codes 27-33 (CI); a search ending at
+     - startup codes 29, 50, 10 (typ, slow, fast), trim_mc codes 26-36 (CI); a search ending at
        code 0 or 63 gives no
-       figure. ``make yield``: YIELD_RESULT
+       figure. ``make yield`` (1,000 draws a corner, doc/yield.md): codes 20-41 at typ and 39-61
+       at slow, calibrated error -1.50/+1.91% and -1.30/+1.88% at 3 sigma; at fast 62 draws end at
+       code 0 (pending, yield_range_fast).
    * - R7
      - bias_start timed from the start of a 50 us ramp cannot meet 15 us.
      - medium
@@ -88,8 +90,7 @@ A result marked pending is on signoff/pending with its reason.
      - medium
      - Only startup runs real windows; forced searches; short benches for faults.
      - ``python3 -m drytick.benchtime`` after every CI run (wall and CPU time of every run
-       folder): 34.9 minutes and 138.3 core-minutes for the whole CI run, the start-up deck
-       96.8 of them; ci_time pending.
+       folder): 53.3 minutes and 227.3 core-minutes, the start-up deck 126.6 of them; ci_time pending.
    * - S1
      - EN held high through PD restarts a search.
      - medium
@@ -103,7 +104,7 @@ A result marked pending is on signoff/pending with its reason.
      - startup on the extracted dt_bias.
      - startup (and every other bench of signoff/drytick.toml) simulates the extracted bias
        core, drawn and extracted in the same CI run (``make signoff`` depends on ``make
-       layout-extract``): STARTUP_CI.
+       layout-extract``): cal_freq -0.39% (code 29), +0.83% (code 50), +0.35% (code 10), cold_start 1,405.7 us, 1,404.9 us, 1,406.1 us.
    * - L1
      - At ff, 1.32 V, 80 C the NMOS summing diode sits at 0.3 UT and idrv spans 1.31x instead
        of 2.66x.
@@ -147,7 +148,8 @@ A result marked pending is on signoff/pending with its reason.
      - ``set xtrtol=7``; forced searches in one paused transient; shorter windows; fewer trim
        devices. Looser tolerances stop gear at dt_ptat's node da (reltol 3e-4: "timestep too
        small" at 35-172 us), so they are not used.
-     - 34.9 minutes, 138.3 core-minutes (CI, 8 cores); ci_time pending with these figures.
+     - 53.3 minutes and 227.3 core-minutes, the start-up deck 126.6 of them (CI, 8 cores); the drawn core's 406 units merged to 76 devices in the
+       project's extraction (4x faster transients); ci_time pending with these figures.
    * - L8
      - Long summaries, history and figures in comments; one ring stage written five times.
      - low
@@ -176,7 +178,7 @@ A result marked pending is on signoff/pending with its reason.
      - CI within 30 minutes is out of reach with the locked rows.
      - high
      - At most 60 minutes on 8 cores and 200 core-minutes, each bench's times recorded.
-     - 34.9 minutes and 138.3 core-minutes (CI); ci_time pending with these figures.
+     - 53.3 minutes and 227.3 core-minutes, the start-up deck 126.6 of them (CI); ci_time pending with these figures.
    * - M5
      - The planted model fault was too small to be caught.
      - medium

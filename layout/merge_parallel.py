@@ -6,16 +6,12 @@ Every unit of a common-centroid array is a separate device in Magic's netlist, a
 device evaluation at every time step (406 instead of 66 in dt_trim). Units with the same gate,
 bulk, length and drain/source pair become one device with their widths, junction areas and
 perimeters summed and ng set to their count. Dummies with every terminal on one net are dropped.
-Capacitors and resistors are kept as Magic wrote them. A dummy resistor shorted on itself leaves
-its net with no DC path, which makes every operating point fall back on ngspice's transient
-search; such a net gets a 1e15 Ohm resistor to ground, as Magic gives the dummies' other nets.
+Capacitors and resistors are kept as Magic wrote them.
 """
 import re
 import sys
 from collections import OrderedDict
 
-SHORTED_RES = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+\S+\s+(rppd|rhigh|rsil)\b", re.I)
-FLOAT = re.compile(r"^Rfloat\S*\s+(\S+)\s", re.I)
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -30,23 +26,12 @@ def number(text):
 
 def merge(lines):
     out, groups = [], None
-    shorted, tied = [], set()
     for ln in lines:
         if ln.lower().startswith(".subckt"):
             groups = OrderedDict()
-            shorted, tied = [], set()
             out.append(ln)
             continue
-        if groups is not None:
-            r = SHORTED_RES.match(ln)
-            if r and r.group(1) == r.group(2):
-                shorted.append(r.group(1))
-            f = FLOAT.match(ln)
-            if f:
-                tied.add(f.group(1))
         if ln.lower().startswith(".ends"):
-            for k, net in enumerate(dict.fromkeys(n for n in shorted if n not in tied)):
-                out.append(f"Rfloat_dummy{k} {net} 0 1e15")
             for (model, g, b, s_d, l_text), devs in groups.items():
                 drain, source = s_d
                 total = {k: sum(d[k] for d in devs) for k in SUMMED}

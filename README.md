@@ -28,52 +28,60 @@ measurement and the model are Python.
 
 ## Results
 
-Every figure comes from ngspice on the schematics (the generators are drawn, and their extracted
-netlists are simulated in signoff/dt_bias.toml only). The corners are typ (tt, 1.2 V, 27 C), slow
-(ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs passives, 1.32 V, 80 C). The figures of the
-rows come from the last complete CI run, `bash .ci/run` on a clean clone of commit 06b3917 (the circuits are those
-of this commit), core_startup from the same run's signoff/dt_bias.toml, and the power-down
-current at typ from `signoff sim signoff/drytick.toml power --corner typ`. "pending" rows are on signoff/pending
-with their reasons.
+Every transistor figure comes from ngspice with the bias core (dt_ptat, dt_vthref, dt_trim)
+drawn, extracted by Magic with each array's parallel units merged (`make layout-extract`), and
+the ring and buffer as schematics with estimated wire loads. The corners are typ (tt, 1.2 V,
+27 C), slow (ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs passives, 1.32 V, 80 C). The
+figures come from the CI run `bash .ci/run` on a clean clone of commit 9bafd54 (8 cores). That run
+ended SIGNOFF FAIL on the faults check alone (see below); every row was met or pending. "pending" rows are on signoff/pending with their
+reasons.
 
 | row | bench.figure | typ | slow | fast | limit | state |
 |---|---|---|---|---|---|---|
-| cal_freq | startup.freq_err_pct (search in the logic, real windows) | -0.43% (code 29) | +0.80% (code 50) | -0.15% (code 10) | ±5% | met |
-| cold_start | startup.t_done_us (from a 50 us ramp) | 1,404.5 us | 1,405.7 us | 1,405.0 us | 1,500 us | met |
-| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.15 .. +0.75% (codes 27-33) | | | ±5% | met |
-| temp_drift | tempco.drift_pct at -10 and 80 C, code 30 | -0.30, -0.18% | | | ±6% (stretch ±3%) | met |
-| supply_drift | supply.drift_pct over 1.08-1.32 V | -0.99, +0.94% (code 30) | +1.98% (code 49) | -2.27% (code 10) | ±5% | met |
-| wake | wake.t_settle_us at codes 4, 59 (lines at their rails) | 10.97, 8.64 us | 14.69, 12.59 us | 7.20, 5.41 us | 15 us | met |
+| cal_freq | startup.freq_err_pct (search in the logic, real windows) | -0.39% (code 29) | +0.83% (code 50) | +0.35% (code 10) | ±5% | met |
+| cold_start | startup.t_done_us (from a 50 us ramp) | 1,405.7 us | 1,404.9 us | 1,406.1 us | 1,500 us | met |
+| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.34 .. +0.77% (codes 26-36) | | | ±5% | met |
+| temp_drift | tempco.drift_pct at -10 and 80 C | -0.18, -0.64% (code 30) | | | ±6% (stretch ±3%) | met |
+| supply_drift | supply.drift_pct over 1.08-1.32 V | -1.22, +0.91% (code 30) | +1.74% (code 49) | -2.79% (code 10) | ±5% | met |
+| wake | wake.t_settle_us at codes 4, 59 (lines at their rails) | 10.81, 10.18 us | 11.67, 11.95 us | 13.09, 11.83 us | 15 us | met |
 | active_power | power.active_uw | 1.38 uW | | | 3 uW | met |
-| pd_current | power.pd_na (every pin) | 0.83 nA | | 14.7 nA | 50 nA at fast | met |
-| vth_loop_stability | loop.vth_pm_deg | 75.3 deg | 66.1 deg | 80.9 deg | >= 45 deg | met |
-| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 1.74, 2.28 us | 1.80, 2.88 us | 1.46, 1.84 us | 15 us | met |
-| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 5.54, 6.37 us | 6.79, 7.60 us | 4.56, 5.28 us | 15 us | met |
-| core_startup | core_start.idrv_us (signoff/dt_bias.toml, drawn generators) | 8.2, 12.8 us | 11.4, 27.0 us | 15.6, 18.0 us | 15 us | pending |
-| model_agreement | model.freq_err_pct | | | | ±2% | pending: not built |
+| pd_current | power.pd_na (every pin) | 1.11 nA | | 17.2 nA | 50 nA at fast | met |
+| vth_loop_stability | loop.vth_pm_deg | 53.2 deg | 46.2 deg | 66.7 deg | >= 45 deg | met |
+| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 3.00, 3.69 us | 4.34, 5.10 us | 2.17, 2.56 us | 15 us | met |
+| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 11.02, 11.69 us | 12.58, 13.12 us | 16.19, 16.94 us | 15 us | pending (fast) |
+| core_startup | core_start.idrv_us, signoff/dt_bias.toml (PD release, 1 us ramp) | 12.84, 13.59 us | 12.38, 12.91 us | 19.72, 19.31 us | 15 us | pending (fast) |
+| model_agreement | model.freq_err_pct, codes 4, 25, 59 at -10, 27, 80 C | -0.52 .. +0.77% | -0.11 .. +1.25% | -1.27 .. +0.60% | ±2% | met |
 | logic_reset | logic.reset_unknowns (Icarus, CLK held at 0) | 0 | | | 0 | met |
-| logic_bench | logic.failures | | | | 0 | pending: not built |
-| flow_violations, flow_setup, flow_hold | flow.* | | | | 0, >= 0 ns | pending: not built |
-| jitter (stretch) | jitter.period_rms_pct | | | | 0.2% | not built |
+| logic_bench | logic.failures (18 cases, the model's clock at typ) | 0 | | | 0 | met |
+| flow_violations, flow_setup, flow_hold | flow.* (stock OpenROAD flow, slow and fast libraries, 5% derate) | 0 violations, setup 1560.4 ns, hold 0.114 ns | | | 0, >= 0 ns | met |
+| jitter (stretch) | jitter.period_rms_pct (estimate from .noise) | 0.27% | 0.24% | 0.31% | 0.2% | missed |
+| logic_leakage (stretch) | flow.leakage_nw (typical library) | 47.8 nW | | | none | printed |
 
-Goals of the project's own, in signoff/drytick.toml, from `signoff sim signoff/drytick.toml
-trim --corner typ,slow,fast` and `... codestep ...` (signoff run measures no figure of a bench
-that feeds no row, so both stand on signoff/pending under a 'tool:' reason): the trim mirror's gain against
-(38 + code)/63 within ±1% at codes 0, 32 and 63 and at 1.08, 1.2 and 1.32 V (trim.gain_err_pct:
--0.46 to -0.21% at typ, -0.55 to -0.36% at slow, -0.31 to +0.28% at fast), and review R1's code
-step settling within 0.5% in under 15 us (codestep.t_settle_us: 4.9, 3.8 and 3.6 us at most).
-Each sample of trim_mc also prints its 31 to 32 step in units of the nominal step
-(trim_mc.step_31_32_lsb, 0.49 to 0.96 over the ten samples). The start-up deck arms the search
-at 68.4, 73.8 and 66.4 us (typ, slow, fast), at least 46 us before the first window, and uses
-six windows at every corner (CI run). The drawn generators pass DRC and LVS (`make layout`; dt_ptat
-9,966 um^2, dt_vthref 37,172 um^2).
+Planted faults: trim_fixed_leg_34 (the trim's fixed leg drawn with 34 units) and logic_count_ge
+(the count compared with >=) were caught in that run by model_agreement and logic_bench. The
+other two failed to build there, since the drawn core made their copies inconsistent: the PTAT
+kick switch turned NMOS could not be drawn, and the trim's strap fault went through the
+extraction, which refuses a layout that fails LVS. They are now ptat_kick_gate (the kick switch's
+gate on vdd, drawn and extracted; ptat_startup 50.3 us at slow in a patched copy, `signoff sim
+signoff/drytick.toml bias_start --corner slow`) and trim_gate_strap with only the GDS rebuilt
+(LVS of dt_trim). The CI run of the next commit, f5bedc3, passed the faults check of both
+configurations, all four caught; that run failed on wake's operating point at slow, from a change
+to the extraction that was then taken back (doc/failures.md), so its other figures are not used
+here. The bias core passes DRC, LVS and PEX; its area is
+72,650 um^2 (dt_ptat 8,309, dt_vthref 32,060, dt_trim 32,278), against a 0.05 mm^2 target
+(pending).
 
-CI time (review R8, M4): the whole `bash .ci/run` of commit c8c3f0b on a clean clone took 36.4
-minutes of wall time and 140.6 core-minutes of user time on 8 cores (`time make test`), and ended
-SIGNOFF OPEN for both configurations. ngspice's analysis time in that run was 99.2 core-minutes
-for the start-up deck at its three corners, 21.6 for trim_mc's ten samples and 6.1 for wake,
-7.5 for supply, 2.8 for tempco and 2.1 for power (`python3 -m drytick.benchtime`, printed at
-the end of every CI run). The specification's 30-minute aim is missed (signoff/pending, ci_time).
+Goals of the project's own, in signoff/drytick.toml, which signoff run does not judge because
+their benches feed no row (signoff/pending, 'tool:'): the trim mirror's gain against (38 +
+code)/63 within ±1% (trim.gain_err_pct, `signoff sim signoff/drytick.toml trim --corner typ` on
+the extracted core: -0.58 to -0.23%), and review R1's code step settling within 0.5% in under
+15 us (codestep.t_settle_us, 4.9, 3.8 and 3.6 us at most on the schematic, the previous cut).
+`make yield` (doc/yield.md) gives a calibrated error within -1.50/+1.91% (typ) and -1.30/+1.88%
+(slow) at 3 sigma over 1,000 draws, and 62 draws of 1,000 at code 0 at fast (pending). The
+datasheet (doc/datasheet.md) holds the curves.
+
+CI time (review R8, M4): The whole `bash .ci/run` of commit 9bafd54 on a clean clone took 53.3 minutes of wall time and 227.3 core-minutes of user time on 8 cores (`time make test`); ngspice's analysis time was 253.5 core-minutes, of which the start-up deck 126.6 at its three corners, trim_mc 36.5, the model bench 28.1 and its planted fault 18.0, supply 17.4, wake 13.5, tempco 7.1 (`python3 -m drytick.benchtime`, printed at the end of every CI run). The specification's 30-minute aim is missed (signoff/pending,
+ci_time).
 
 ## Set-up and use
 

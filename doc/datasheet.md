@@ -59,7 +59,29 @@ The table lists every row of the specification at every corner that it names. Co
 80 C). "Extracted" means the bias core's extracted netlist with the ring and buffer as schematics.
 The run of each figure is named in the column "run".
 
-RESULTS_TABLE
+| row | figure | typ | slow | fast | limit | state | from | run |
+|---|---|---|---|---|---|---|---|---|
+| calibrated frequency | startup.freq_err_pct | -0.39% (code 29) | +0.83% (code 50) | +0.35% (code 10) | ±5% | met | extracted core, logic in d_cosim | CI |
+| cold start | startup.t_done_us | 1,405.7 us | 1,404.9 us | 1,406.1 us | 1,500 us | met | extracted core | CI |
+| calibrated frequency under mismatch | trim_mc.freq_err_pct, 10 samples | -0.34 .. +0.77% (codes 26-36) | | | ±5% | met | extracted core, search replayed by the model | CI |
+| temperature drift | tempco.drift_pct, -10 and 80 C | -0.18, -0.64% (code 30) | | | ±6% | met | extracted core | CI |
+| supply drift | supply.drift_pct | -1.22, +0.91% (code 30) | +1.74% (code 49) | -2.79% (code 10) | ±5% | met | extracted core | CI |
+| wake, codes 4 and 59 | wake.t_settle_us | 10.81, 10.18 us | 11.67, 11.95 us | 13.09, 11.83 us | 15 us | met | extracted core | CI |
+| active power | power.active_uw | 1.38 uW | | | 3 uW | met | extracted core | CI |
+| power-down current | power.pd_na | 1.11 nA | | 17.2 nA | 50 nA (fast) | met | extracted core | CI |
+| loop phase margin | loop.vth_pm_deg | 53.2 deg | 46.2 deg | 66.7 deg | >= 45 deg | met | extracted core | CI |
+| PTAT start-up (PD, ramp) | bias_start.ptat_us | 3.00, 3.69 us | 4.34, 5.10 us | 2.17, 2.56 us | 15 us | met | extracted core | CI |
+| threshold start-up (PD, ramp) | bias_start.vth_us | 11.02, 11.69 us | 12.58, 13.12 us | 16.19, 16.94 us | 15 us | missed at fast | extracted core | CI |
+| bias core start-up (PD, ramp) | core_start.idrv_us | 12.84, 13.59 us | 12.38, 12.91 us | 19.72, 19.31 us | 15 us | missed at fast | extracted core | CI (signoff/dt_bias.toml) |
+| model against transistors | model.freq_err_pct | -0.52 .. +0.77% | -0.11 .. +1.25% | -1.27 .. +0.60% | ±2% | met | model and extracted core | CI |
+| logic bench | logic.failures | 0 | | | 0 | met | Icarus, the model's clock | CI |
+| logic reset | logic.reset_unknowns | 0 | | | 0 | met | Icarus | CI |
+| OpenROAD flow | flow.violations, setup, hold | 0 violations, setup 1560.4 ns, hold 0.114 ns | | | 0, >= 0 ns | met | routed logic, slow and fast libraries | CI |
+| period jitter (stretch) | jitter.period_rms_pct | 0.27% | 0.24% | 0.31% | 0.2% | missed | model, from .noise | CI |
+| logic leakage (stretch) | flow.leakage_nw | 47.8 nW | | | none | printed | typical library | CI |
+| calibrated error at 3 sigma | make yield | -1.50 .. +1.91% | -1.30 .. +1.88% | -3.49 .. +4.11%, 62 of 1,000 draws at code 0 | ±5% | missed at fast | model with block mismatch spreads | `make yield` |
+
+CI is `bash .ci/run` on a clean clone of commit 9bafd54; a row with three figures in one cell lists its points.
 
 ## Curves
 

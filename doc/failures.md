@@ -347,3 +347,13 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   and 63 is furthest off in the middle.
 - Fix: three currents (codes 0, 25 and 63) and a parabola for the overdrive term: -1.27 to
   +1.02% over the three corners (schematic).
+
+## Floating dummy nets tied to ground (project's extraction)
+- Seen: signoff noted that the operating points of startup, wake, power, loop and bias_start
+  converged only by ngspice's transient fallback on the extracted core (CI run of 9bafd54). The
+  shorted dummy resistors leave nets with no DC path. Tying each such net to ground through
+  1e15 Ohm in layout/merge_parallel.py removed the fallback in loop (I_vth 74.67 nA at fast, as
+  in the transient benches), but in the next CI run (commit f5bedc3) wake's operating point at
+  slow then failed outright ("Transient op failed, timestep too small").
+- Not fixed: the ties were taken out again, so the benches run as in 9bafd54, with the fallback
+  noted by the sign-off tool.
