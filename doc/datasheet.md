@@ -49,7 +49,7 @@ pulls the trim mirror's gate lines to near their final levels.
 |---|---|
 | search | six WIN pulses after arming, 1.2 ms plus the gaps |
 | cold start, 50 us supply ramp to DONE | 1.41 ms (startup deck, every corner) |
-| wake from power-down to within 5% of the calibrated frequency | below 15 us except as listed under Results |
+| wake from power-down to within 5% of the calibrated frequency | 10.2 to 13.1 us (wake bench, every corner, codes 4 and 59) |
 | code step 32 to 16 to 24, settling to 0.5% | 4.9 us at most (codestep bench) |
 
 ## Results
