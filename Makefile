@@ -87,21 +87,21 @@ layout-png:
 pytest:
 	$(PY) -m pytest -q tests
 
-yield:
+yield: layout-extract
 	signoff sim signoff/drytick.toml blockmc --corner typ,slow,fast --samples 10 --out $(BUILD)/signoff/yield
 	signoff sim signoff/drytick.toml power --corner typ,slow,fast --out $(BUILD)/signoff/yield_power \
 	  > $(BUILD)/signoff/yield_power.log
 	$(PY) -m drytick.yieldrun report $(BUILD)/signoff/yield $(BUILD)/signoff/yield_power.log doc/yield.md
 
-plots:
+plots: build layout-extract
 	test -f $(BUILD)/signoff/plot_startup/spec/startup/typ/startup.txt || \
 	  signoff sim signoff/drytick.toml startup --corner typ --out $(BUILD)/signoff/plot_startup
 	$(PY) -m drytick.plots $(BUILD)/signoff/model $(BUILD)/signoff/plot_startup/spec/startup/typ/startup.txt doc
 
-mc: build
+mc: build layout-extract
 	signoff sim signoff/drytick.toml trim_mc --corner slow,fast --samples 10 --out $(BUILD)/signoff/mc
 
-model:
+model: layout-extract
 	signoff sim signoff/drytick.toml model --corner typ,slow,fast --out $(BUILD)/signoff/model
 	$(PY) -m drytick.modelbench gather $(BUILD)/signoff/model/spec/model/typ \
 	  $(BUILD)/signoff/model/spec/model/slow $(BUILD)/signoff/model/spec/model/fast

@@ -357,3 +357,21 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   slow then failed outright ("Transient op failed, timestep too small").
 - Not fixed: the ties were taken out again, so the benches run as in 9bafd54, with the fallback
   noted by the sign-off tool.
+
+## Forced searches measured before the drawn core had settled
+- Seen: with the extracted core, the model bench's first code of each transient (code 4) read
+  285.97 kHz at fast, 80 C, where the model gave +2.35% (`make model`); the code's frequency
+  settled later was 291.9 kHz.
+- Cause: the forced benches measured from 15 us after the supply ramp, and the drawn core at
+  fast settles in ~20 us (core_start 19.3 us from the ramp).
+- Fix: 25 us before the first measured period (drytick/forced.py): -1.28 to +0.36% at fast.
+
+## Planted faults that the drawn core could not rebuild
+- Seen: in the CI run of 9bafd54 two faults were no catch. The PTAT kick switch turned NMOS
+  ("ptat_kick_polarity") left the merged extraction of the clean layout against a patched
+  schematic ("not an extraction of this cell"); rebuilt, the script drew the NMOS in the PMOS
+  row and shorted vdd to vbn_ptat. The trim's strap fault failed in its build, because the
+  extraction step runs the LVS match and refuses the faulty layout.
+- Fix: the PTAT fault is now the kick switch's gate on vdd (ptat_kick_gate), drawn and extracted
+  with `make layout-extract`; the strap fault rebuilds only the GDS, so LVS catches it. The CI run
+  of f5bedc3 caught all four faults.
