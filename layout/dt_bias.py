@@ -314,7 +314,11 @@ def resistor_part(drawing, name, device):
     legs = sorted(drawing.shapes(body, "Metal1"), key=lambda b: b.left)
 
     # end dummies, both heads strapped together so that lvs drops them
+    # The straps go to vss: a dummy left floating has no DC path, and the simulator's operating
+    # point then fails on its net. A turned resistor has a leg at each end, so its dummies are
+    # tied from the middle of the strap.
     body_width = body.dbbox().width() - 2 * 0.2
+    straps = []
     for x in (-(width + dummy_gap), body_width + dummy_gap):
         place(cell, dummy, x, 0)
         heads = drawing.shapes(dummy, "Metal1")
@@ -322,6 +326,7 @@ def resistor_part(drawing, name, device):
         low = min(h.center().y for h in heads)
         high = max(h.center().y for h in heads)
         box(cell, drawing, "Metal1", center - 0.15, low, center + 0.15, high)
+        straps.append(db.DPoint(center, low if name.split("_")[-1] not in TURNED else (low + high) / 2))
 
     # one implant and one block over body and dummies, so that no notch is left between them
     for layer in ("pSD", "EXTBlock"):
@@ -339,6 +344,11 @@ def resistor_part(drawing, name, device):
         side = -1 if point.y < middle else 1
         via(outer, drawing, point.x, point.y, "Metal1", "Metal2", reach=side)
         terminals.append((net, point.x, point.y, "down" if side < 0 else "up"))
+    for strap in straps:
+        point = turn * strap
+        side = -1 if point.y < middle else 1
+        via(outer, drawing, point.x, point.y, "Metal1", "Metal2", reach=side)
+        terminals.append(("vss", point.x, point.y, "down" if side < 0 else "up"))
     return Part(outer, turned, terminals)
 
 
