@@ -18,7 +18,9 @@ xmr y x vss vss sg13_lv_nmos w=0.5u l=8u
 * compensation, dominant pole at y
 * The lead resistor's zero sits near the pole of node x. 4.1 pF is the least that keeps the phase
 * margin, since the loop's lowest unity-gain frequency (fast, 80 C) sets the last settling.
-xrzy y cz vss rppd w=0.5u l=134u b=3
+* The lead resistor is drawn as two halves so that the kick can enter at its midpoint.
+xrzy y mid vss rppd w=0.5u l=134u b=1
+xrzc mid cz vss rppd w=0.5u l=134u b=1
 xcy cz vss cap_cmim w=52u l=52u
 
 * y clamp in power-down
@@ -52,9 +54,13 @@ xmpre s bt vdd vdd sg13_lv_pmos w=0.3u l=1u
 xmsen s x m vss sg13_lv_nmos w=0.3u l=4u
 xmsen2 m cz vss vss sg13_lv_nmos w=0.15u l=48u
 
-* kick into y
-* xsku bounds the kick to ~0.5 uA, so cz ramps at ~0.1 V/us. xmku is a small follower that is
-* off once s = vss. Its gate sits at vdd in power-down and tunnels, so it is kept small.
-xsku f pd vdd vdd sg13_lv_pmos w=0.15u l=8u
-xmku f s y vss sg13_lv_nmos w=0.15u l=0.5u
+* kick into the lead resistor's midpoint
+* Into y, the kick's drop across the whole resistor lifted y ~0.15 V above cz, and at fast the
+* current burst that followed pulled cz below its final value once the kick ended. Into cz, cz
+* ramped without that lead and slow took longer. Half the drop serves every corner.
+* xsku bounds the kick, so cz ramps at ~0.14 V/us at slow. l=5u overshoots at fast, l=8u is a
+* microsecond later at slow. xmku is a small follower that is off once s = vss. Its gate sits at
+* vdd in power-down and tunnels, so it is kept small.
+xsku f pd vdd vdd sg13_lv_pmos w=0.15u l=6u
+xmku f s mid vss sg13_lv_nmos w=0.15u l=0.5u
 .ends dt_vthref

@@ -86,7 +86,9 @@ PLACEMENT = {
     },
     "dt_vthref": {
         "xrv": (0, 1),
-        "xcy": (2, 1), "xcs": (2, 2), "xrzy": (2, 3), "xct": (2, 4),
+        # the lead resistor's halves in a row of their own, so the cell keeps xrv's width
+        "xrzy": (1, 1), "xrzc": (1, 2),
+        "xcy": (2, 1), "xcs": (2, 2), "xct": (2, 3),
         "xmr": (3, 1), "xm3": (3, 2),
         "xmsen": (4, 1), "xmsen2": (4, 2), "xmku": (4, 3),
         "xcly": (4, 4), "xtr": (4, 5),
@@ -129,7 +131,7 @@ INNER_TRUNKS = {"dt_trim"}
 UNUSED_PORTS = {"dt_trim": {"vbn_ptat"}}
 
 # resistors drawn turned by 90 degrees, so that long legs lie along the row
-TURNED = {"xrv", "xrzy"}
+TURNED = {"xrv", "xrzy", "xrzc"}
 PORT_ORDER = {}
 
 

@@ -304,13 +304,33 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
 - Fix: a start-up timer (pd discharges a 10 um x 10 um MIM, a w=0.15u l=40u PMOS recharges it)
   now gates the precharge switch, so s is held at vdd through a ramp for ~2 us. Slow from a 1 us
   ramp: 12.9 us (same bench, extracted core).
-- Not fixed: at fast the loop still settles slowly after the kick (vth_startup 16.9 us on the
-  extracted generator from a 1 us ramp, `signoff sim signoff/drytick.toml bias_start --corner
-  fast`; core_start 19.3 and 19.7 us). A kick bound of half the current (xsku l=16u) gave 16.7
-  and 16.5 us at fast but 15.8 and 16.2 us at slow; twice the current (l=4u) gave 18.2 and 18.7 us
-  at fast and 10.5 and 11.1 us at slow; a stronger start-up sense (xmsen2 l=24u or 16u) ended the
-  kick early and gave 25.8 to 28.2 us at fast (ngspice decks of the extracted core, PD release and
-  1 us ramp). The loop's own settling at fast sets the tail.
+- Seen next: at fast the loop still missed (vth_startup 16.2 us from PD release and 16.9 us from a
+  1 us ramp, `signoff sim signoff/drytick.toml bias_start --corner fast`; core_start 19.7 and
+  19.3 us). A kick bound of half the current (xsku l=16u) gave 16.7 and 16.5 us at fast but 15.8
+  and 16.2 us at slow, twice the current (l=4u) 18.2 and 18.7 us at fast and 10.5 and 11.1 us at
+  slow, and a stronger start-up sense (xmsen2 l=24u or 16u) 25.8 to 28.2 us at fast.
+- Cause: not the loop's small-signal settling. The waveforms at fast (ngspice decks of the
+  extracted core, PD release and 1 us ramp) show the kick's drop across the whole lead resistor
+  lifting y ~0.15 V above cz, so xm3 pulled vbp_vth down and I_vth reached 270 nA (3.6x) with x
+  at 0.53 V. Once the kick ended, Mr pulled cz ~25 mV below its final 0.30 V, and from below the
+  loop only charges xcy with its own small current (~6 mV/us). In the same decks with the netlist
+  edited, ending the kick exactly at cz = 0.29 V (an ideal switch in place of the sense) made it
+  worse (27 us at fast), as did a 40u x 40u xcy (15.6 and 16.3 us at fast, 18.2 and 18.6 us at
+  slow) or no xcs (18.2 and 18.9 us at fast). Kicking into cz avoids the burst (9.0 and 10.7 us
+  at fast) but lets slow ramp without the lead (14.2 and 14.6 us).
+- Fix: the lead resistor is split into two halves (xrzy, xrzc, same total) and the kick enters at
+  the midpoint, so y leads cz by half the drop. xsku is l=6u, since l=5u gave 10.3 and 11.5 us
+  at fast in the edited decks.
+  vth_startup on the drawn core (`signoff sim signoff/drytick.toml bias_start --corner
+  typ,slow,fast`): 6.9 and 7.6 us at typ, 11.1 and 11.6 us at slow, 10.3 and 11.8 us at fast.
+  core_start (`signoff sim signoff/dt_bias.toml core_start --corner typ,slow,fast`): 9.4 and 10.3
+  us at typ, 13.8 and 14.2 us at slow, 10.2 and 10.5 us at fast. Phase margin unchanged
+  (53.3/46.2/66.9 deg, `... loop --corner typ,slow,fast`). The halves take a row of their own, so
+  dt_vthref grew from 32,060 to 34,376 um2.
+- Still open: core_start at slow lost 1.4 us, because the loop's ring at slow (46 deg) now ends
+  later and the trim mirror follows it with ~2 us of lag. At fast the current from PD release
+  dips to within 0.02 nA of the 5% band's lower edge 10 us after release, so that figure can move
+  by ~2 us with small changes.
 
 ## Wake boost overshoot at fast (dt_trim)
 - Seen: the first wake boost (sources w=0.3u l=4u and w=0.15u l=6u) pulled 2.8 uA of idrv at
