@@ -38,3 +38,27 @@ def test_netlist_without_mos_fails(tmp_path):
 def test_unreadable_value_fails():
     with pytest.raises(ValueError):
         merge_parallel.number("4um")
+
+
+FLOATING = """.subckt cell a b
+X0 a g b b sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=4u pre_layout=0
+Cw0 a body 2f
+Cw1 b body 2f
+Cw2 a b 1f
+Rfloat0 body 0 1e15
+.ends cell
+"""
+
+
+def test_capacitor_only_net_is_removed_by_star_mesh():
+    out, floating = merge_parallel.eliminate_floating(FLOATING.splitlines())
+    assert floating == ["body"]
+    assert not any("body" in ln for ln in out)
+    # 1 fF in parallel with 2 fF and 2 fF in series
+    caps = [ln for ln in out if ln.startswith("Cw")]
+    assert caps == ["Cw0 a b 2e-15"]
+
+
+def test_tie_on_a_connected_net_fails():
+    with pytest.raises(ValueError):
+        merge_parallel.eliminate_floating(FLOATING.replace("Rfloat0 body", "Rfloat0 a").splitlines())
