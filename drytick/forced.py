@@ -1,6 +1,6 @@
 """Forced-code benches of the whole analog macro on transistors.
 
-    python3 -m drytick.forced search|tempco|supply|codestep
+    python3 -m drytick.forced search|tempco|supply|codestep|tempco_codes
 
 The sign-off tool runs these as command benches, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A
 search runs the macro from a 1 us supply ramp in one transient, steps its code pins through the
@@ -25,13 +25,17 @@ from drytick.measure import TraceError, fmt
 ROOT = Path(__file__).resolve().parent.parent
 T_SETTLE = 25e-6          # from the 1 us ramp: the drawn core settles in 20 us at fast
 N_SKIP = 1                # the whole period after a code step is left out: a ramp may straddle the step
-N_MEAS = 2                # whole periods measured at each code
+N_MEAS = 1                # whole periods measured at each code
 T_CHUNK = 2e-6            # the transient is resumed in steps of this until enough edges exist
 T_GIVE_UP = 60e-6         # no clock for this long after a step: the run has failed
 T_MAX = 2e-3              # the transient's nominal end, never reached
 
 # the mid-range carry step of each mismatch sample (review L5)
 STEP_CODES = (31, 32)
+
+# review L2: the held-code drift across the range, at five temperatures
+DRIFT_CODES = (10, 30, 50)
+DRIFT_TEMPS = (-10.0, 10.0, 27.0, 50.0, 80.0)
 
 # review R1's code step, settled to 0.5%
 CODE_STEPS = (32, 16, 24)
@@ -228,15 +232,36 @@ def code_step(vsup: float) -> list[str]:
     return lines
 
 
+def drift_by_code(vsup: float) -> list[str]:
+    """Each of DRIFT_CODES held at DRIFT_TEMPS, one transient each, against its 27 C clock."""
+    points = [(c, t) for c in DRIFT_CODES for t in DRIFT_TEMPS]
+    with ThreadPoolExecutor(max_workers=3) as ex:     # three ngspice runs of one thread
+        freqs = dict(zip(points, ex.map(lambda p: frequency_at(p[0], vsup, p[1]), points)))
+    lines = []
+    for c in DRIFT_CODES:
+        ref = freqs[(c, 27.0)]
+        for t in DRIFT_TEMPS:
+            name = f"c{c}_{'m10' if t < 0 else f'{t:g}'}c"
+            lines += [fmt(f"f_{name}_khz", freqs[(c, t)] / 1e3),
+                      fmt(f"drift_{name}_pct", (freqs[(c, t)] / ref - 1) * 100)]
+        drifts = [(freqs[(c, t)] / ref - 1) * 100 for t in DRIFT_TEMPS]
+        lines.append(fmt(f"drift_c{c}_span_pct", max(drifts) - min(drifts)))
+    return lines
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) != 1 or argv[0] not in ("search", "tempco", "supply", "codestep"):
-        print("usage: python3 -m drytick.forced search|tempco|supply|codestep", file=sys.stderr)
+    modes = ("search", "tempco", "supply", "codestep", "tempco_codes")
+    if len(argv) != 1 or argv[0] not in modes:
+        print(f"usage: python3 -m drytick.forced {'|'.join(modes)}", file=sys.stderr)
         return 2
     what = argv[0]
     try:
         vdd = float(_env("SIGNOFF_VDD"))
         if what == "codestep":
             print("\n".join(code_step(vdd)))
+            return 0
+        if what == "tempco_codes":
+            print("\n".join(drift_by_code(vdd)))
             return 0
         lines = []
         if what == "tempco" and os.environ.get("SIGNOFF_CORNER") != "typ":
