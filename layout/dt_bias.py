@@ -127,11 +127,19 @@ PLACEMENT = {
 # cells with no MIM, whose trunks may run over the rows
 INNER_TRUNKS = {"dt_trim"}
 
+# nets of a MIM cell whose trunks still run over the rows, near their stubs
+# At the right edge, vbp_vth and x took ~250 um lanes each, whose capacitance cost the threshold
+# loop ~20 deg of phase margin. The other nets stay there: with every trunk inside, the cell's
+# wiring fell under half of the resistor bodies' capacitance that Magic also reports, and the
+# sign-off refuses such an extraction.
+INNER_TRUNK_NETS = {"dt_vthref": {"vbp_vth", "x"}}
+
 # ports with no device on them in the schematic
 UNUSED_PORTS = {"dt_trim": {"vbn_ptat"}}
 
-# resistors drawn turned by 90 degrees, so that long legs lie along the row
-TURNED = {"xrv", "xrzy", "xrzc"}
+# resistors drawn turned, so that long legs lie along the row
+# xrv's heads are at the left, below the MOS rows, for a short x
+TURNED = {"xrv": 270, "xrzy": 90, "xrzc": 90}
 PORT_ORDER = {}
 
 
@@ -334,7 +342,7 @@ def resistor_part(drawing, name, device):
     for layer in ("pSD", "EXTBlock"):
         box(cell, drawing, layer, *cover(drawing, cell, layer))
 
-    rotation = 90 if name.split("_")[-1] in TURNED else 0
+    rotation = TURNED.get(name.split("_")[-1], 0)
     turn = db.DCplxTrans(1, rotation, False, 0, 0)
     turned = cell.dbbox().transformed(turn)
     outer = drawing.layout.create_cell(name + "_placed")
@@ -382,10 +390,11 @@ def tap_part(drawing, name, well, length):
     return Part(cell, pcell.dbbox(), [("vdd" if well else "vss", 0.5, 0.5, "up")])
 
 
-def inner_trunks(nets, stubs, right):
+def inner_trunks(nets, stubs, right, stacks):
     # Each trunk is put on a free column near the middle of its net's stubs, so that its lanes
     # stay short. A column keeps 0.55 um from every stub via on its own lanes and the next ones,
-    # of any net, or two Metal3 pads would leave a gap or notch under the minimum space.
+    # of any net, or two Metal3 pads would leave a gap or notch under the minimum space. It keeps
+    # the same distance from the MIM terminals' via stacks, whose Metal4 pads any trunk could cross.
     columns = [0.4 + k * TRUNK_PITCH for k in range(int(right / TRUNK_PITCH))]
     taken, chosen = set(), {}
     spans = {net: [x for n, _, xs in stubs if n == net for x, _ in xs] for net in nets}
@@ -396,7 +405,7 @@ def inner_trunks(nets, stubs, right):
         near = [x for _, lane, points in stubs if any(abs(lane - o) < 1.0 for o in own)
                 for x, _ in points]
         for index in sorted(range(len(columns)), key=lambda k: abs(columns[k] - middle)):
-            if index not in taken and all(abs(columns[index] - x) >= 0.55 for x in near):
+            if index not in taken and all(abs(columns[index] - x) >= 0.55 for x in near + stacks):
                 taken.add(index)
                 chosen[net] = columns[index]
                 break
@@ -504,9 +513,14 @@ def draw_leaf(drawing, cell_name):
 
     trunk_nets = sorted({net for net, *_ in lanes if sum(1 for n, *_ in lanes if n == net) > 1})
     if cell_name in INNER_TRUNKS:
-        trunk_x = inner_trunks(trunk_nets, stubs, right)
+        trunk_x = inner_trunks(trunk_nets, stubs, right, [])
     else:
-        trunk_x = {net: right + 1.5 + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
+        inner = sorted(INNER_TRUNK_NETS.get(cell_name, set()) & set(trunk_nets))
+        stacks = [placed[name].x + x for name in placed if name in devices
+                  and devices[name]["model"] == "cap_cmim" for _, x, _, _ in parts[name].terminals]
+        trunk_x = inner_trunks(inner, stubs, right, stacks)
+        edge = [net for net in trunk_nets if net not in inner]
+        trunk_x.update({net: right + 1.5 + k * TRUNK_PITCH for k, net in enumerate(edge)})
     buses = {}
     left = -2.0
     for net, lane, xs in stubs:
