@@ -332,6 +332,46 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   dips to within 0.02 nA of the 5% band's lower edge 10 us after release, so that figure can move
   by ~2 us with small changes.
 
+## Threshold loop's wiring and start-up sense (dt_vthref)
+- Seen: core_startup passed with little margin, 9.7 and 10.5 us at typ, 13.9 and 14.4 us at
+  slow, 14.9 and 10.5 us at fast (from PD release and from a 1 us ramp, `signoff sim
+  signoff/dt_bias.toml core_start --corner typ,slow,fast`). At fast, idrv overshot by 390%, then
+  fell 5.4% under its final value 13 us after release and came back over ~15 us. The loop's phase
+  margin was 53.3, 46.2 and 66.9 deg (`signoff sim signoff/drytick.toml loop --corner
+  typ,slow,fast`).
+- Cause: waveforms of the extracted core at fast (ngspice deck from core_start's run, PD
+  release) show y, cz and x 20 mV under their final values 9 us after release, recovering
+  together with the loop, while the PTAT lines had settled and the trim's lines only followed
+  vbp_vth. The undershoot was the loop's ringing after the kick. dt_vthref drew every trunk at its
+  right edge, so vbp_vth and x each ran ~250 um lanes, x and y in neighbouring lanes (71 fF
+  between them, Miller capacitance across Mr), pd and s beside vbp_vth. These put the poles of x
+  and vbp_vth near the unity-gain frequency at slow.
+- Fix: vbp_vth and x have their trunks beside their stubs and xrv is turned with its heads to the
+  left, below Mr. The two nodes went from ~360 fF to ~45 fF of wiring, x to y from 71 fF to 0.6 fF.
+  Phase margin 71.6, 62.1 and 79.0 deg, and the loop no longer undershoots. Fast then settled from
+  above in 13.1 and 13.5 us, because s fell slowly and the kick drove cz ~0.25 V past its final
+  value. xmsen2 went from l=48u to l=12u (l=24u: 12.0 and 12.4 us at fast; l=8u: 10.2 us at typ,
+  in edited decks). Its source is now pd, which holds the sense stack at vdd with s in
+  power-down, since the shorter device at vss had raised vth_pd_na at fast from 1.4 to 1.8 nA.
+- Results, extracted core:
+
+| Figure | typ | slow | fast | Command |
+|---|---|---|---|---|
+| core_startup, PD release / ramp (us) | 8.28 / 8.67 | 8.83 / 9.37 | 8.79 / 10.47 | `signoff sim signoff/dt_bias.toml core_start --corner typ,slow,fast` |
+| vth_startup, PD release / ramp (us) | 5.75 / 5.96 | 7.94 / 8.08 | 7.70 / 8.83 | `signoff sim signoff/drytick.toml bias_start --corner typ,slow,fast` |
+| ptat_startup, worst (us) | 3.53 | 4.90 | 2.54 | same |
+| vth_pd_na (nA) | 0.088 | 0.010 | 1.05 | same |
+| Loop phase margin (deg) | 71.6 | 62.1 | 79.0 | `signoff sim signoff/drytick.toml loop --corner typ,slow,fast` |
+| I_vth (nA) | 101.7 | 116.4 | 74.7 | same |
+| wake t_settle, code 4 / 59 (us) | 4.84 / 10.61 | 12.81 / 10.04 | 6.98 / 7.66 | `signoff sim signoff/drytick.toml wake --corner typ,slow,fast` |
+
+- Note: with every trunk of dt_vthref beside its stubs, the cell held 237 fF of wiring against
+  819 fF in Magic's netlist, most of the rest being the resistor bodies that the project's
+  extraction removes, and the sign-off refused it as not an extraction of the cell. The other
+  trunks stay at the right edge (777 of 1360 fF). vth_pd_na is taken 21-24 us into power-down,
+  while the floating vbp_vth still droops; with less wiring it droops sooner, which alone read
+  1.29 to 1.40 nA at fast.
+
 ## Wake boost overshoot at fast (dt_trim)
 - Seen: the first wake boost (sources w=0.3u l=4u and w=0.15u l=6u) pulled 2.8 uA of idrv at
   fast and the lines then took ~6 us to come back (ngspice deck of the bias core, schematic, fast,
