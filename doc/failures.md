@@ -338,7 +338,8 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   signoff/dt_bias.toml core_start --corner typ,slow,fast`). At fast, idrv overshot by 390%, then
   fell 5.4% under its final value 13 us after release and came back over ~15 us. The loop's phase
   margin was 53.3, 46.2 and 66.9 deg (`signoff sim signoff/drytick.toml loop --corner
-  typ,slow,fast`).
+  typ,slow,fast`). Wake took 12.9 and 12.2 us at typ, 13.7 and 13.8 us at slow (codes 4 and 59,
+  `signoff sim signoff/drytick.toml wake --corner slow,typ`).
 - Cause: waveforms of the extracted core at fast (ngspice deck from core_start's run, PD
   release) show y, cz and x 20 mV under their final values 9 us after release, recovering
   together with the loop, while the PTAT lines had settled and the trim's lines only followed
