@@ -259,6 +259,17 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   (59.7 and 87.7 us), and Sa's bulk tied to its source moved the stop to the first WIN edge. At the
   failing instant every node of dt_ptat was static. Not mended; reltol 2e-4 ran the 250 us at
   1.15x the speed of 1e-4, too little for the risk, and is not used.
+- On the drawn core (150 us of the start-up deck at typ, runs side by side, 8 cores; each row a
+  run by hand): reltol 3e-4 ran 1.37x faster than 1e-4 and moved the clock's period by -0.13%,
+  but the whole deck then stopped with "timestep too small" at 49.6 us at slow. reltol 1e-3,
+  5e-4 with itl4=50, chgtol left at its default, trtol 15 and trtol 30 each stopped in the supply
+  ramp (29.6 to 47.2 us, at dt_ptat's node nr or the trim's d0b). `option reltol` given while
+  the run is paused is not taken up on `resume`. Coupling capacitors of the three leaves folded
+  to ground, all or those under 0.1 fF, and a 200 ns maximum step changed nothing. The ring and
+  buffer alone take 292 time points per us, the whole macro 280: about 150 points at each
+  stage's trip, where the ramp reset and the output inverter switch in a few ns, so the ring
+  sets the step and the bias core's 122 devices add their cost at every point. Not mended; the
+  start-up deck stays at reltol 1e-4 (signoff/pending, ci_time).
 - The first forced search in one paused transient looked stuck. Cause: its log was not flushed
   between commands, so the log showed no progress while ngspice ran. Fix: the log is flushed at
   every answer. A paused run also stored every node at every step until `save v(clk)` was given
@@ -416,8 +427,22 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   1e15 Ohm in layout/merge_parallel.py removed the fallback in loop (I_vth 74.67 nA at fast, as
   in the transient benches), but in the next CI run (commit f5bedc3) wake's operating point at
   slow then failed outright ("Transient op failed, timestep too small").
-- Not fixed: the ties were taken out again, so the benches run as in 9bafd54, with the fallback
-  noted by the sign-off tool.
+- Not fixed then: the ties were taken out again, so the benches ran as in 9bafd54, with the
+  fallback noted by the sign-off tool.
+- Seen next: in the CI run of 6f8f001 the planted fault ptat_kick_gate was no catch. In the
+  patched copy ptat_startup passed, since the operating point that the fallback left on the
+  floating nets started the PTAT core without its kick. The same copy gives 50.3 us at slow once
+  the nets are gone (`signoff sim signoff/drytick.toml bias_start --corner typ,slow,fast` on a
+  patched copy).
+- Cause: two kinds of net that reach no device terminal. The end dummies of each resistor had
+  their heads strapped to each other only, and Magic splits the poly of every resistor's body
+  from its terminals, so those bodies are nets of capacitors alone. signoff's own extraction ties
+  each to ground through 1e15 Ohm, which the operating point could not resolve.
+- Fix: the dummies' straps go to vss in the layout (layout/dt_bias.py), and the project's
+  extraction removes each capacitor-only net by the star-mesh transform (layout/merge_parallel.py),
+  which is exact for a node that carries no DC current. The loop bench's operating point then
+  converges without the fallback and reads I_vth 74.67 nA at fast, the settled value of
+  bias_start (`signoff sim signoff/drytick.toml loop --corner typ,slow,fast`).
 
 ## Forced searches measured before the drawn core had settled
 - Seen: with the extracted core, the model bench's first code of each transient (code 4) read
