@@ -11,7 +11,8 @@
 #   make flow             the calibration logic through the stock OpenROAD flow, routed and timed
 #   make yield            calibrated error over 1,000 mismatch draws a corner and energy per wake-up
 #   make plots            the datasheet's curves in doc/, from make model's runs and startup at typ
-#   make mc               trim_mc's ten mismatch samples at slow and fast (not run by CI)
+#   make mc               trim_mc's ten mismatch samples at slow and fast, recorded in doc/mc.md
+#   make tempco-codes     held-code drift at codes 10, 30 and 50 at five temperatures, doc/tempco_codes.md
 #   make model            the model's parameters at every corner, from its bench's block simulations
 SHELL := /bin/bash
 PY ?= python3
@@ -24,7 +25,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_EXE ?= python3
 
-.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-png crossings flow model yield plots mc
+.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-png crossings flow model yield plots mc tempco-codes
 
 build: $(SO) $(SO_RAND)
 
@@ -100,6 +101,11 @@ plots: build layout-extract
 
 mc: build layout-extract
 	signoff sim signoff/drytick.toml trim_mc --corner slow,fast --samples 10 --out $(BUILD)/signoff/mc
+	$(PY) -m drytick.record mc $(BUILD)/signoff/mc doc/mc.md
+
+tempco-codes: build layout-extract
+	signoff sim signoff/drytick.toml tempco_codes --corner typ --out $(BUILD)/signoff/tempco_codes
+	$(PY) -m drytick.record tempco_codes $(BUILD)/signoff/tempco_codes doc/tempco_codes.md
 
 model: layout-extract
 	signoff sim signoff/drytick.toml model --corner typ,slow,fast --out $(BUILD)/signoff/model
