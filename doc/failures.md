@@ -461,3 +461,14 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
 - Fix: the PTAT fault is now the kick switch's gate on vdd (ptat_kick_gate), drawn and extracted
   with `make layout-extract`; the strap fault rebuilds only the GDS, so LVS catches it. The CI run
   of f5bedc3 caught all four faults.
+
+## Trim unit for 3% current sigma (dt_trim)
+- Seen: the w=1u l=4u unit has 3.99% current sigma at ss, -10 C (`make unit-sigma`, 1,000
+  separate units at 2 nA, the kit's mismatch, seed 1), against review R1's 3%.
+- Fix, first step: w=1.3u l=5.2u, the same W/L at 1.69x the area: 3.07% at ss and 3.08% at ff,
+  -10 C, 2.27% at 80 C. Wake, core_start, trim and trim_mc stay met on the extracted core.
+- Tried: w=1.4u l=5.6u gives 2.85% and 2.86%, and core_start (11.7 us at fast) and the trim
+  bench (-0.99 to +0.86%) stay met, but wake's operating point at slow then fails ("Transient op
+  failed, timestep too small", `signoff sim signoff/drytick.toml wake --corner typ,slow,fast` on
+  that branch), as it did once before with the 1e15 Ohm ties. Not merged; the unit stays at
+  w=1.3u l=5.2u and the gap of 0.07% stays open (signoff/pending, trim_unit_sigma).
