@@ -29,59 +29,60 @@ measurement and the model are Python.
 ## Results
 
 Every transistor figure comes from ngspice with the bias core (dt_ptat, dt_vthref, dt_trim)
-drawn, extracted by Magic with each array's parallel units merged (`make layout-extract`), and
-the ring and buffer as schematics with estimated wire loads. The corners are typ (tt, 1.2 V,
-27 C), slow (ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs passives, 1.32 V, 80 C). The
-figures come from the CI run `bash .ci/run` on a clean clone of commit 9bafd54 (8 cores). That run
-ended SIGNOFF FAIL on the faults check alone (see below); every row was met or pending. "pending" rows are on signoff/pending with their
-reasons.
+drawn, extracted by Magic with each array's parallel units merged and its capacitor-only nets
+removed (`make layout-extract`), and the ring and buffer as schematics with estimated wire loads.
+The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs
+passives, 1.32 V, 80 C). The figures come from the CI run `bash .ci/run` on a clean clone of
+commit d517c12 (8 cores), which ended SIGNOFF OPEN for signoff/drytick.toml (every row met, the
+two goals that the tool cannot judge pending) and SIGNOFF PASS for signoff/dt_bias.toml.
 
 | row | bench.figure | typ | slow | fast | limit | state |
 |---|---|---|---|---|---|---|
-| cal_freq | startup.freq_err_pct (search in the logic, real windows) | -0.39% (code 29) | +0.83% (code 50) | +0.35% (code 10) | ±5% | met |
-| cold_start | startup.t_done_us (from a 50 us ramp) | 1,405.7 us | 1,404.9 us | 1,406.1 us | 1,500 us | met |
-| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.34 .. +0.77% (codes 26-36) | | | ±5% | met |
-| temp_drift | tempco.drift_pct at -10 and 80 C | -0.18, -0.64% (code 30) | | | ±6% (stretch ±3%) | met |
-| supply_drift | supply.drift_pct over 1.08-1.32 V | -1.22, +0.91% (code 30) | +1.74% (code 49) | -2.79% (code 10) | ±5% | met |
-| wake | wake.t_settle_us at codes 4, 59 (lines at their rails) | 10.81, 10.18 us | 11.67, 11.95 us | 13.09, 11.83 us | 15 us | met |
+| cal_freq | startup.freq_err_pct (search in the logic, real windows) | +0.74% (code 30) | -0.11% (code 49) | -1.04% (code 9) | ±5% | met |
+| cold_start | startup.t_done_us (from a 50 us ramp) | 1,404.6 us | 1,407.3 us | 1,406.6 us | 1,500 us | met |
+| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.51 .. +0.72% (codes 26-33) | | | ±5% | met |
+| temp_drift | tempco.drift_pct at -10 and 80 C | -0.15, -0.21% (code 30) | | | ±6% (stretch ±3%) | met |
+| supply_drift | supply.drift_pct over 1.08-1.32 V | -1.00, +0.92% (code 30) | +2.05% (code 49) | -2.63% (code 10) | ±5% | met |
+| wake | wake.t_settle_us at codes 4, 59 (lines at their rails) | 5.87, 9.25 us | 8.68, 11.77 us | 10.87, 8.21 us | 15 us | met |
 | active_power | power.active_uw | 1.38 uW | | | 3 uW | met |
-| pd_current | power.pd_na (every pin) | 1.11 nA | | 17.2 nA | 50 nA at fast | met |
-| vth_loop_stability | loop.vth_pm_deg | 53.2 deg | 46.2 deg | 66.7 deg | >= 45 deg | met |
-| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 3.00, 3.69 us | 4.34, 5.10 us | 2.17, 2.56 us | 15 us | met |
-| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 11.02, 11.69 us | 12.58, 13.12 us | 16.19, 16.94 us | 15 us | pending (fast) |
-| core_startup | core_start.idrv_us, signoff/dt_bias.toml (PD release, 1 us ramp) | 12.84, 13.59 us | 12.38, 12.91 us | 19.72, 19.31 us | 15 us | pending (fast) |
-| model_agreement | model.freq_err_pct, codes 4, 25, 59 at -10, 27, 80 C | -0.52 .. +0.77% | -0.11 .. +1.25% | -1.27 .. +0.60% | ±2% | met |
+| pd_current | power.pd_na (every pin) | 0.89 nA | | 16.9 nA | 50 nA at fast | met |
+| vth_loop_stability | loop.vth_pm_deg | 71.6 deg | 62.1 deg | 79.0 deg | >= 45 deg | met |
+| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 3.38, 3.53 us | 4.70, 4.90 us | 2.26, 2.54 us | 15 us | met |
+| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 5.96, 5.75 us | 7.94, 8.08 us | 7.70, 8.83 us | 15 us | met |
+| core_startup | core_start.idrv_us, signoff/dt_bias.toml (PD release, 1 us ramp) | 8.29, 8.53 us | 9.08, 9.63 us | 10.07, 11.31 us | 15 us | met |
+| model_agreement | model.freq_err_pct, codes 4, 25, 59 at -10, 27, 80 C | -0.51 .. +0.52% | -0.12 .. +0.99% | -1.28 .. +0.27% | ±2% | met |
 | logic_reset | logic.reset_unknowns (Icarus, CLK held at 0) | 0 | | | 0 | met |
 | logic_bench | logic.failures (18 cases, the model's clock at typ) | 0 | | | 0 | met |
 | flow_violations, flow_setup, flow_hold | flow.* (stock OpenROAD flow, slow and fast libraries, 5% derate) | 0 violations, setup 1560.4 ns, hold 0.114 ns | | | 0, >= 0 ns | met |
-| jitter (stretch) | jitter.period_rms_pct (estimate from .noise) | 0.27% | 0.24% | 0.31% | 0.2% | missed |
+| jitter (stretch) | jitter.period_rms_pct (estimate from .noise) | 0.27% | 0.27% | 0.31% | 0.2% | missed |
 | logic_leakage (stretch) | flow.leakage_nw (typical library) | 47.8 nW | | | none | printed |
 
-Planted faults: trim_fixed_leg_34 (the trim's fixed leg drawn with 34 units) and logic_count_ge
-(the count compared with >=) were caught in that run by model_agreement and logic_bench. The
-other two failed to build there, since the drawn core made their copies inconsistent: the PTAT
-kick switch turned NMOS could not be drawn, and the trim's strap fault went through the
-extraction, which refuses a layout that fails LVS. They are now ptat_kick_gate (the kick switch's
-gate on vdd, drawn and extracted; ptat_startup 50.3 us at slow in a patched copy, `signoff sim
-signoff/drytick.toml bias_start --corner slow`) and trim_gate_strap with only the GDS rebuilt
-(LVS of dt_trim). The CI run of the next commit, f5bedc3, passed the faults check of both
-configurations, all four caught; that run failed on wake's operating point at slow, from a change
-to the extraction that was then taken back (doc/failures.md), so its other figures are not used
-here. The bias core passes DRC, LVS and PEX; its area is
-72,650 um^2 (dt_ptat 8,309, dt_vthref 32,060, dt_trim 32,278), against a 0.05 mm^2 target
-(pending).
+The planted faults were all caught in that run: ptat_kick_gate (the PTAT kick switch's gate on
+vdd, drawn and extracted) by ptat_startup (50.3 us at slow), trim_fixed_leg_34 (the trim's fixed
+leg drawn with 34 units) by model_agreement (+2.0 to +9.7%), logic_count_ge (the count compared
+with >=) by logic_bench (27 failed checks), and trim_gate_strap (a trim unit without its gate
+strap) by the LVS of dt_trim. The bias core passes DRC, LVS and PEX; its area is 81,149 um^2
+(dt_ptat 8,309, dt_vthref 34,924, dt_trim 37,916) against a 0.05 mm^2 target (pending).
 
-Goals of the project's own, in signoff/drytick.toml, which signoff run does not judge because
-their benches feed no row (signoff/pending, 'tool:'): the trim mirror's gain against (38 +
-code)/63 within ±1% (trim.gain_err_pct, `signoff sim signoff/drytick.toml trim --corner typ` on
-the extracted core: -0.58 to -0.23%), and review R1's code step settling within 0.5% in under
-15 us (codestep.t_settle_us, 4.9, 3.8 and 3.6 us at most on the schematic, the previous cut).
-`make yield` (doc/yield.md) gives a calibrated error within -1.50/+1.91% (typ) and -1.30/+1.88%
-(slow) at 3 sigma over 1,000 draws, and 62 draws of 1,000 at code 0 at fast (pending). The
-datasheet (doc/datasheet.md) holds the curves.
+Outside CI: the trim mirror's gain is within -0.99 to +0.87% of (38 + code)/63 (`signoff sim
+signoff/drytick.toml trim --corner typ,slow,fast`, goal ±1%), a code step settles within 0.5% in
+3.8, 3.8 and 4.0 us at most (`signoff sim signoff/drytick.toml codestep --corner
+typ,slow,fast`, goal 15 us). signoff run does not judge these two goals, since their benches feed
+no row (signoff/pending, 'tool:'). `make mc` (doc/mc.md) calibrates ten mismatch samples at slow
+and fast to within -0.08 to +0.46% and -1.32 to +0.77%. `make tempco-codes`
+(doc/tempco_codes.md) holds codes 10, 30 and 50 within +1.89/-1.31%, ±0.18% and +0.63/-1.54% of
+their 27 C clocks over -10 to 80 C. `make unit-sigma` gives the trim unit's current sigma, 3.07%
+at ss, -10 C (review R1 asks 3%, pending). `make yield` (doc/yield.md) gives a calibrated error
+within -1.52/+1.94% (typ), -1.27/+1.90% (slow) and -1.66/+1.91% (fast) at 3 sigma over 1,000
+draws a corner; 2 draws at slow end at code 63 (pending). The datasheet (doc/datasheet.md) holds
+the curves.
 
-CI time (review R8, M4): The whole `bash .ci/run` of commit 9bafd54 on a clean clone took 53.3 minutes of wall time and 227.3 core-minutes of user time on 8 cores (`time make test`); ngspice's analysis time was 253.5 core-minutes, of which the start-up deck 126.6 at its three corners, trim_mc 36.5, the model bench 28.1 and its planted fault 18.0, supply 17.4, wake 13.5, tempco 7.1 (`python3 -m drytick.benchtime`, printed at the end of every CI run). The specification's 30-minute aim is missed (signoff/pending,
-ci_time).
+CI time (review R8, M4): the whole `bash .ci/run` of commit d517c12 on a clean clone took 57.9
+minutes of wall time and 228.8 core-minutes of user time on 8 cores (`time make test`). The
+start-up deck took 142.6 of ngspice's 275.4 core-minutes of analysis time, trim_mc 38.0, the
+model bench 29.5 and its planted fault 16.9, supply 19.3, wake 14.4 and tempco 7.5 (`python3 -m
+drytick.benchtime`, printed at the end of every CI run). The specification's 30-minute aim and
+the 200 core-minute budget are missed (signoff/pending, ci_time).
 
 ## Set-up and use
 
@@ -104,9 +105,10 @@ PEX, and reruns the start-up deck at typ on the extracted core; `make layout-png
 picture doc/dt_bias_layout.png. `make model` writes the model's parameters
 (drytick/model_params.json) from the model bench's block simulations at the three corners,
 `make yield` records the calibrated error over 1,000 mismatch draws a corner and the energy per
-wake-up in doc/yield.md, `make plots` remakes the datasheet's curves, and `make mc` runs
-trim_mc's ten samples at slow and fast. `make crossings` runs each block's shortest bench once
-at the crossings of the specification's ranges, outside CI; doc/crossings.md holds the results.
+wake-up in doc/yield.md, `make plots` remakes the datasheet's curves, `make mc` runs trim_mc's
+ten samples at slow and fast (doc/mc.md), `make tempco-codes` the held-code drift at codes 10, 30
+and 50 (doc/tempco_codes.md), and `make unit-sigma` the trim unit's current mismatch.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI; doc/crossings.md holds the results.
 After the sign-off runs, `make test` prints the wall and CPU time of every run folder
 (`python3 -m drytick.benchtime`).
 
@@ -114,7 +116,8 @@ After the sign-off runs, `make test` prints the wall and CPU time of every run f
 
     cells/     one block a file: dt_ptat, dt_vthref, dt_trim, dt_ring, dt_buf; levels dt_bias, dt_analog
     layout/    dt_bias.py (klayout.db script drawing the bias core's leaves), merge_parallel.py
-               (the project's extraction: Magic's netlist with parallel units merged)
+               (the project's extraction: Magic's netlist with parallel units merged and
+               capacitor-only nets removed)
     flow/      run.sh, config.mk and dt_cal.sdc: the logic through the kit's OpenROAD flow
     rtl/       dt_cal.sv (calibration logic), dt_cal_cosim.v (its d_cosim wrapper)
     tb/        the logic's testbenches (logic.sh runs the bench "logic") and its test wrappers
@@ -123,10 +126,11 @@ After the sign-off runs, `make test` prints the wall and CPU time of every run f
                forced.py (forced-code benches in one paused transient), model.py (the
                behavioural model and `predict`), modelbench.py (the model's block simulations and
                its comparison with the transistors; the jitter estimate), yieldrun.py (make
-               yield), plots.py (the datasheet's curves), benchtime.py (wall and CPU time of the
-               runs)
+               yield), record.py (make mc and make tempco-codes), unitsigma.py (make unit-sigma),
+               plots.py (the datasheet's curves), benchtime.py (wall and CPU time of the runs)
     signoff/   drytick.toml, dt_bias.toml, the locked limits, pending
     crossings/ the crossings' configuration (not run by CI)
     tests/     pytest; cases/ (the project's own inputs), faults/ (planted bugs)
     doc/       datasheet.md and its curves, failures.md (design failures: cause, fix),
-               design_review.rst (review findings, tests, results), crossings.md, yield.md
+               design_review.rst (review findings, tests, results), crossings.md, yield.md,
+               mc.md, tempco_codes.md
