@@ -16,8 +16,8 @@ xs1 y pd d1 vdd sg13_lv_pmos w=0.5u l=1u
 xmr y x vss vss sg13_lv_nmos w=0.5u l=8u
 
 * compensation, dominant pole at y
-* The lead resistor's zero sits near the pole of node x. 4.1 pF is the least that keeps the phase
-* margin, since the loop's lowest unity-gain frequency (fast, 80 C) sets the last settling.
+* The lead resistor's zero sits near the pole of node x. 4.1 pF sets the dominant pole, and the
+* loop's lowest unity-gain frequency (fast, 80 C) sets the last settling.
 * The lead resistor is drawn as two halves so that the kick can enter at its midpoint.
 xrzy y mid vss rppd w=0.5u l=134u b=1
 xrzc mid cz vss rppd w=0.5u l=134u b=1
