@@ -91,8 +91,8 @@ A result marked pending is on signoff/pending with its reason.
      - medium
      - Only startup runs real windows; forced searches; short benches for faults.
      - ``python3 -m drytick.benchtime`` after every CI run (wall and CPU time of every run
-       folder): 57.9 minutes and 228.8 core-minutes, the start-up deck 142.6 of ngspice's 275.4;
-       ci_time pending.
+       folder): 47.8 minutes and 199.4 core-minutes (CI of 7636e73, idle machine), the start-up
+       deck 113.5 of ngspice's 205.6; ci_time pending for the 30-minute aim.
    * - S1
      - EN held high through PD restarts a search.
      - medium
@@ -154,8 +154,9 @@ A result marked pending is on signoff/pending with its reason.
      - ``set xtrtol=7``; forced searches in one paused transient; shorter windows; fewer trim
        devices. Looser tolerances stop gear at dt_ptat's node da (reltol 3e-4: "timestep too
        small" at 35-172 us), so they are not used.
-     - 57.9 minutes and 228.8 core-minutes (CI, 8 cores), the start-up deck 142.6 of ngspice's
-       275.4; the drawn core's units merged in the project's extraction (4x faster transients);
+     - 47.8 minutes and 199.4 core-minutes (CI of 7636e73, 8 cores, idle machine; 57.9 and
+       228.8 in the run of d517c12, which shared the machine), the start-up deck 113.5 of
+       ngspice's 205.6; the drawn core's units merged in the project's extraction (4x faster transients);
        forced searches measure one period a trial; looser reltol and trtol stop the start-up deck
        (doc/failures.md). ci_time pending with these figures.
    * - L8
@@ -187,8 +188,8 @@ A result marked pending is on signoff/pending with its reason.
      - CI within 30 minutes is out of reach with the locked rows.
      - high
      - At most 60 minutes on 8 cores and 200 core-minutes, each bench's times recorded.
-     - 57.9 minutes and 228.8 core-minutes, the start-up deck 142.6 of ngspice's 275.4 (CI);
-       ci_time pending with these figures.
+     - 47.8 minutes and 199.4 core-minutes, the start-up deck 113.5 of ngspice's 205.6 (CI of
+       7636e73); the 30-minute aim is missed, ci_time pending with these figures.
    * - M5
      - The planted model fault was too small to be caught.
      - medium

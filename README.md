@@ -77,12 +77,14 @@ within -1.52/+1.94% (typ), -1.27/+1.90% (slow) and -1.66/+1.91% (fast) at 3 sigm
 draws a corner; 2 draws at slow end at code 63 (pending). The datasheet (doc/datasheet.md) holds
 the curves.
 
-CI time (review R8, M4): the whole `bash .ci/run` of commit d517c12 on a clean clone took 57.9
-minutes of wall time and 228.8 core-minutes of user time on 8 cores (`time make test`). The
-start-up deck took 142.6 of ngspice's 275.4 core-minutes of analysis time, trim_mc 38.0, the
-model bench 29.5 and its planted fault 16.9, supply 19.3, wake 14.4 and tempco 7.5 (`python3 -m
-drytick.benchtime`, printed at the end of every CI run). The specification's 30-minute aim and
-the 200 core-minute budget are missed (signoff/pending, ci_time).
+CI time (review R8, M4): the whole `bash .ci/run` of the final commit 7636e73 on a clean clone
+of an otherwise idle machine took 47.8 minutes of wall time and 199.4 core-minutes of user time
+on 8 cores (`time make test`), with the same figures as the run of d517c12 above. The start-up
+deck took 113.5 of ngspice's 205.6 core-minutes of analysis time, the model bench 22.2 and its
+planted fault 16.1, trim_mc 24.1, supply 11.0, wake 9.3 and tempco 4.5 (`python3 -m
+drytick.benchtime`, printed at the end of every CI run). The run of d517c12, which shared the
+machine with other simulations, took 57.9 minutes and 228.8 core-minutes. The specification's
+30-minute aim is missed (signoff/pending, ci_time).
 
 ## Set-up and use
 
