@@ -12,6 +12,7 @@
 #   make yield            calibrated error over 1,000 mismatch draws a corner and energy per wake-up
 #   make plots            the datasheet's curves in doc/, from make model's runs and startup at typ
 #   make mc               trim_mc's ten mismatch samples at slow and fast, recorded in doc/mc.md
+#   make mc-drift         each trim_mc sample's held-code drift at -10 and 80 C, doc/mc_drift.md
 #   make unit-sigma       the trim unit's current mismatch, 1,000 units at each process and temperature end
 #   make tempco-codes     held-code drift at codes 10, 30 and 50 at five temperatures, doc/tempco_codes.md
 #   make model            the model's parameters at every corner, from its bench's block simulations
@@ -26,7 +27,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_EXE ?= python3
 
-.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-png crossings flow model yield plots mc tempco-codes unit-sigma
+.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-png crossings flow model yield plots mc mc-drift tempco-codes unit-sigma
 
 build: $(SO) $(SO_RAND)
 
@@ -103,6 +104,10 @@ plots: build layout-extract
 mc: build layout-extract
 	signoff sim signoff/drytick.toml trim_mc --corner slow,fast --samples 10 --out $(BUILD)/signoff/mc
 	$(PY) -m drytick.record mc $(BUILD)/signoff/mc doc/mc.md
+
+mc-drift: build layout-extract
+	signoff sim signoff/drytick.toml tempco --corner typ --samples 10 --out $(BUILD)/signoff/mc_drift
+	$(PY) -m drytick.record mc_drift $(BUILD)/signoff/mc_drift doc/mc_drift.md
 
 unit-sigma:
 	$(PY) -m drytick.unitsigma

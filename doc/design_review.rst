@@ -141,8 +141,9 @@ A result marked pending is on signoff/pending with its reason.
      - Unit sigma <= 3%, the 31 -> 32 step printed, ``make mc`` at slow and fast.
      - trim_mc prints step_31_32_lsb: 0.50 to 0.89 LSB over its ten samples at typ (CI).
        ``make mc`` (doc/mc.md): -0.08 .. +0.46% at slow, -1.32 .. +0.77% at fast, steps 0.66 and
-       0.59 LSB on average. Unit sigma 3.07% (``make unit-sigma``). Pending: the per-sample
-       drifts, unit sigma.
+       0.59 LSB on average. Unit sigma 3.07% (``make unit-sigma``). ``make mc-drift``
+       (doc/mc_drift.md): each sample's held-code drift -0.58 to +0.58% at -10 and 80 C, outside
+       CI. Pending: the drifts in CI's trim_mc, unit sigma.
    * - L6
      - No wire loads in the schematics.
      - medium
@@ -216,4 +217,5 @@ A result marked pending is on signoff/pending with its reason.
      - Mismatch of 1:1 NMOS pairs drifts with temperature.
      - high
      - Each device of both pairs 100 um^2; PMOS steering switches.
-     - Pending: the held-code drift of each trim_mc sample at -10 and 80 C.
+     - ``make mc-drift`` (doc/mc_drift.md): the held-code drift of each of trim_mc's ten samples
+       at -10 and 80 C lies within -0.58 to +0.58%, outside CI (pending in CI, mismatch_drift).

@@ -2,6 +2,7 @@
 
     python3 -m drytick.record mc RUN_DIR OUT.md            (make mc: trim_mc's samples)
     python3 -m drytick.record tempco_codes RUN_DIR OUT.md  (make tempco-codes)
+    python3 -m drytick.record mc_drift RUN_DIR OUT.md      (make mc-drift)
 """
 from __future__ import annotations
 
@@ -86,13 +87,46 @@ def tempco_codes(run_dir: str, out_md: str) -> int:
     return 0
 
 
+def mc_drift(run_dir: str, out_md: str) -> int:
+    folders = sorted(Path(run_dir).glob("spec/tempco/*_sample_*"),
+                     key=lambda p: int(p.name.split("_sample_")[1]))
+    if not folders:
+        raise ValueError(f"{run_dir}: no tempco sample folders")
+    lines = ["# Held-code drift of each mismatch sample", "",
+             "Written by `make mc-drift` (python3 -m drytick.record mc_drift); not edited by hand.",
+             "`signoff sim signoff/drytick.toml tempco --corner typ --samples 10` on the extracted bias",
+             "core: each sample searches at 27 C, then holds its code at -10 and 80 C, one transient",
+             "each. Sample k has the kit's mismatch with seed k, the same draw as trim_mc's sample k.", "",
+             "| sample | code | f at 27 C (kHz) | drift at -10 C (%) | drift at 80 C (%) |",
+             "|---|---|---|---|---|"]
+    drifts = []
+    for folder in folders:
+        log = folder / "command.log"
+        found = figures(log)
+        values = [float(m.group(1)) for m in
+                  re.finditer(r"^drift_pct = ([-+0-9.eE]+)$", log.read_text(), re.M)]
+        if len(values) != 2:
+            raise ValueError(f"{log}: {len(values)} drifts printed, two expected")
+        drifts += values
+        lines.append(f"| {folder.name.split('_sample_')[1]} | {found['code']:.0f} | "
+                     f"{found['f_khz']:.3f} | {values[0]:+.2f} | {values[1]:+.2f} |")
+    lines += ["", f"Over the {len(folders)} samples the drift lies within {min(drifts):+.2f} to "
+              f"{max(drifts):+.2f} %.", ""]
+    Path(out_md).write_text("\n".join(lines))
+    print("\n".join(lines[-2:]))
+    return 0
+
+
 def main(argv: list[str]) -> int:
     try:
         if len(argv) == 3 and argv[0] == "mc":
             return mc(argv[1], argv[2])
         if len(argv) == 3 and argv[0] == "tempco_codes":
             return tempco_codes(argv[1], argv[2])
-        print("usage: python3 -m drytick.record mc|tempco_codes RUN_DIR OUT.md", file=sys.stderr)
+        if len(argv) == 3 and argv[0] == "mc_drift":
+            return mc_drift(argv[1], argv[2])
+        print("usage: python3 -m drytick.record mc|tempco_codes|mc_drift RUN_DIR OUT.md",
+              file=sys.stderr)
         return 2
     except (OSError, KeyError, ValueError) as exc:
         print(f"drytick.record: {exc}", file=sys.stderr)

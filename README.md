@@ -71,7 +71,7 @@ typ,slow,fast`, goal 15 us). signoff run does not judge these two goals, since t
 no row (signoff/pending, 'tool:'). `make mc` (doc/mc.md) calibrates ten mismatch samples at slow
 and fast to within -0.08 to +0.46% and -1.32 to +0.77%. `make tempco-codes`
 (doc/tempco_codes.md) holds codes 10, 30 and 50 within +1.89/-1.31%, ±0.18% and +0.63/-1.54% of
-their 27 C clocks over -10 to 80 C. `make unit-sigma` gives the trim unit's current sigma, 3.07%
+their 27 C clocks over -10 to 80 C. `make mc-drift` (doc/mc_drift.md) holds each of trim_mc's ten samples within -0.58 to +0.58% of its 27 C clock at -10 and 80 C. `make unit-sigma` gives the trim unit's current sigma, 3.07%
 at ss, -10 C (review R1 asks 3%, pending). `make yield` (doc/yield.md) gives a calibrated error
 within -1.52/+1.94% (typ), -1.27/+1.90% (slow) and -1.66/+1.91% (fast) at 3 sigma over 1,000
 draws a corner; 2 draws at slow end at code 63 (pending). The datasheet (doc/datasheet.md) holds
@@ -109,7 +109,8 @@ picture doc/dt_bias_layout.png. `make model` writes the model's parameters
 `make yield` records the calibrated error over 1,000 mismatch draws a corner and the energy per
 wake-up in doc/yield.md, `make plots` remakes the datasheet's curves, `make mc` runs trim_mc's
 ten samples at slow and fast (doc/mc.md), `make tempco-codes` the held-code drift at codes 10, 30
-and 50 (doc/tempco_codes.md), and `make unit-sigma` the trim unit's current mismatch.
+and 50 (doc/tempco_codes.md), `make mc-drift` each mismatch sample's held-code drift
+(doc/mc_drift.md), and `make unit-sigma` the trim unit's current mismatch.
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI; doc/crossings.md holds the results.
 After the sign-off runs, `make test` prints the wall and CPU time of every run folder
 (`python3 -m drytick.benchtime`).
@@ -128,11 +129,11 @@ After the sign-off runs, `make test` prints the wall and CPU time of every run f
                forced.py (forced-code benches in one paused transient), model.py (the
                behavioural model and `predict`), modelbench.py (the model's block simulations and
                its comparison with the transistors; the jitter estimate), yieldrun.py (make
-               yield), record.py (make mc and make tempco-codes), unitsigma.py (make unit-sigma),
+               yield), record.py (make mc, mc-drift and tempco-codes), unitsigma.py (make unit-sigma),
                plots.py (the datasheet's curves), benchtime.py (wall and CPU time of the runs)
     signoff/   drytick.toml, dt_bias.toml, the locked limits, pending
     crossings/ the crossings' configuration (not run by CI)
     tests/     pytest; cases/ (the project's own inputs), faults/ (planted bugs)
     doc/       datasheet.md and its curves, failures.md (design failures: cause, fix),
                design_review.rst (review findings, tests, results), crossings.md, yield.md,
-               mc.md, tempco_codes.md
+               mc.md, mc_drift.md, tempco_codes.md
