@@ -47,12 +47,16 @@ def test_tempco_codes_table(tmp_path):
     assert "| 30 | -1.00 % | -0.50 % | +0.00 % | +0.40 % | +0.90 % | 1.90 % |" in text
 
 
+def _drift_sample(root, k, text):
+    d = root / "spec" / "tempco" / f"typ_sample_{k}"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text(text)
+
+
 def test_mc_drift_reads_both_holds(tmp_path):
     for k, (d1, d2) in enumerate([(-0.2, -0.1), (0.3, -0.4)], 1):
-        d = tmp_path / "spec" / "tempco" / f"typ_sample_{k}"
-        d.mkdir(parents=True)
-        (d / "command.log").write_text(f"code = 30\nf_khz = 321.0\ndrift_pct = {d1}\n"
-                                       f"f_m10c_khz = 320\ndrift_pct = {d2}\nf_80c_khz = 320\n")
+        _drift_sample(tmp_path, k, f"code = 30\nf_khz = 321.0\ndrift_pct = {d1}\n"
+                                   f"f_m10c_khz = 320\ndrift_pct = {d2}\nf_80c_khz = 320\n")
     out = tmp_path / "d.md"
     assert record.mc_drift(str(tmp_path), str(out)) == 0
     text = out.read_text()
@@ -61,7 +65,5 @@ def test_mc_drift_reads_both_holds(tmp_path):
 
 
 def test_mc_drift_with_one_hold_fails(tmp_path):
-    d = tmp_path / "spec" / "tempco" / "typ_sample_1"
-    d.mkdir(parents=True)
-    (d / "command.log").write_text("code = 30\nf_khz = 321.0\ndrift_pct = 0.1\n")
+    _drift_sample(tmp_path, 1, "code = 30\nf_khz = 321.0\ndrift_pct = 0.1\n")
     assert record.main(["mc_drift", str(tmp_path), str(tmp_path / "d.md")]) == 1
