@@ -49,20 +49,18 @@ xmpre s bt vdd vdd sg13_lv_pmos w=0.3u l=1u
 
 * start-up sense
 * It discharges s only once both x and cz are up. Sensing y instead ended the kick on y's first
-* jump, with xcy still nearly empty. xmsen2 at l=12u ends the kick ~2 us sooner than at l=48u,
-* before cz is driven ~0.25 V past its final value at fast. l=8u ends it too early at typ.
+* jump, with xcy still nearly empty. xmsen2 is long enough that s falls near cz's final value,
+* and short enough that the kick ends before it drives cz past it at fast.
 * Its source is pd, which sits at vdd with s in power-down, so the stack then carries none of the
 * off-current that a shorter xmsen2 would add to vss.
 xmsen s x m vss sg13_lv_nmos w=0.3u l=4u
 xmsen2 m cz pd vss sg13_lv_nmos w=0.15u l=12u
 
 * kick into the lead resistor's midpoint
-* Into y, the kick's drop across the whole resistor lifted y ~0.15 V above cz, and at fast the
-* current burst that followed pulled cz below its final value once the kick ended. Into cz, cz
-* ramped without that lead and slow took longer. Half the drop serves every corner.
-* xsku bounds the kick, so cz ramps at ~0.14 V/us at slow. l=5u overshoots at fast, l=8u is a
-* microsecond later at slow and fast. xmku is a small follower that is off once s = vss. Its gate sits at
-* vdd in power-down and tunnels, so it is kept small.
+* Into y, the kick's drop across the whole resistor starts a current burst that pulls cz below
+* its final value at fast; into cz, slow ramps too long. Half the drop serves every corner.
+* xsku bounds the kick. xmku is a small follower that is off once s = vss. Its gate sits at vdd
+* in power-down and tunnels, so it is kept small.
 xsku f pd vdd vdd sg13_lv_pmos w=0.15u l=6u
 xmku f s mid vss sg13_lv_nmos w=0.15u l=0.5u
 .ends dt_vthref

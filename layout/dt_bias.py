@@ -129,10 +129,9 @@ PLACEMENT = {
 INNER_TRUNKS = {"dt_trim"}
 
 # nets of a MIM cell whose trunks still run over the rows, near their stubs
-# At the right edge, vbp_vth and x took ~250 um lanes each, whose capacitance cost the threshold
-# loop ~20 deg of phase margin. The other nets stay there: with every trunk inside, the cell's
-# wiring fell under half of the resistor bodies' capacitance that Magic also reports, and the
-# sign-off refuses such an extraction.
+# Long lanes on vbp_vth and x cost the threshold loop phase margin. The other nets stay at the
+# right edge: with every trunk inside, the cell's wiring falls under half of the capacitance that
+# Magic reports, and the sign-off refuses such an extraction.
 INNER_TRUNK_NETS = {"dt_vthref": {"vbp_vth", "x"}}
 
 # ports with no device on them in the schematic

@@ -472,3 +472,12 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   failed, timestep too small", `signoff sim signoff/drytick.toml wake --corner typ,slow,fast` on
   that branch), as it did once before with the 1e15 Ohm ties. Not merged; the unit stays at
   w=1.3u l=5.2u and the gap of 0.07% stays open (signoff/pending, trim_unit_sigma).
+
+## Planted fault out of step with the trim unit
+- Seen: after the trim unit grew to w=1.3u l=5.2u, the patch of trim_fixed_leg_34 no longer
+  applied (`patch -p1 --dry-run` in a clean copy), so its fault run would have failed to build.
+  Found before the CI run of d517c12 started.
+- Cause: the patch carries the fixed leg's netlist line and the array's placement line, and both
+  changed with the unit.
+- Fix: the patch was made again against the new unit (34 units of w=1.3u l=5.2u); CI's faults
+  check caught it (+2.0 to +9.7%).
