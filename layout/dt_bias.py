@@ -1,6 +1,15 @@
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes each preprocessed module to <tempdir>/<module>_pre.py and deletes
+# it after loading, so two builds at once (the faults' copies) remove each other's files. Each run
+# gets a temporary directory of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="dt_bias_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KLAYOUT_TECH = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 sys.path[:0] = [KLAYOUT_TECH + "/python", KLAYOUT_TECH + "/python/pycell4klayout-api/source/python"]

@@ -481,3 +481,14 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   changed with the unit.
 - Fix: the patch was made again against the new unit (34 units of w=1.3u l=5.2u); CI's faults
   check caught it (+2.0 to +9.7%).
+
+## Layout builds running side by side (faults check)
+- Seen: in the whole CI run of 80a7d71 the faults ptat_kick_gate and trim_fixed_leg_34 failed to
+  build: `make layout-gds` stopped in the kit's PCell library with "FileNotFoundError:
+  .../sg13g2_pycell_lib/ihp/via_stack_code.py", a file that exists.
+- Cause: the PCell library preprocesses each module into `<tempdir>/<module>_pre.py`, one name for
+  every process, loads it and deletes it; its error message prints the module's own path in place
+  of that file's. The two fault builds run at once, and one deleted the other's file. Three copies
+  of layout/dt_bias.py run side by side four times failed once in twelve runs.
+- Fix: layout/dt_bias.py points Python's temporary directory at one of its own before it imports
+  the library, and removes it at exit. Eighteen runs, three at a time, all built.
