@@ -492,3 +492,15 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   of layout/dt_bias.py run side by side four times failed once in twelve runs.
 - Fix: layout/dt_bias.py points Python's temporary directory at one of its own before it imports
   the library, and removes it at exit. Eighteen runs, three at a time, all built.
+
+## Trapezoidal integration (CI time)
+- Tried: method=trap in place of gear at reltol 1e-4, to cut the ring's time points (hand runs,
+  then `signoff sim signoff/drytick.toml startup|wake --corner typ|slow|fast -j 1`). The ring and
+  buffer alone took 4,317 time points for 13.3 us instead of 6,225 (period 3.27452 against
+  3.27448 us), and the first 150 us of the start-up deck at typ ran in 140 s instead of 184 s
+  (periods within 0.02%).
+- Seen: wake stopped with "timestep too small" at dt_ptat's node nr 1.2 to 33 us after PD release
+  at every corner, and the start-up deck stopped at 67 us at slow ("cause unrecorded").
+  Trapezoidal damping (xmu 0.4) let wake run at fast, but moved the ring's period by -0.18%
+  (xmu 0.3: -0.33%), an error of the integration itself.
+- Not used: the benches stay on gear at reltol 1e-4.
