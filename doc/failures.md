@@ -504,3 +504,21 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   Trapezoidal damping (xmu 0.4) let wake run at fast, but moved the ring's period by -0.18%
   (xmu 0.3: -0.33%), an error of the integration itself.
 - Not used: the benches stay on gear at reltol 1e-4.
+
+## Trim gain at the slow, cold, low-supply crossing (crossing_trim)
+- Seen: the trim bench's gain error at slow, 1.08 V is -0.94 to -0.99% at every code, and
+  -1.25% at the crossing ss_bcs_cold (`make crossings`); the reference sink's cascode sits 44 mV
+  (slow) and 59 mV (ss_bcs_cold) below 4 UT. The stack from vdd (summing diode, its switch and
+  cascode diode, the sink's switch, cascode and mirror) leaves too little at 1.08 V, -10 C.
+- Attempt 1, on the schematic (`signoff sim signoff/drytick.toml trim --schematic --corner
+  typ,slow,fast` and `signoff sim crossings/drytick_crossings.toml trim --schematic --corner
+  ss_bcs_cold`): the reference diode and the sink self-cascoded (cascode w=8u l=2u on the mirror's
+  gate, both inputs into the cascode's drain). The sink cascode's headroom went to +144 mV at slow,
+  but the mirror then sits at ~4.5 UT, where the short cascode's drain-induced shift moves its
+  current: gain error +1.72 to +2.53% at fast, -0.43 to +0.98% at slow, -1.67 to +0.75% at
+  ss_bcs_cold (before: +0.24 to +0.93, -0.98 to -0.47, -1.97 to -0.49%). Not used.
+- Attempt 2, same runs: every PMOS cascode unit at w=0.6u l=0.6u (4x W/L, same area) to lift vcp.
+  It gained 23 mV at slow (moderate inversion), slow -0.83% at worst and ss_bcs_cold -1.76%, but
+  fast rose to +1.08%, past the goal. Not used.
+- Open: the row stays in signoff/pending; a fix needs a lower stack (a sink biased without the
+  summing branch's cascode diode in series), with the trim array redrawn.
