@@ -20,6 +20,9 @@ Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
 .ic v(xa.xbias.vbp_vth)={vdd} v(xa.xbias.vbp_ptat)={vdd} v(xa.xbias.vbn_ptat)=0
 + v(xa.idrv)={vdd} v(xa.xbias.xtrim.vg)={vdd} v(xa.xbias.xtrim.vcp)={vdd}
 + v(xa.xbias.xtrim.nag)=0 v(xa.xbias.xtrim.nacg)=0 v(xa.xbias.xtrim.ndg)=0 v(xa.xbias.xtrim.busg)=0
+* the power-down operating point under these .ic lines needs more than the default 100 DC
+* iterations with the drawn core at slow (gmin, source and transient stepping then fail)
+.option itl1=500
 .save v(clk) v(pd)
 .control
 * code 4 runs near 170 kHz at slow: long enough for ten edges after a slow wake

@@ -58,8 +58,8 @@ XNbc nbc nacg nb vss sg13_lv_nmos w=2u l=8u
 XSb vcp pdb nbc vss sg13_lv_nmos w=0.15u l=0.13u
 
 * summing diode, 63 units
-* w=1.3u l=5.2u a unit: 1.69x the w=1u l=4u unit's area, <= 3% current sigma a unit at -10 C
-XPd sd vg vdd vdd sg13_lv_pmos w=81.9u l=5.2u ng=63
+* w=1.4u l=5.6u a unit: W/L 1/4 as the loop's unit, area for <= 3% current sigma a unit at -10 C
+XPd sd vg vdd vdd sg13_lv_pmos w=88.2u l=5.6u ng=63
 XLd vg pd sd vdd sg13_lv_pmos w=0.5u l=0.13u
 XSd sd pd sc vdd sg13_lv_pmos w=1u l=0.3u
 * The summing branch's own cascode, diode-connected at the legs' current density, biases every
@@ -70,19 +70,19 @@ XCd vcp vcp sc vdd sg13_lv_pmos w=18.9u l=1.2u ng=63
 * legs: unit mirror and cascode, scaled with the units
 * The cascode unit stays at w=0.3u l=1.2u. The unit current and the mirror's V_SG are those of
 * the smaller unit, so the leg cascodes keep their headroom at fast, 80 C and slow, 1.08 V.
-XPf xf vg vdd vdd sg13_lv_pmos w=49.4u l=5.2u ng=38
+XPf xf vg vdd vdd sg13_lv_pmos w=53.2u l=5.6u ng=38
 XCf bus vcp xf vdd sg13_lv_pmos w=11.4u l=1.2u ng=38
-XP0 x0 vg vdd vdd sg13_lv_pmos w=1.3u l=5.2u ng=1
+XP0 x0 vg vdd vdd sg13_lv_pmos w=1.4u l=5.6u ng=1
 XC0 y0 vcp x0 vdd sg13_lv_pmos w=0.3u l=1.2u ng=1
-XP1 x1 vg vdd vdd sg13_lv_pmos w=2.6u l=5.2u ng=2
+XP1 x1 vg vdd vdd sg13_lv_pmos w=2.8u l=5.6u ng=2
 XC1 y1 vcp x1 vdd sg13_lv_pmos w=0.6u l=1.2u ng=2
-XP2 x2 vg vdd vdd sg13_lv_pmos w=5.2u l=5.2u ng=4
+XP2 x2 vg vdd vdd sg13_lv_pmos w=5.6u l=5.6u ng=4
 XC2 y2 vcp x2 vdd sg13_lv_pmos w=1.2u l=1.2u ng=4
-XP3 x3 vg vdd vdd sg13_lv_pmos w=10.4u l=5.2u ng=8
+XP3 x3 vg vdd vdd sg13_lv_pmos w=11.2u l=5.6u ng=8
 XC3 y3 vcp x3 vdd sg13_lv_pmos w=2.4u l=1.2u ng=8
-XP4 x4 vg vdd vdd sg13_lv_pmos w=20.8u l=5.2u ng=16
+XP4 x4 vg vdd vdd sg13_lv_pmos w=22.4u l=5.6u ng=16
 XC4 y4 vcp x4 vdd sg13_lv_pmos w=4.8u l=1.2u ng=16
-XP5 x5 vg vdd vdd sg13_lv_pmos w=41.6u l=5.2u ng=32
+XP5 x5 vg vdd vdd sg13_lv_pmos w=44.8u l=5.6u ng=32
 XC5 y5 vcp x5 vdd sg13_lv_pmos w=9.6u l=1.2u ng=32
 
 Xs0 d0 d0b y0 bus dump vdd dt_trim_steer

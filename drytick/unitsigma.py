@@ -23,7 +23,7 @@ I_UNIT = 2e-9
 SEED = 1
 POINTS = (("ss", -10.0, 1.08), ("ss", 80.0, 1.08), ("tt", 27.0, 1.2), ("ff", -10.0, 1.32),
           ("ff", 80.0, 1.32))
-W_DRAWN, L_DRAWN = 1.3, 5.2
+W_DRAWN, L_DRAWN = 1.4, 5.6
 
 
 def deck(process: str, temp: float, vdd: float, w: float, l: float) -> str:

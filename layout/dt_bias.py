@@ -127,10 +127,10 @@ PLACEMENT = {
         # cascodes beside the unit array
         "XCd": (3, 1), "XC0": (3, 2), "XC1": (3, 3), "XC2": (3, 4), "XC3": (3, 5),
         "XCf": (4, 1), "XC4": (4, 2), "XC5": (4, 3),
-        # summing diode and legs, w=1.3u l=5.2u units in one common-centroid array
-        # aspect: the unit's row pitch over its column pitch as drawn (12.5 um over 7.0 um)
+        # summing diode and legs, w=1.4u l=5.6u units in one common-centroid array
+        # aspect: the unit's row pitch over its column pitch as drawn (12.6 um over 7.4 um)
         **unit_array({"XPd": 63, "XPf": 38, "XP0": 1, "XP1": 2, "XP2": 4, "XP3": 8, "XP4": 16, "XP5": 32},
-                      first_row=5, rows=7, columns=24, aspect=1.8),
+                      first_row=5, rows=7, columns=24, aspect=1.7),
     },
 }
 
