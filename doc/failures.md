@@ -470,8 +470,13 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
 - Tried: w=1.4u l=5.6u gives 2.85% and 2.86%, and core_start (11.7 us at fast) and the trim
   bench (-0.99 to +0.86%) stay met, but wake's operating point at slow then fails ("Transient op
   failed, timestep too small", `signoff sim signoff/drytick.toml wake --corner typ,slow,fast` on
-  that branch), as it did once before with the 1e15 Ohm ties. Not merged; the unit stays at
-  w=1.3u l=5.2u and the gap of 0.07% stays open (signoff/pending, trim_unit_sigma).
+  that branch), as it did once before with the 1e15 Ohm ties.
+- Fix, second step: the wake deck's power-down operating point converges directly with 500 DC
+  iterations (`.option itl1=500`; gmin stepping, source stepping and the transient operating point
+  all failed at slow with the default 100, and no other option tried helped: gminsteps and
+  srcsteps 50, noopiter, gmin 1e-14, a slower transient ramp). The unit is now w=1.4u l=5.6u
+  (2.85% at ss, 2.86% at ff, -10 C); wake 11.2 us at most on that branch (by hand, runs listed in
+  doc/design_review.rst).
 
 ## Planted fault out of step with the trim unit
 - Seen: after the trim unit grew to w=1.3u l=5.2u, the patch of trim_fixed_leg_34 no longer
@@ -480,7 +485,8 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
 - Cause: the patch carries the fixed leg's netlist line and the array's placement line, and both
   changed with the unit.
 - Fix: the patch was made again against the new unit (34 units of w=1.3u l=5.2u); CI's faults
-  check caught it (+2.0 to +9.7%).
+  check caught it (+2.0 to +9.7%). It was made once more for the w=1.4u l=5.6u unit (34 units,
+  w=47.6u), and builds and extracts in a clean copy.
 
 ## Layout builds running side by side (faults check)
 - Seen: in the whole CI run of 80a7d71 the faults ptat_kick_gate and trim_fixed_leg_34 failed to
