@@ -5,7 +5,7 @@ Block spreads from `signoff sim signoff/drytick.toml blockmc --corner typ,slow,f
 
 ## typ
 
-10 mismatch samples of the blocks: sigma of the drive current at code 0 3.57 %, of the ring's charge per period 1.35 %, of each bit leg against the fixed leg b0 2.73 %, b1 1.63 %, b2 1.27 %, b3 1.28 %, b4 0.57 %, b5 0.57 %.
+10 mismatch samples of the blocks: sigma of the drive current at code 0 3.09 %, of the ring's charge per period 1.35 %, of each bit leg against the fixed leg b0 2.63 %, b1 1.43 %, b2 0.74 %, b3 0.94 %, b4 0.60 %, b5 0.64 %.
 
 | calibrated error (%) | draws |
 |---|---|
@@ -13,10 +13,10 @@ Block spreads from `signoff sim signoff/drytick.toml blockmc --corner typ,slow,f
 | -5.0 .. -4.0 | 0 |
 | -4.0 .. -3.0 | 0 |
 | -3.0 .. -2.0 | 0 |
-| -2.0 .. -1.0 | 12 |
-| -1.0 .. +0.0 | 363 |
-| +0.0 .. +1.0 | 524 |
-| +1.0 .. +2.0 | 101 |
+| -2.0 .. -1.0 | 7 |
+| -1.0 .. +0.0 | 375 |
+| +0.0 .. +1.0 | 533 |
+| +1.0 .. +2.0 | 85 |
 | +2.0 .. +3.0 | 0 |
 | +3.0 .. +4.0 | 0 |
 | +4.0 .. +5.0 | 0 |
@@ -24,34 +24,31 @@ Block spreads from `signoff sim signoff/drytick.toml blockmc --corner typ,slow,f
 
 | code | draws |
 |---|---|
-| 20 | 3 |
-| 21 | 2 |
-| 22 | 5 |
-| 23 | 20 |
-| 24 | 27 |
-| 25 | 37 |
-| 26 | 79 |
-| 27 | 97 |
-| 28 | 98 |
-| 29 | 121 |
-| 30 | 125 |
-| 31 | 104 |
-| 32 | 85 |
-| 33 | 54 |
-| 34 | 48 |
-| 35 | 37 |
-| 36 | 25 |
-| 37 | 17 |
-| 38 | 8 |
-| 39 | 4 |
+| 21 | 3 |
+| 22 | 3 |
+| 23 | 9 |
+| 24 | 25 |
+| 25 | 31 |
+| 26 | 75 |
+| 27 | 93 |
+| 28 | 126 |
+| 29 | 124 |
+| 30 | 135 |
+| 31 | 119 |
+| 32 | 81 |
+| 33 | 65 |
+| 34 | 45 |
+| 35 | 33 |
+| 36 | 15 |
+| 37 | 13 |
+| 38 | 3 |
 | 40 | 2 |
-| 42 | 2 |
 
 Misses (outside +-5 % or at an end of the code range): 0.
 
 ## slow
 
-10 mismatch samples of the blocks: sigma of the drive current at code 0 3.67 %, of the ring's charge per period 1.45 %, of each bit leg against the fixed leg b0 3.11 %, b1 1.88 %, b2 1.45 %, b3 1.46 %, b4 0.65 %, b5 0.65 %.
+10 mismatch samples of the blocks: sigma of the drive current at code 0 3.15 %, of the ring's charge per period 1.45 %, of each bit leg against the fixed leg b0 3.00 %, b1 1.64 %, b2 0.85 %, b3 1.07 %, b4 0.69 %, b5 0.73 %.
 
 | calibrated error (%) | draws |
 |---|---|
@@ -59,10 +56,10 @@ Misses (outside +-5 % or at an end of the code range): 0.
 | -5.0 .. -4.0 | 0 |
 | -4.0 .. -3.0 | 0 |
 | -3.0 .. -2.0 | 0 |
-| -2.0 .. -1.0 | 0 |
-| -1.0 .. +0.0 | 279 |
-| +0.0 .. +1.0 | 614 |
-| +1.0 .. +2.0 | 107 |
+| -2.0 .. -1.0 | 1 |
+| -1.0 .. +0.0 | 297 |
+| +0.0 .. +1.0 | 605 |
+| +1.0 .. +2.0 | 97 |
 | +2.0 .. +3.0 | 0 |
 | +3.0 .. +4.0 | 0 |
 | +4.0 .. +5.0 | 0 |
@@ -70,39 +67,35 @@ Misses (outside +-5 % or at an end of the code range): 0.
 
 | code | draws |
 |---|---|
-| 37 | 2 |
-| 38 | 3 |
-| 39 | 2 |
-| 40 | 10 |
-| 41 | 22 |
-| 42 | 20 |
-| 43 | 34 |
-| 44 | 60 |
-| 45 | 62 |
-| 46 | 94 |
-| 47 | 79 |
-| 48 | 101 |
-| 49 | 116 |
-| 50 | 86 |
-| 51 | 69 |
-| 52 | 62 |
-| 53 | 45 |
+| 38 | 2 |
+| 39 | 3 |
+| 40 | 7 |
+| 41 | 11 |
+| 42 | 17 |
+| 43 | 28 |
+| 44 | 55 |
+| 45 | 66 |
+| 46 | 92 |
+| 47 | 97 |
+| 48 | 118 |
+| 49 | 127 |
+| 50 | 82 |
+| 51 | 78 |
+| 52 | 65 |
+| 53 | 51 |
 | 54 | 35 |
-| 55 | 34 |
-| 56 | 24 |
-| 57 | 16 |
-| 58 | 11 |
-| 59 | 5 |
-| 60 | 6 |
-| 63 | 2 |
+| 55 | 28 |
+| 56 | 14 |
+| 57 | 14 |
+| 58 | 7 |
+| 59 | 1 |
+| 61 | 2 |
 
-Misses (outside +-5 % or at an end of the code range): 2.
-- draw with code 63, error +0.12 %
-- draw with code 63, error -1.00 %
+Misses (outside +-5 % or at an end of the code range): 0.
 
 ## fast
 
-10 mismatch samples of the blocks: sigma of the drive current at code 0 3.57 %, of the ring's charge per period 1.39 %, of each bit leg against the fixed leg b0 2.27 %, b1 1.42 %, b2 0.99 %, b3 1.00 %, b4 0.47 %, b5 0.46 %.
+10 mismatch samples of the blocks: sigma of the drive current at code 0 3.21 %, of the ring's charge per period 1.39 %, of each bit leg against the fixed leg b0 2.21 %, b1 1.16 %, b2 0.61 %, b3 0.85 %, b4 0.54 %, b5 0.51 %.
 
 | calibrated error (%) | draws |
 |---|---|
@@ -110,10 +103,10 @@ Misses (outside +-5 % or at an end of the code range): 2.
 | -5.0 .. -4.0 | 0 |
 | -4.0 .. -3.0 | 0 |
 | -3.0 .. -2.0 | 0 |
-| -2.0 .. -1.0 | 24 |
-| -1.0 .. +0.0 | 395 |
-| +0.0 .. +1.0 | 498 |
-| +1.0 .. +2.0 | 83 |
+| -2.0 .. -1.0 | 28 |
+| -1.0 .. +0.0 | 392 |
+| +0.0 .. +1.0 | 486 |
+| +1.0 .. +2.0 | 94 |
 | +2.0 .. +3.0 | 0 |
 | +3.0 .. +4.0 | 0 |
 | +4.0 .. +5.0 | 0 |
@@ -121,25 +114,23 @@ Misses (outside +-5 % or at an end of the code range): 2.
 
 | code | draws |
 |---|---|
-| 2 | 3 |
-| 3 | 3 |
-| 4 | 9 |
-| 5 | 29 |
-| 6 | 33 |
-| 7 | 71 |
-| 8 | 107 |
-| 9 | 111 |
-| 10 | 144 |
-| 11 | 143 |
-| 12 | 110 |
-| 13 | 73 |
-| 14 | 55 |
-| 15 | 55 |
-| 16 | 24 |
-| 17 | 14 |
-| 18 | 10 |
-| 19 | 4 |
-| 21 | 2 |
+| 3 | 4 |
+| 4 | 5 |
+| 5 | 20 |
+| 6 | 32 |
+| 7 | 64 |
+| 8 | 110 |
+| 9 | 128 |
+| 10 | 147 |
+| 11 | 159 |
+| 12 | 115 |
+| 13 | 71 |
+| 14 | 58 |
+| 15 | 43 |
+| 16 | 22 |
+| 17 | 16 |
+| 18 | 4 |
+| 20 | 2 |
 
 Misses (outside +-5 % or at an end of the code range): 0.
 
@@ -147,8 +138,8 @@ Misses (outside +-5 % or at an end of the code range): 0.
 
 | corner | block samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | misses | energy per wake-up (nJ) |
 |---|---|---|---|---|---|---|---|
-| typ | 10 | +0.21 | 0.58 | -1.52 | +1.94 | 0 | 1.591 |
-| slow | 10 | +0.32 | 0.53 | -1.27 | +1.90 | 2 | 1.393 |
-| fast | 10 | +0.13 | 0.59 | -1.66 | +1.91 | 0 | 2.081 |
+| typ | 10 | +0.18 | 0.56 | -1.48 | +1.85 | 0 | 1.591 |
+| slow | 10 | +0.30 | 0.51 | -1.23 | +1.82 | 0 | 1.390 |
+| fast | 10 | +0.13 | 0.61 | -1.71 | +1.97 | 0 | 2.081 |
 
 The energy per wake-up covers one read sequence period of 10 ms: 1 ms of clock at the measured active power, a 1.45 ms calibration at one wake-up in 10 plus one more for each miss, and power-down for the rest at the measured power-down current (every pin) and the corner's supply.
