@@ -528,3 +528,17 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   fast rose to +1.08%, past the goal. Not used.
 - Open: the row stays in signoff/pending; a fix needs a lower stack (a sink biased without the
   summing branch's cascode diode in series), with the trim array redrawn.
+
+## Looser tolerance on the sign-off decks (CI time)
+- Seen: the whole CI run of 42d772a (clean clone, idle machine, 8 cores) took 52.9 minutes and
+  218.2 core-minutes, past the 200 core-minutes of a 2-core machine; every bench took about 10%
+  more than in the run of 7636e73 (199.4), with the same circuits but for the trim unit's size.
+- Tried: reltol 2e-4 in place of 1e-4. The first 150 us of the start-up deck at typ took 48,211
+  time points instead of 59,765 and its clock moved by -0.06% (hand runs). The whole start-up deck
+  at 2e-4 (hand runs of the CI's decks, three at once) ended at codes 30, 49 and 10 with
+  +0.81%, -0.08% and +0.39% (the CI run at 1e-4: 30, 49, 9 with +0.74%, -0.12%, -1.05%; fast's
+  trial counted one edge more, the count's phase) and wake met at every corner within 5 ns of 1e-4.
+  The supply bench at 2e-4 stopped at typ: its held run's 1 us ramp hit "timestep too small" at
+  dt_ptat's node nr at 5.8 us.
+- Fix: reltol 2e-4 in the sign-off's [spice] options, which the start-up, wake and power decks
+  take; the forced-code and model decks keep 1e-4 on lines of their own.
