@@ -25,20 +25,20 @@ A result marked pending is on signoff/pending with its reason.
      - Drain-side steering only, lines float in power-down, unit sigma from the accuracy budget,
        wake boost.
      - wake from every line at its rail at codes 4 and 59, extracted core, wake boost built:
-       5.87, 9.25 us, 8.68, 11.77 us, 10.87, 8.21 us (typ | slow | fast, codes 4 and 59, CI);
-       codestep (32, 16, 24), goal 15 us: 3.8, 3.8, 4.0 us at typ, slow, fast (``signoff sim
+       11.18, 9.80 us, 9.77, 9.71 us, 11.16, 8.45 us (typ | slow | fast, codes 4 and 59, CI);
+       codestep (32, 16, 24), goal 15 us: 4.4, 2.9, 4.2 us at typ, slow, fast (``signoff sim
        signoff/drytick.toml codestep --corner typ,slow,fast``); core_start on the drawn core:
-       8.53, 9.63, 11.31 us from the ramp (CI). Unit w=1.3u l=5.2u: 3.07% current sigma at ss,
-       -10 C (``make unit-sigma``); pending against 3%.
+       6.65, 9.75, 11.69 us from the ramp (CI). Unit w=1.4u l=5.6u: 2.85% current sigma at ss,
+       -10 C, 2.86% at ff, -10 C (``make unit-sigma``), within the budget's 3%.
    * - R2
      - The ring's fall is contention-limited; a small PTAT share leaves ~-1,300 ppm/K.
      - high
      - The overdrive term in the equation, a PTAT share sized against it, R_v and R_p both rppd.
      - ring: ring_ov_ratio 0.38, 0.39, 0.42 at -10, 27, 80 C and -0.80..+0.80% over the supply
        (``signoff sim signoff/drytick.toml ring --corner typ``); tempco: -0.30% and -0.18% at -10
-       and 80 C, code 30 (tempco -0.15% and -0.21%, CI). model (block simulations against
+       and 80 C, code 30 (tempco -0.16% and +0.02% at code 29, CI). model (block simulations against
        forced-code transistor runs at codes 4, 25, 59 and -10, 27, 80 C, extracted core): -0.51 ..
-       +0.52%, -0.12 .. +0.99%, -1.28 .. +0.27% at typ, slow, fast (CI); the planted fault
+       +0.56%, -0.12 .. +0.97%, -1.23 .. +0.17% at typ, slow, fast (CI); the planted fault
        trim_fixed_leg_34 gives +2.0 to +9.7% (CI's fault check).
    * - R3
      - Start-ups fight the power-down clamps: ungated kick in power-down, or no kick on release.
@@ -69,17 +69,17 @@ A result marked pending is on signoff/pending with its reason.
      - A missed window costs 215 us, more than the cold-start margin.
      - high
      - Armed-time budget <= 100 us, first WIN at 120 us, a pulse high at arming skipped.
-     - startup: armed at 68.0, 70.8, 65.7 us (typ, slow, fast), slack 49.2 us at least, six
-       windows used, the clock at the first WIN within 0.0004% of the same trial's settled clock
+     - startup: armed at 68.4, 71.3, 65.9 us (typ, slow, fast), slack 48.7 us at least, six
+       windows used, the clock at the first WIN within 0.003% of the same trial's settled clock
        (CI).
    * - R6
      - The trim-range rule had no margin and nothing showed the code.
      - medium
      - Codes 4..59 at every corner and at 3 sigma.
-     - startup codes 30, 49, 9 (typ, slow, fast), trim_mc codes 26-33 (CI); a search ending at
+     - startup codes 30, 49, 10 (typ, slow, fast), trim_mc codes 27-34 (CI); a search ending at
        code 0 or 63 gives no figure. ``make yield`` (1,000 draws a corner, doc/yield.md): no draw
-       beyond ±5%, 3-sigma ends -1.52/+1.94%, -1.27/+1.90%, -1.66/+1.91%; codes reach 2 at fast
-       and 63 at slow (2 draws), beyond the review's 4..59 (pending, yield_code_range).
+       beyond ±5% and no miss, 3-sigma ends -1.48/+1.85%, -1.23/+1.82%, -1.71/+1.97%; codes
+       reach 3 at fast and 61 at slow, beyond the review's 4..59 (pending, yield_code_range).
    * - R7
      - bias_start timed from the start of a 50 us ramp cannot meet 15 us.
      - medium
@@ -91,8 +91,11 @@ A result marked pending is on signoff/pending with its reason.
      - medium
      - Only startup runs real windows; forced searches; short benches for faults.
      - ``python3 -m drytick.benchtime`` after every CI run (wall and CPU time of every run
-       folder): 47.8 minutes and 199.4 core-minutes (CI of 7636e73, idle machine), the start-up
-       deck 113.5 of ngspice's 205.6; ci_time pending for the 30-minute aim.
+       folder): 52.7 minutes and 236.1 core-minutes (CI of 0cabca5, 8 cores; 52.9 and 218.2 for
+       42d772a, 47.8 and 199.4 for 7636e73), the start-up deck 122.8 of ngspice's 245.0; the
+       host's speed varied by up to 1.6x over the day (a reference deck, the ring and buffer for
+       13.3 us, took 8.3 s before the runs and 13.4 s after the last); ci_time pending for the
+       30-minute aim.
    * - S1
      - EN held high through PD restarts a search.
      - medium
@@ -106,24 +109,26 @@ A result marked pending is on signoff/pending with its reason.
      - startup on the extracted dt_bias.
      - startup (and every other bench of signoff/drytick.toml) simulates the extracted bias
        core, drawn and extracted in the same CI run (``make signoff`` depends on ``make
-       layout-extract``): cal_freq +0.74% (code 30), -0.11% (code 49), -1.04% (code 9),
-       cold_start 1,404.6 us, 1,407.3 us, 1,406.6 us (CI).
+       layout-extract``): cal_freq +0.81% (code 30), -0.08% (code 49), +0.39% (code 10),
+       cold_start 1,404.6 us, 1,407.3 us, 1,406.5 us (CI).
    * - L1
      - At ff, 1.32 V, 80 C the NMOS summing diode sits at 0.3 UT and idrv spans 1.31x instead
        of 2.66x.
      - high
      - PMOS unit array, cascoded NMOS copies, a cascode for each leg biased from the summing
        branch, PMOS steering.
-     - trim at codes 0, 32, 63, at vdd, vdd_min and vdd_max, goal +-1%: -0.99% to +0.87% over
-       the three corners (``signoff sim signoff/drytick.toml trim --corner typ,slow,fast``); -1.25% at the crossing ss, bcs, 1.08 V, -10 C (doc/crossings.md).
+     - trim at codes 0, 32, 63, at vdd, vdd_min and vdd_max, goal +-1%: -0.99% to +0.86% over
+       the three corners (``signoff sim signoff/drytick.toml trim --corner typ,slow,fast``);
+       -1.97%, +1.20% and +1.53% at the crossings ss_bcs_cold, ff_hot_low and ff_wcs_hot
+       (doc/crossings.md; pending, crossing_trim, two attempts in doc/failures.md).
    * - L2
      - The subtracted PTAT share compensated L1, not the ring.
      - high
      - Share re-sized from the no-share residual at codes 10, 30, 50, built from dt_ptat's unit.
      - Share re-sized by the no-share residual at codes 10, 30, 50 (forced-code runs by hand,
-       doc/failures.md): I_ptat/2 added; tempco -0.15% and -0.21% (CI). The bench tempco_codes
+       doc/failures.md): I_ptat/2 added; tempco -0.16% and +0.02% (CI). The bench tempco_codes
        prints codes 10, 30, 50 at five temperatures outside CI (``make tempco-codes``,
-       doc/tempco_codes.md): spans 3.21%, 0.18%, 2.16%. Pending: in CI's tempco.
+       doc/tempco_codes.md): spans 3.21%, 0.19%, 2.16%. Pending: in CI's tempco.
    * - L3
      - Power-down current counted at vdd only; pd-gated NMOS tunnel from the pd pin.
      - high
@@ -134,16 +139,18 @@ A result marked pending is on signoff/pending with its reason.
      - Figures taken from a search saturated at code 0; wake held one code.
      - medium
      - A search ending at code 0 or 63 exits non-zero with the reason; wake at codes 4 and 59.
-     - supply searches end at codes 30, 49, 10 (CI); wake.t_settle_us at both codes (R1 above).
+     - supply searches end at codes 29, 49, 10 (CI); wake.t_settle_us at both codes (R1 above).
    * - L5
      - Mismatch seen at typ only; unit sigma 5.8%.
      - medium
      - Unit sigma <= 3%, the 31 -> 32 step printed, ``make mc`` at slow and fast.
-     - trim_mc prints step_31_32_lsb: 0.50 to 0.89 LSB over its ten samples at typ (CI).
-       ``make mc`` (doc/mc.md): -0.08 .. +0.46% at slow, -1.32 .. +0.77% at fast, steps 0.66 and
-       0.59 LSB on average. Unit sigma 3.07% (``make unit-sigma``). ``make mc-drift``
-       (doc/mc_drift.md): each sample's held-code drift -0.58 to +0.58% at -10 and 80 C, outside
-       CI. Pending: the drifts in CI's trim_mc, unit sigma.
+     - trim_mc prints step_31_32_lsb: 0.52 to 0.96 LSB over its ten samples at typ (CI); the
+       model, with the ring's period against current from its block runs, expects 0.77, 0.81
+       and 0.73 at typ, slow and fast, since f grows slower than the drive current.
+       ``make mc`` (doc/mc.md): -0.15 .. +0.78% at slow, -0.85 .. +0.76% at fast, steps 0.69 and
+       0.60 LSB on average. Unit sigma 2.85% (``make unit-sigma``). ``make mc-drift``
+       (doc/mc_drift.md): each sample's held-code drift -0.53 to +0.38% at -10 and 80 C, outside
+       CI. Pending: the drifts in CI's trim_mc.
    * - L6
      - No wire loads in the schematics.
      - medium
@@ -155,11 +162,15 @@ A result marked pending is on signoff/pending with its reason.
      - ``set xtrtol=7``; forced searches in one paused transient; shorter windows; fewer trim
        devices. Looser tolerances stop gear at dt_ptat's node da (reltol 3e-4: "timestep too
        small" at 35-172 us), so they are not used.
-     - 47.8 minutes and 199.4 core-minutes (CI of 7636e73, 8 cores, idle machine; 57.9 and
-       228.8 in the run of d517c12, which shared the machine), the start-up deck 113.5 of
-       ngspice's 205.6; the drawn core's units merged in the project's extraction (4x faster transients);
-       forced searches measure one period a trial; looser reltol and trtol stop the start-up deck
-       (doc/failures.md). ci_time pending with these figures.
+     - 52.7 minutes and 236.1 core-minutes (CI of 0cabca5, 8 cores; 52.9 and 218.2 for 42d772a,
+       47.8 and 199.4 for 7636e73), the start-up deck 122.8 of ngspice's 245.0; the host's speed
+       varied by up to 1.6x over the day (a reference deck, the ring and buffer for 13.3 us, took
+       8.3 s before the runs and 13.4 s after the last); the drawn core's units merged in the
+       project's extraction (4x faster transients); forced searches measure one period a trial;
+       the start-up, wake and power decks at reltol 2e-4 (1.24x fewer time points), the
+       forced-code and model decks at 1e-4, where a 1 us ramp stops at 2e-4; 3e-4, trtol 15 and
+       30 and trapezoidal integration stop the start-up deck or wake (doc/failures.md). ci_time
+       pending with these figures.
    * - L8
      - Long summaries, history and figures in comments; one ring stage written five times.
      - low
@@ -176,21 +187,25 @@ A result marked pending is on signoff/pending with its reason.
      - The boost comes with the larger units.
      - Wake boost built (a ~3 us one-shot in dt_trim pulling 0.2 to 1.1 uA through the
        reference and summing branches); wake at codes 4 and 59 at three corners on the extracted
-       core (R1). Units 1.69x larger (w=1.3u l=5.2u) with wake at most 11.77 us and core_start
-       at most 11.31 us (CI).
+       core (R1). Units 1.96x larger (w=1.4u l=5.6u) with wake at most 11.18 us and core_start
+       at most 11.69 us (CI); wake's power-down operating point needs 500 DC iterations with
+       them (doc/failures.md).
    * - M3
      - One interleaved core layout and listed leaf cells exclude each other.
      - high
      - Three drawn leaves, each with its own matching.
      - signoff/dt_bias.toml: drc clean, lvs match and pex on dt_ptat, dt_vthref and dt_trim; the
        planted layout fault trim_gate_strap (one unit without its gate strap) fails lvs. Area
-       81,149 um^2 against 0.05 mm^2 (pending).
+       83,397 um^2 against 0.05 mm^2 (pending).
    * - M4
      - CI within 30 minutes is out of reach with the locked rows.
      - high
      - At most 60 minutes on 8 cores and 200 core-minutes, each bench's times recorded.
-     - 47.8 minutes and 199.4 core-minutes, the start-up deck 113.5 of ngspice's 205.6 (CI of
-       7636e73); the 30-minute aim is missed, ci_time pending with these figures.
+     - 52.7 minutes and 236.1 core-minutes (CI of 0cabca5, 8 cores; 52.9 and 218.2 for 42d772a,
+       47.8 and 199.4 for 7636e73), the start-up deck 122.8 of ngspice's 245.0; the host's speed
+       varied by up to 1.6x over the day (a reference deck, the ring and buffer for 13.3 us, took
+       8.3 s before the runs and 13.4 s after the last); the 30-minute aim is missed, ci_time
+       pending with these figures.
    * - M5
      - The planted model fault was too small to be caught.
      - medium
@@ -218,4 +233,4 @@ A result marked pending is on signoff/pending with its reason.
      - high
      - Each device of both pairs 100 um^2; PMOS steering switches.
      - ``make mc-drift`` (doc/mc_drift.md): the held-code drift of each of trim_mc's ten samples
-       at -10 and 80 C lies within -0.58 to +0.58%, outside CI (pending in CI, mismatch_drift).
+       at -10 and 80 C lies within -0.53 to +0.38%, outside CI (pending in CI, mismatch_drift).

@@ -49,8 +49,8 @@ pulls the trim mirror's gate lines to near their final levels.
 |---|---|
 | search | six WIN pulses after arming, 1.2 ms plus the gaps |
 | cold start, 50 us supply ramp to DONE | 1.41 ms (startup deck, every corner, CI) |
-| wake from power-down to within 5% of the calibrated frequency | 5.9 to 11.8 us (wake bench, every corner, codes 4 and 59, CI) |
-| code step 32 to 16 to 24, settling to 0.5% | 4.0 us at most (`signoff sim signoff/drytick.toml codestep --corner typ,slow,fast`) |
+| wake from power-down to within 5% of the calibrated frequency | 8.5 to 11.2 us (wake bench, every corner, codes 4 and 59, CI) |
+| code step 32 to 16 to 24, settling to 0.5% | 4.4 us at most (`signoff sim signoff/drytick.toml codestep --corner typ,slow,fast`) |
 
 ## Results
 
@@ -61,27 +61,27 @@ The run of each figure is named in the column "run".
 
 | row | figure | typ | slow | fast | limit | state | from | run |
 |---|---|---|---|---|---|---|---|---|
-| calibrated frequency | startup.freq_err_pct | +0.74% (code 30) | -0.11% (code 49) | -1.04% (code 9) | ±5% | met | extracted core, logic in d_cosim | CI |
-| cold start | startup.t_done_us | 1,404.6 us | 1,407.3 us | 1,406.6 us | 1,500 us | met | extracted core | CI |
-| calibrated frequency under mismatch | trim_mc.freq_err_pct, 10 samples | -0.51 .. +0.72% (codes 26-33) | -0.08 .. +0.46% (codes 45-54) | -1.32 .. +0.77% (codes 8-13) | ±5% | met | extracted core, search replayed by the model | CI (typ), `make mc` |
-| temperature drift | tempco.drift_pct, -10 and 80 C | -0.15, -0.21% (code 30) | | | ±6% | met | extracted core | CI |
-| supply drift | supply.drift_pct | -1.00, +0.92% (code 30) | +2.05% (code 49) | -2.63% (code 10) | ±5% | met | extracted core | CI |
-| wake, codes 4 and 59 | wake.t_settle_us | 5.87, 9.25 us | 8.68, 11.77 us | 10.87, 8.21 us | 15 us | met | extracted core | CI |
+| calibrated frequency | startup.freq_err_pct | +0.81% (code 30) | -0.08% (code 49) | +0.39% (code 10) | ±5% | met | extracted core, logic in d_cosim | CI |
+| cold start | startup.t_done_us | 1,404.6 us | 1,407.3 us | 1,406.5 us | 1,500 us | met | extracted core | CI |
+| calibrated frequency under mismatch | trim_mc.freq_err_pct, 10 samples | -0.34 .. +0.71% (codes 27-34) | -0.15 .. +0.78% (codes 47-55) | -0.85 .. +0.76% (codes 9-14) | ±5% | met | extracted core, search replayed by the model | CI (typ), `make mc` |
+| temperature drift | tempco.drift_pct, -10 and 80 C | -0.16, +0.02% (code 29) | | | ±6% | met | extracted core | CI |
+| supply drift | supply.drift_pct | -0.91, +1.03% (code 29) | +2.02% (code 49) | -2.60% (code 10) | ±5% | met | extracted core | CI |
+| wake, codes 4 and 59 | wake.t_settle_us | 11.18, 9.80 us | 9.77, 9.71 us | 11.16, 8.45 us | 15 us | met | extracted core | CI |
 | active power | power.active_uw | 1.38 uW | | | 3 uW | met | extracted core | CI |
 | power-down current | power.pd_na | 0.89 nA | | 16.9 nA | 50 nA (fast) | met | extracted core | CI |
 | loop phase margin | loop.vth_pm_deg | 71.6 deg | 62.1 deg | 79.0 deg | >= 45 deg | met | extracted core | CI |
 | PTAT start-up (PD, ramp) | bias_start.ptat_us | 3.38, 3.53 us | 4.70, 4.90 us | 2.26, 2.54 us | 15 us | met | extracted core | CI |
 | threshold start-up (PD, ramp) | bias_start.vth_us | 5.96, 5.75 us | 7.94, 8.08 us | 7.70, 8.83 us | 15 us | met | extracted core | CI |
-| bias core start-up (PD, ramp) | core_start.idrv_us | 8.29, 8.53 us | 9.08, 9.63 us | 10.07, 11.31 us | 15 us | met | extracted core | CI (signoff/dt_bias.toml) |
-| model against transistors | model.freq_err_pct | -0.51 .. +0.52% | -0.12 .. +0.99% | -1.28 .. +0.27% | ±2% | met | model and extracted core | CI |
+| bias core start-up (PD, ramp) | core_start.idrv_us | 8.06, 6.65 us | 9.20, 9.75 us | 10.55, 11.69 us | 15 us | met | extracted core | CI (signoff/dt_bias.toml) |
+| model against transistors | model.freq_err_pct | -0.51 .. +0.56% | -0.12 .. +0.97% | -1.23 .. +0.17% | ±2% | met | model and extracted core | CI |
 | logic bench | logic.failures | 0 | | | 0 | met | Icarus, the model's clock | CI |
 | logic reset | logic.reset_unknowns | 0 | | | 0 | met | Icarus | CI |
 | OpenROAD flow | flow.violations, setup, hold | 0 violations, setup 1560.4 ns, hold 0.114 ns | | | 0, >= 0 ns | met | routed logic, slow and fast libraries | CI |
-| period jitter (stretch) | jitter.period_rms_pct | 0.27% | 0.27% | 0.31% | 0.2% | missed | model, from .noise | CI |
+| period jitter (stretch) | jitter.period_rms_pct | 0.26% | 0.26% | 0.31% | 0.2% | missed | model, from .noise | CI |
 | logic leakage (stretch) | flow.leakage_nw | 47.8 nW | | | none | printed | typical library | CI |
-| calibrated error at 3 sigma | make yield | -1.52 .. +1.94% | -1.27 .. +1.90%, 2 of 1,000 draws at code 63 | -1.66 .. +1.91% | ±5% | met, code range pending | model with block mismatch spreads | `make yield` |
+| calibrated error at 3 sigma | make yield | -1.48 .. +1.85% | -1.23 .. +1.82%, codes to 61 | -1.71 .. +1.97%, codes to 3 | ±5% | met, code range pending | model with block mismatch spreads | `make yield` |
 
-CI is `bash .ci/run` on a clean clone of commit d517c12; a row with several figures in one cell lists its points.
+CI is `bash .ci/run` on a clean clone of commit 0cabca5; a row with several figures in one cell lists its points.
 
 ## Curves
 
@@ -103,7 +103,7 @@ The drawn bias core (dt_ptat, dt_vthref, dt_trim):
 
 The curves are made by `make plots` (python3 -m drytick.plots) from the model bench's runs at
 the three corners and the start-up deck's trace at typ, both taken here from the CI run of
-d517c12 (`make model` and `signoff sim signoff/drytick.toml startup --corner typ` make the same
+0cabca5 (`make model` and `signoff sim signoff/drytick.toml startup --corner typ` make the same
 runs); the layout picture by `make layout-png`.
 
 ## Model
