@@ -72,7 +72,7 @@ Vdd vdd 0 PWL(0 0 1u {vsup})
 Vpd pd 0 0
 {bits}
 Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
-* reltol 1e-4, not the sign-off's 2e-4: this 1 us ramp stopped at dt_ptat's node nr at 2e-4
+* reltol 1e-4: this 1 us ramp stops at dt_ptat's node nr at 2e-4
 .option method=gear reltol=1e-4 chgtol=1e-16
 .save v(clk)
 .end
