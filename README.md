@@ -93,7 +93,8 @@ the last and 13.4 s after it, and the forced-code benches, which did the same wo
 last two runs, took 22 to 30% more CPU in the second. So the start-up deck's 1.24x fewer time
 points (reltol 2e-4) do not show in the totals. The 200 core-minute budget for a 2-core machine
 is not shown to be met, and the specification's 30-minute aim is missed (signoff/pending,
-ci_time).
+ci_time). A last run on ad59fdb (comments only changed; the same figures) took 45.6 minutes
+and 205.5 core-minutes, the start-up deck 105.6 of ngspice's 213.2.
 
 ## Set-up and use
 
