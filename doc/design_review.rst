@@ -170,7 +170,8 @@ A result marked pending is on signoff/pending with its reason.
        the start-up, wake and power decks at reltol 2e-4 (1.24x fewer time points), the
        forced-code and model decks at 1e-4, where a 1 us ramp stops at 2e-4; 3e-4, trtol 15 and
        30 and trapezoidal integration stop the start-up deck or wake (doc/failures.md). ci_time
-       pending with these figures.
+       pending with these figures. A last run on ad59fdb (comments only): 45.6 minutes and
+       205.5 core-minutes, the start-up deck 105.6.
    * - L8
      - Long summaries, history and figures in comments; one ring stage written five times.
      - low
