@@ -47,7 +47,7 @@ Vop dmp 0 0.6
 Vov dmv 0 0.6
 
 .control
-* ---- (a) PD release, supply steady -------------------------------------------------------
+* (a) PD release, supply steady
 alterparam sfl=1
 alterparam pdon=1
 alterparam tpd=25u
@@ -75,7 +75,7 @@ echo "ptat_us = $&tp"
 echo "vth_us = $&tv"
 echo "ptat_kn_mv = $&psu"
 echo "vth_s_mv = $&vsu"
-* ---- (b) 1 us supply ramp, pd low -------------------------------------------------------
+* (b) 1 us supply ramp, pd low
 alterparam sfl=0
 alterparam pdon=0
 alterparam trmp=1u
@@ -99,7 +99,7 @@ echo "ptat_us = $&tp"
 echo "vth_us = $&tv"
 echo "ptat_kn_mv = $&psu"
 echo "vth_s_mv = $&vsu"
-* ---- (c) 50 us supply ramp, pd low ------------------------------------------------------
+* (c) 50 us supply ramp, pd low
 alterparam trmp=50u
 * the count restarts at reset: keep this part's analysis time
 rusage time > bias_start_2.usage

@@ -44,7 +44,7 @@ Rcr cr 0 1e13
 * the corner's vdd, kept in a control variable: .csparam is re-evaluated by reset
 set vn0 = "$&vnom"
 
-* ---------- corner point ----------
+* corner point
 tran 20n 26u
 let vh = mean(v(vdd))/2
 meas tran ta when v(osc)=$&vh rise=3
@@ -77,7 +77,7 @@ setplot const
 let fnom_c = tran1.fnom
 let cl_c = tran1.clnom
 
-* ---------- vdd_min ----------
+* vdd_min
 alterparam vdd = $&vmin
 * the count restarts at reset: keep this part's analysis time
 rusage time > ring_1.usage
@@ -95,7 +95,7 @@ echo "ring_f_khz_vmin = $&fk"
 echo "ring_ov_ratio_vmin = $&ov"
 echo "ring_supply_drift_pct = $&dr"
 
-* ---------- vdd_max ----------
+* vdd_max
 alterparam vdd = $&vmax
 * the count restarts at reset: keep this part's analysis time
 rusage time > ring_2.usage
@@ -113,7 +113,7 @@ echo "ring_f_khz_vmax = $&fk"
 echo "ring_ov_ratio_vmax = $&ov"
 echo "ring_supply_drift_pct = $&dr"
 
-* ---------- temperature at the corner's vdd (C_L is flat over temperature) ----------
+* temperature at the corner's vdd, C_L flat over temperature
 alterparam vdd = $vn0
 * the count restarts at reset: keep this part's analysis time
 rusage time > ring_3.usage

@@ -1,6 +1,6 @@
 """Forced-code benches of the whole analog macro on transistors.
 
-    python3 -m drytick.forced search|tempco|supply|codestep|tempco_codes
+    python3 -m drytick.forced search|tempco|supply|codestep|tempco_codes|stepbias
 
 The sign-off tool runs these as command benches, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A
 search runs the macro from a 1 us supply ramp in one transient, steps its code pins through the
@@ -36,6 +36,11 @@ STEP_CODES = (31, 32)
 # review L2: the held-code drift across the range, at five temperatures
 DRIFT_CODES = (10, 30, 50)
 DRIFT_TEMPS = (-10.0, 10.0, 27.0, 50.0, 80.0)
+
+# the settled reference of stepbias: periods skipped, periods measured
+STEP_BIAS_REF = (5, 2)
+# the windows stepbias compares with it: (skipped, measured)
+STEP_BIAS_WINDOWS = ((1, 1), (1, 2), (2, 1), (3, 1))
 
 # review R1's code step, settled to 0.5%
 CODE_STEPS = (32, 16, 24)
@@ -233,6 +238,42 @@ def code_step(vsup: float) -> list[str]:
     return lines
 
 
+def step_bias(vsup: float) -> list[str]:
+    """The search's trials in one transient, each measured over several windows of the periods
+    after its code step, against a window that starts STEP_BIAS_REF[0] periods after the step.
+    The search is steered by the reference, so its trials are those of a settled clock."""
+    skip_ref, meas_ref = STEP_BIAS_REF
+    need = max([skip_ref + meas_ref] + [a + b for a, b in STEP_BIAS_WINDOWS]) + 1
+    first = 1 << (model.N_BITS - 1)
+    s = Session(first, vsup, None, "stepbias")
+    bias: dict[tuple[int, int], list[float]] = {w: [] for w in STEP_BIAS_WINDOWS}
+    lines = []
+
+    def window(e: np.ndarray, skip: int, meas: int) -> float:
+        return meas / float(e[skip + meas] - e[skip])
+
+    def f_of(code: int) -> float:
+        # the first trial runs from the supply ramp, as in a search
+        s.set_code(code)
+        e = s.edges(T_SETTLE if s.t_code == 0.0 else s.t_code, need)
+        f_ref = window(e, skip_ref, meas_ref)
+        for w in STEP_BIAS_WINDOWS:
+            bias[w].append((window(e, *w) / f_ref - 1) * 100)
+        lines.append(fmt(f"f_ref_c{code}_khz", f_ref / 1e3))
+        return f_ref
+
+    try:
+        code, _ = model.replay_search(f_of)
+    finally:
+        s.close()
+    lines.append(fmt("code", code))
+    for (skip, meas), values in bias.items():
+        for v in values:
+            lines.append(fmt(f"bias_skip{skip}_meas{meas}_pct", v))
+        lines.append(fmt(f"bias_skip{skip}_meas{meas}_max_pct", max(abs(v) for v in values)))
+    return lines
+
+
 def drift_by_code(vsup: float) -> list[str]:
     """Each of DRIFT_CODES held at DRIFT_TEMPS, one transient each, against its 27 C clock."""
     points = [(c, t) for c in DRIFT_CODES for t in DRIFT_TEMPS]
@@ -251,7 +292,7 @@ def drift_by_code(vsup: float) -> list[str]:
 
 
 def main(argv: list[str]) -> int:
-    modes = ("search", "tempco", "supply", "codestep", "tempco_codes")
+    modes = ("search", "tempco", "supply", "codestep", "tempco_codes", "stepbias")
     if len(argv) != 1 or argv[0] not in modes:
         print(f"usage: python3 -m drytick.forced {'|'.join(modes)}", file=sys.stderr)
         return 2
@@ -263,6 +304,9 @@ def main(argv: list[str]) -> int:
             return 0
         if what == "tempco_codes":
             print("\n".join(drift_by_code(vdd)))
+            return 0
+        if what == "stepbias":
+            print("\n".join(step_bias(vdd)))
             return 0
         lines = []
         if what == "tempco" and os.environ.get("SIGNOFF_CORNER") != "typ":

@@ -28,12 +28,13 @@ DRAWS = 1000
 SEED = 20261223
 CORNERS = ("typ", "slow", "fast")
 
-# read sequence for the energy figure: one wake-up every 10 ms, 1 ms of clock after the wake, and
-# a calibration at one wake-up in ten
-T_PERIOD = 10e-3
+# read sequence: the reader powers the tag up once, which ramps the supply and calibrates, then
+# wakes the macro from power-down with its code held; each event runs the clock for T_ACTIVE
+T_SEQUENCE = 100e-3
 T_ACTIVE = 1e-3
-CAL_EVERY = 10
 T_CAL = 1.45e-3
+T_WAKE = 15e-6
+WAKES = 9
 
 
 def block() -> int:
@@ -139,6 +140,22 @@ def power_figures(log: str) -> dict[str, dict[str, float]]:
     return out
 
 
+def sequence_energy(active_uw: float, pd_na: float, vdd: float, miss_rate: float) -> dict:
+    """Energy in joules of each event of the read sequence and of the whole sequence. A miss
+    costs one more calibration at its power-up."""
+    if not (active_uw > 0 and pd_na >= 0 and vdd > 0 and 0 <= miss_rate <= 1):
+        raise ValueError(f"no energy from active {active_uw} uW, pd {pd_na} nA, {vdd} V, "
+                         f"miss rate {miss_rate}")
+    p_active, p_pd = active_uw * 1e-6, pd_na * 1e-9 * vdd
+    power_up = p_active * (T_CAL * (1 + miss_rate) + T_ACTIVE)
+    wake = p_active * (T_WAKE + T_ACTIVE)
+    t_on = T_CAL * (1 + miss_rate) + T_ACTIVE + WAKES * (T_WAKE + T_ACTIVE)
+    idle = p_pd * (T_SEQUENCE - t_on)
+    total = power_up + WAKES * wake + idle
+    return {"power_up": power_up, "wake": wake, "idle": idle, "sequence": total,
+            "per_event": total / (1 + WAKES)}
+
+
 def report(run_dir: str, power_log: str, out_md: str) -> int:
     power = power_figures(power_log)
     lines = ["# Yield and energy per wake-up", "",
@@ -162,11 +179,8 @@ def report(run_dir: str, power_log: str, out_md: str) -> int:
         misses = [r for r in res if abs(r["err_pct"]) > 5 or r["code"] in (0, 63)]
         mu, sd = float(err.mean()), float(err.std(ddof=1))
         p = power[corner]
-        e_wake = p["active_uw"] * 1e-6 * T_ACTIVE
-        e_cal = p["active_uw"] * 1e-6 * T_CAL * (1.0 / CAL_EVERY + len(misses) / DRAWS)
-        e_pd = p["pd_na"] * 1e-9 * vdd * (T_PERIOD - T_ACTIVE)
-        energy_nj = (e_wake + e_cal + e_pd) * 1e9
-        summary.append((corner, len(samples), mu, sd, mu - 3 * sd, mu + 3 * sd, len(misses), energy_nj))
+        energy = sequence_energy(p["active_uw"], p["pd_na"], vdd, len(misses) / DRAWS)
+        summary.append((corner, len(samples), mu, sd, mu - 3 * sd, mu + 3 * sd, len(misses), energy))
         lines += [f"## {corner}", "",
                   f"{len(samples)} mismatch samples of the blocks: sigma of the drive current at code 0 "
                   f"{100 * sp['idrv0']['sigma']:.2f} %, of the ring's charge per period "
@@ -181,16 +195,26 @@ def report(run_dir: str, power_log: str, out_md: str) -> int:
         lines += [f"- draw with code {r['code']}, error {r['err_pct']:+.2f} %" for r in misses[:20]]
         lines.append("")
     lines += ["## Summary", "",
-              "| corner | block samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | misses | energy per wake-up (nJ) |",
-              "|---|---|---|---|---|---|---|---|"]
-    lines += [f"| {c} | {n} | {mu:+.2f} | {sd:.2f} | {lo:+.2f} | {hi:+.2f} | {mi} | {e:.3f} |"
-              for c, n, mu, sd, lo, hi, mi, e in summary]
-    lines += ["", f"The energy per wake-up covers one read sequence period of {T_PERIOD * 1e3:g} ms: "
-              f"{T_ACTIVE * 1e3:g} ms of clock at the measured active power, a {T_CAL * 1e3:g} ms "
-              f"calibration at one wake-up in {CAL_EVERY} plus one more for each miss, and power-down "
-              f"for the rest at the measured power-down current (every pin) and the corner's supply.", ""]
+              "| corner | block samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | misses |",
+              "|---|---|---|---|---|---|---|"]
+    lines += [f"| {c} | {n} | {mu:+.2f} | {sd:.2f} | {lo:+.2f} | {hi:+.2f} | {mi} |"
+              for c, n, mu, sd, lo, hi, mi, _ in summary]
+    lines += ["", "## Energy of the read sequence", "",
+              f"The reader powers the tag up once in each {T_SEQUENCE * 1e3:g} ms read sequence. The "
+              f"power-up ramps the supply and calibrates ({T_CAL * 1e3:g} ms to DONE, one more "
+              f"calibration for each miss), then the clock runs for {T_ACTIVE * 1e3:g} ms. {WAKES} "
+              f"wake-ups follow with the code held, each a wake of at most {T_WAKE * 1e6:g} us and "
+              f"{T_ACTIVE * 1e3:g} ms of clock. The macro is powered down for the rest of the "
+              f"sequence. Active power and power-down current (every pin) are measured at the corner's "
+              f"supply. No temperature conversion is counted, because the converter is not built.", "",
+              "| corner | power-up with calibration (nJ) | wake-up, code held (nJ) | power-down, whole sequence (nJ) | sequence (nJ) | mean per power-up or wake-up (nJ) |",
+              "|---|---|---|---|---|---|"]
+    lines += [f"| {c} | {e['power_up'] * 1e9:.3f} | {e['wake'] * 1e9:.3f} | {e['idle'] * 1e9:.3f} | "
+              f"{e['sequence'] * 1e9:.2f} | {e['per_event'] * 1e9:.3f} |"
+              for c, *_, e in summary]
+    lines.append("")
     Path(out_md).write_text("\n".join(lines))
-    print("\n".join(lines[-(len(summary) + 5):]))
+    print("\n".join(lines[-(len(summary) + 10):]))
     return 0
 
 

@@ -1,21 +1,3 @@
-// dt_cal: Drytick's calibration logic (the architecture, "Calibration and its timing").
-//
-// A successive-approximation search over six trials of the 6-bit trim code. Each trial counts
-// rising CLK edges over one whole WIN pulse (the reader's 200 us window) whose rising edge came
-// after arming, aiming for 64 counts; a count above 64 means the clock is too fast and the trial
-// bit is cleared. The logic runs on CLK alone and never sees another clock.
-//
-// Resets. Every flop resets asynchronously and releases through a two-flop synchroniser on CLK,
-// so a reset acts while CLK is stopped (the ring is stopped in power-down and before start-up).
-//   RST_N (the tag's power-on reset) resets every flop: held code 32, DONE 0, BUSY 0.
-//   PD resets the search state only (BUSY, trial code, bit index, counter). It never resets the
-//   held code, DONE, or the EN and WIN synchronisers and their edge flops: an EN left high through
-//   a power-down is not seen as a new rising EN after release, so waking keeps the held code
-//   (second review of the plan, case 1). An EN that rose during power-down is seen once CLK runs
-//   again and arms a search then.
-// Outputs. CODE = BUSY ? trial : held. PD aborts a search; CODE then returns to the held code and
-// DONE stays as it was. DONE means "the held code came from a completed search"; it stays high
-// through a later search until that search completes (or RST_N). EN falling does not abort.
 `timescale 1ns/1ps
 module dt_cal (
     input  logic       clk,
@@ -30,7 +12,8 @@ module dt_cal (
     localparam logic [7:0] TARGET = 8'd64;   // counts in a 200 us window at 320 kHz
     localparam logic [5:0] RESET_CODE = 6'd32;
 
-    // ---- reset synchronisers: asynchronous assertion, release on CLK after two edges ----------
+    // reset synchronisers
+    // Each reset asserts at once and releases after two CLK edges, so it acts while CLK is stopped.
     logic rst_s1, rst_ok;            // power-on reset, released
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {rst_ok, rst_s1} <= 2'b00;
@@ -43,7 +26,8 @@ module dt_cal (
         if (!srch_rst_n) {srch_ok, srch_s1} <= 2'b00;
         else             {srch_ok, srch_s1} <= {srch_s1, 1'b1};
 
-    // ---- input synchronisers and edge flops: reset by RST_N only ------------------------------
+    // input synchronisers and edge flops
+    // RST_N alone resets them: an EN held high through power-down must not arm a new search.
     logic en_s1, en_s2, en_q, win_s1, win_s2, win_q;
     always_ff @(posedge clk or negedge rst_ok)
         if (!rst_ok) begin
@@ -57,7 +41,7 @@ module dt_cal (
     wire win_rise = win_s2 & ~win_q;
     wire win_fall = ~win_s2 & win_q;
 
-    // ---- search state: reset by RST_N or PD ---------------------------------------------------
+    // search state, reset by RST_N or PD
     typedef enum logic [1:0] {IDLE, WAIT_RISE, COUNT} state_t;
     state_t     state;
     logic [5:0] trial;
@@ -110,7 +94,7 @@ module dt_cal (
             endcase
         end
 
-    // ---- held code and DONE: reset by RST_N only ----------------------------------------------
+    // held code and DONE, kept through power-down
     logic [5:0] held;
     always_ff @(posedge clk or negedge rst_ok)
         if (!rst_ok) begin

@@ -40,3 +40,26 @@ def test_spreads_known_answer():
     assert sp["idrv0"]["sigma"] == pytest.approx(0.1)
     # every leg moves with the fixed leg here, so the steps carry no mismatch of their own
     assert sp["b3"]["sigma"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_sequence_energy_known_answer():
+    e = yieldrun.sequence_energy(1.0, 10.0, 1.2, 0.0)
+    # 1 uW for 1.45 ms + 1 ms, and for 15 us + 1 ms at each wake-up
+    assert e["power_up"] == pytest.approx(2.45e-9)
+    assert e["wake"] == pytest.approx(1.015e-9)
+    t_on = 2.45e-3 + 9 * 1.015e-3
+    assert e["idle"] == pytest.approx(12e-9 * (0.1 - t_on))
+    assert e["sequence"] == pytest.approx(2.45e-9 + 9 * 1.015e-9 + 12e-9 * (0.1 - t_on))
+    assert e["per_event"] == pytest.approx(e["sequence"] / 10)
+
+
+def test_sequence_energy_counts_misses():
+    clean = yieldrun.sequence_energy(1.0, 0.0, 1.2, 0.0)
+    missed = yieldrun.sequence_energy(1.0, 0.0, 1.2, 1.0)
+    assert missed["power_up"] - clean["power_up"] == pytest.approx(1.45e-9)
+
+
+@pytest.mark.parametrize("args", [(0.0, 1.0, 1.2, 0.0), (1.0, -1.0, 1.2, 0.0), (1.0, 1.0, 1.2, 2.0)])
+def test_sequence_energy_refuses_bad_input(args):
+    with pytest.raises(ValueError):
+        yieldrun.sequence_energy(*args)
