@@ -19,12 +19,24 @@ effect on I_in is inside I_in). The parameters at three temperatures come from b
 of the generators and of the ring (drytick.modelbench) and are interpolated by the parabola
 through them. The logic's search is replayed on f with its count quantization.
 
-Period jitter is an estimate from .noise: each stage integrates the noise of its own source
-(independent between stages) and of the shared drive line (common to all five), so
+Period jitter is an estimate from .noise, with single-sided spectra swept from F_LOW (1 kHz,
+the lowest frequency kept: slower noise is drift over a millisecond record, about one cold start)
+to 1 GHz. One stage ramps at a time, so the drive line's current noise at a stage source, S_line,
+is integrated once over the whole period, each stage's own source noise, S_own, over its own
+slot P/5 (five independent variances), and the trip sensor's input noise, S_sensor in V^2/Hz on
+V_trip, is averaged over the sensor's aperture t_a at each of the five trips (delta T =
+C_L * delta V / I):
 
-    sigma_P / P  = sqrt(f / 2) * sqrt(S_own + N * S_common) / I
+    W(S, T)      = integral from F_LOW of S(f) * sin^2(pi f T) / (pi f)^2 df
+    sigma_P^2    = W(S_line, P) / I^2 + 5 * W(S_own, P / 5) / I^2
+                   + 5 * (C_L / I)^2 * W(S_sensor, t_a) / t_a^2
 
-with S in A^2/Hz at the stage's source, taken at the clock frequency.
+Across its trip the sensor integrates its input on the node dout, so the ramp (slope I / C_L)
+makes it decide t_a = sqrt(dV * C_L / (pi * f_u * I)) after the crossing, where dV is dout's swing
+from its idle level to the output inverter's threshold and f_u the sensor's unity-gain frequency;
+a sensor that settles first (one pole at f_u / A0) averages over 1 / (pi * f_p) instead. The
+shorter of the two is taken, which bounds the sensor's band from above. At another stage current
+the densities scale as shot noise (S_line, S_own with I, S_sensor with 1 / I) and f_u with I.
 """
 from __future__ import annotations
 
@@ -33,7 +45,9 @@ import json
 import math
 import sys
 from pathlib import Path
-from typing import Callable
+from typing import Callable, Sequence
+
+import numpy as np
 
 F_TARGET = 320e3          # Hz
 T_WIN = 200e-6            # s, the reader's window
@@ -46,6 +60,7 @@ N_STAGES = 5
 PARAMS_FILE = Path(__file__).resolve().parent / "model_params.json"
 T_RANGE = (-10.0, 80.0)
 VDD_RANGE = (1.08, 1.32)
+F_LOW = 1e3               # Hz, the jitter integrals' lowest frequency
 
 
 def count(f: float, phase: float = 0.5) -> int:
@@ -136,17 +151,78 @@ class Model:
         code, _ = replay_search(lambda c: self.freq(c, temp, vdd), phase)
         return code, self.freq(code, temp, vdd)
 
-    def jitter_pct(self, code: int, temp: float, vdd: float) -> float:
-        """Period jitter in % rms, an estimate from .noise (see the module's equations)."""
+    def jitter_parts(self, code: int, temp: float, vdd: float) -> dict:
+        """Period jitter in % rms at a code: the drive line, the stages' own sources, the trip
+        sensors and their total."""
         j = self.p.get("jitter")
         if not j:
             raise KeyError("no .noise figures in these parameters")
-        f = self.freq(code, temp, vdd)
-        i = self.idrv(code, temp, vdd)
-        # the noise densities scale with the stage current (weak inversion, shot-like)
-        scale = i / j["current"]
-        s = (j["s_own"] + N_STAGES * j["s_common"]) * scale
-        return 100 * math.sqrt(f / 2 * s) / i
+        period = 1 / self.freq(code, temp, vdd)
+        var = period_variances(j, period, self.idrv(code, temp, vdd), self.p["ring"]["c_l"])
+        return percents(var, period)
+
+    def jitter_pct(self, code: int, temp: float, vdd: float) -> float:
+        """Period jitter in % rms, an estimate from .noise (see the module's equations)."""
+        return self.jitter_parts(code, temp, vdd)["total"]
+
+
+def window_variance(freqs: Sequence[float], spectrum: Sequence[float], window: float,
+                    f_low: float = F_LOW) -> float:
+    """W(S, T): the variance of a noise integrated over a window T, from its single-sided
+    spectrum S (per Hz, log-log interpolated between the sweep's points, nothing above the last)."""
+    f = np.asarray(freqs, dtype=float)
+    s = np.asarray(spectrum, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or len(f) < 2:
+        raise ValueError(f"a spectrum needs two or more points, one value a frequency "
+                         f"({f.shape} frequencies, {s.shape} values)")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
+        raise ValueError("a spectrum holds a non-finite value")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0) or np.any(s <= 0):
+        raise ValueError("a spectrum needs rising positive frequencies and positive densities")
+    if not (window > 0 and math.isfinite(window)):
+        raise ValueError(f"window {window!r} is not a positive time")
+    if not f[0] <= f_low < f[-1]:
+        raise ValueError(f"the spectrum ({f[0]:g} to {f[-1]:g} Hz) does not start at or below "
+                         f"the lowest frequency kept, {f_low:g} Hz")
+
+    # fine enough for the kernel's lobes (1 / T wide); far above them only their mean counts
+    f_mean = min(f[-1], 256 / window)
+    lobes = np.arange(f_low, f_mean, 1 / (32 * window))
+    decades = math.log10(f[-1] / f_low)
+    grid = np.union1d(np.union1d(lobes, np.geomspace(f_low, f[-1], int(200 * decades) + 2)), [f_mean])
+    density = np.exp(np.interp(np.log(grid), np.log(f), np.log(s)))
+    kernel = np.where(grid < f_mean, np.sin(np.pi * grid * window) ** 2, 0.5) / (np.pi * grid) ** 2
+    return float(np.trapezoid(density * kernel, grid))
+
+
+def sensor_aperture(noise: dict, current: float, c_l: float) -> float:
+    """t_a, the time over which a trip sensor averages its input noise (see the module's text)."""
+    f_unity = noise["f_unity"] * current / noise["current"]
+    integrating = math.sqrt(noise["swing"] * c_l / (math.pi * f_unity * current))
+    settling = noise["gain"] / (math.pi * f_unity)
+    return min(integrating, settling)
+
+
+def period_variances(noise: dict, period: float, current: float, c_l: float) -> dict:
+    """sigma_P^2 in s^2 at a stage current, by part (see the module's equations)."""
+    scale = current / noise["current"]
+    freqs = noise["freqs"]
+    s_line = [s * scale for s in noise["s_line"]]
+    s_own = [s * scale for s in noise["s_own"]]
+    s_sensor = [s / scale for s in noise["s_sensor"]]
+    aperture = sensor_aperture(noise, current, c_l)
+    return {
+        "line": window_variance(freqs, s_line, period) / current ** 2,
+        "own": N_STAGES * window_variance(freqs, s_own, period / N_STAGES) / current ** 2,
+        "sensor": N_STAGES * (c_l / current) ** 2 * window_variance(freqs, s_sensor, aperture) / aperture ** 2,
+    }
+
+
+def percents(variances: dict, period: float) -> dict:
+    """Each part and their total as % rms of the period."""
+    out = {k: 100 * math.sqrt(v) / period for k, v in variances.items()}
+    out["total"] = 100 * math.sqrt(sum(variances.values())) / period
+    return out
 
 
 def load(corner: str, path: Path = PARAMS_FILE) -> Model:
@@ -173,13 +249,15 @@ def predict(code: int, temp: float, vdd: float, corner: str, path: Path = PARAMS
     m = load(corner, path)
     f = m.freq(code, temp, vdd)
     found, f_cal = m.search(temp, vdd)
+    jit = m.jitter_parts(code, temp, vdd)
     return [
         f"corner {corner} (parameters from its block simulations, {Path(path).name})",
         f"frequency at code {code}: {f / 1e3:.3f} kHz",
         f"calibrated at {temp:g} C, {vdd:g} V: code {found}, {f_cal / 1e3:.3f} kHz, "
         f"error {100 * (f_cal / F_TARGET - 1):+.2f} %",
-        f"period jitter at code {code}: {m.jitter_pct(code, temp, vdd):.3f} % rms "
-        f"(estimate from .noise)",
+        f"period jitter at code {code}: {jit['total']:.3f} % rms (estimate from .noise, "
+        f"{F_LOW / 1e3:g} kHz up; drive line {jit['line']:.3f}, own sources {jit['own']:.3f}, "
+        f"trip sensors {jit['sensor']:.3f} %)",
     ]
 
 

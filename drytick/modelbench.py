@@ -2,6 +2,8 @@
 
     python3 -m drytick.modelbench            (a command bench of the sign-off tool, one corner)
     python3 -m drytick.modelbench gather RUN_DIR ...   (make model: the committed parameter file)
+    python3 -m drytick.modelbench jitter               (the jitter estimate, one corner)
+    python3 -m drytick.modelbench gather-jitter RUN_DIR ...   (its .noise figures into that file)
 """
 from __future__ import annotations
 
@@ -201,46 +203,164 @@ rusage time > {name}.usage
     return one(run_deck(name, text), "cl", name)
 
 
+def stage(name: str, line: str, xin: str, din: str, r: str, dout: str, xout: str) -> str:
+    """One ring stage on a drive line; every deck that holds a bare stage instantiates it here."""
+    return f"X{name} vdd 0 0 {line} {xin} {din} {r} {dout} {xout} dt_ring_stage\n"
+
+
+NOISE_TOP = 1e9           # Hz, the sweeps' highest frequency
+NOISE_POINTS = 10         # a decade
+
+
+def spectrum(path: Path, deck: str) -> tuple[list[float], list[float]]:
+    """Frequencies and densities (squared, per Hz) of one wrdata file of a .noise sweep."""
+    try:
+        rows = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    except FileNotFoundError:
+        raise SimError(f"{deck}: no spectrum {path.name}") from None
+    if len(rows) < 2 or any(len(r) != 2 for r in rows):
+        raise SimError(f"{deck}: {path.name} is not a two-column sweep")
+    try:
+        freqs = [float(r[0]) for r in rows]
+        dens = [float(r[1]) ** 2 for r in rows]
+    except ValueError as exc:
+        raise SimError(f"{deck}: {path.name}: {exc}") from None
+    return freqs, dens
+
+
+def full_nodeset(path: Path) -> str:
+    """A .nodeset line of every node voltage that `print all` wrote (branch currents and the
+    compact models' inner unknowns left out)."""
+    pairs = []
+    for ln in path.read_text().splitlines():
+        m = re.fullmatch(r"\s*([^\s#=]+)\s*=\s*(\S+)\s*", ln)
+        if m and not m.group(1).startswith(("i(", "@")):
+            pairs.append(f"v({m.group(1)})={float(m.group(2)):.6g}")
+    if not pairs:
+        raise SimError(f"{path.name}: no node voltages")
+    return ".nodeset " + " ".join(pairs) + "\n"
+
+
 def noise(temp: float, vsup: float) -> dict:
-    """Current noise at a stage source's drain, at the clock frequency: its total and the part
-    that the shared drive line brings (common to the five stages)."""
+    """Swept noise of the ring stage at code 25 (see the model's jitter equations): the drive
+    line's current noise at a stage source, a stage's own source and its trip sensor's input noise
+    on V_trip, with the sensor's gain, unity-gain frequency and swing."""
     name = f"noise_t{temp:g}_v{vsup:.3f}"
+    run = Path(_env("SIGNOFF_DIR"))
     state = settled_nodes(temp, vsup, BIAS_CODE)
-    text = _header(f"model block: noise ({name})", temp) + _bias_core(vsup, BIAS_CODE) + state + f"""
-* one stage's source, read by a current-controlled source (noiseless)
-Vg gx idrv 0
-XMS sd gx vdd vdd sg13_lv_pmos w=1u l=5u
-Vs sd 0 {vsup / 2}
-Hn hn 0 Vs 1
-Rhn hn 0 1meg
-* noise analysis's nominal input
-Vin nin 0 dc 0 ac 1
-Rin nin 0 1k
+    sweep = f"dec {NOISE_POINTS} {model.F_LOW:g} {NOISE_TOP:g}"
+    half = vsup / 2
+    files = {k: f"{name}_{k}.txt" for k in ("line", "own", "sensor")}
+    circuit = _bias_core(vsup, BIAS_CODE) + f"""
+* wire estimate of the drive line
+Cw_idrv idrv 0 10f
+* the ramping stage: r held near its trip, the stop switch and sensor load on
+{stage("ramp", "gramp", "0", "vdd", "rramp", "dramp", "xramp")}Vgramp gramp idrv 0
+Vrramp rramp 0 0.3
+Vxramp xramp 0 0
+* the other four, reset, load the line as in the ring
+{"".join(stage(f"rst{k}", "idrv", "vdd", "0", f"rrst{k}", f"drst{k}", f"xrst{k}") for k in range(1, 5))}\
+* the same ramping stage on a quiet copy of the line: its own source and sensor alone
+{stage("own", "quiet", "0", "vdd", "rown", "down", "xown")}Vrown rown 0 dc 0.3 ac 1
+Vxown xown 0 0
+Vquiet quiet 0 {vsup - 0.4}
+Hown hown 0 Vrown 1
+* output inverter's threshold, dout driven
+{stage("inv", "quiet", "0", "vdd", "rinv", "dinv", "xinv")}Vrinv rinv 0 0
+Vdinv dinv 0 {half}
+* a poly resistor alone, to show that r3_cmc makes thermal noise
+XRchk rchk 0 0 rppd w=0.5u l=20u b=0
+Ichk 0 rchk dc 1n
+"""
+
+    # every node from one operating point: the analyses below then need no gmin stepping
+    text = _header(f"model block: noise's operating point ({name})", temp) + circuit + state + f"""
 .control
 op
-let i0 = i(vs)
-echo "current = $&i0"
-alter vg dc = 1e-3
+print all > {name}_op.txt
+rusage time > {name}_op.usage
+.endc
+.end
+"""
+    run_deck(f"{name}_op", text)
+    text = _header(f"model block: noise ({name})", temp) + circuit + full_nodeset(run / f"{name}_op.txt") + f"""
+.control
 op
-let gm = abs(i(vs) - op1.i0)/1e-3
+let vline = v(idrv)
+alter vquiet dc = $&vline
+
+dc vdinv 0 {vsup} 10m
+meas dc vinv when v(xinv)={half}
+set v_inv = "$&vinv"
+dc vrown 0.05 0.7 2m
+meas dc vtrip when v(down)=$v_inv fall=1
+meas dc vidle find v(down) at=0.05
+set v_trip = "$&vtrip"
+let swing = vidle - $v_inv
+echo "swing = $&swing"
+echo "v_trip = $v_trip"
+alter vrramp dc = $v_trip
+alter vrown dc = $v_trip
+
+op
+let iramp = i(vrramp)
+set i_ramp = "$&iramp"
+let iown = i(vrown)
+let rchk = v(rchk)/1n
+echo "current = $&iramp"
+echo "current_own = $&iown"
+echo "r_chk = $&rchk"
+alter vgramp dc = 1e-3
+op
+let gm = abs(i(vrramp) - $i_ramp)/1e-3
 echo "gm = $&gm"
-alter vg dc = 0
-noise v(hn) vin lin 1 {model.F_TARGET} {model.F_TARGET}
-let n_total = onoise_spectrum
-echo "n_total = $&n_total"
-noise v(idrv) vin lin 1 {model.F_TARGET} {model.F_TARGET}
-let n_line = onoise_spectrum
-echo "n_line = $&n_line"
+alter vgramp dc = 0
+
+ac {sweep}
+meas ac a0 find vm(down) at={model.F_LOW:g}
+meas ac fu when vm(down)=1
+echo "gain = $&a0"
+echo "f_unity = $&fu"
+
+noise v(idrv) vrown {sweep}
+setplot previous
+wrdata {files["line"]} onoise_spectrum
+noise v(hown) vrown {sweep}
+setplot previous
+wrdata {files["own"]} onoise_spectrum
+noise v(down) vrown {sweep}
+setplot previous
+wrdata {files["sensor"]} inoise_spectrum
+noise v(rchk) vrown lin 1 10k 10k
+let s_chk = onoise_spectrum^2
+echo "s_chk = $&s_chk"
 rusage time > {name}.usage
 .endc
 .end
 """
     lines = run_deck(name, text)
-    s_tot, s_line = one(lines, "n_total", name) ** 2, one(lines, "n_line", name) ** 2
-    gm, cur = one(lines, "gm", name), one(lines, "current", name)
-    s_common = gm * gm * s_line
-    return {"current": cur, "s_own": max(s_tot - s_common, 0.0), "s_common": s_common,
-            "s_total": s_tot, "gm": gm}
+    got = {k: one(lines, k, name) for k in ("swing", "current", "current_own", "gm", "gain",
+                                            "f_unity", "r_chk", "s_chk")}
+
+    # r3_cmc's noise switch: a poly resistor must show 4kTR
+    thermal = 4 * 1.380649e-23 * (temp + 273.15) * got["r_chk"]
+    if not 0.9 < got["s_chk"] / thermal < 1.1:
+        raise SimError(f"{name}: the poly resistor's noise is {got['s_chk']:.3g} V^2/Hz, "
+                       f"4kTR is {thermal:.3g}")
+    if abs(got["current_own"] / got["current"] - 1) > 0.01:
+        raise SimError(f"{name}: the quiet stage carries {got['current_own']:.4g} A, "
+                       f"the ramping one {got['current']:.4g} A")
+
+    freqs, s_line = spectrum(run / files["line"], name)
+    spectra = {"line": [got["gm"] ** 2 * s for s in s_line]}
+    for k in ("own", "sensor"):
+        f_k, spectra[k] = spectrum(run / files[k], name)
+        if f_k != freqs:
+            raise SimError(f"{name}: the {k} sweep's frequencies differ from the line's")
+    return {"current": got["current"], "gm": got["gm"], "gain": got["gain"],
+            "f_unity": got["f_unity"], "swing": got["swing"], "thermal_ratio": got["s_chk"] / thermal,
+            "freqs": freqs, "s_line": spectra["line"], "s_own": spectra["own"],
+            "s_sensor": spectra["sensor"]}
 
 
 def fit_line(xs: list[float], ys: list[float]) -> tuple[float, float]:
@@ -340,22 +460,46 @@ def bench() -> int:
 
 
 def jitter() -> int:
-    """The jitter estimate at code 25, where the stage current is I_in: the model's equation
-    with the ring's period measured at that current."""
+    """The jitter estimate at code 25, where the stage current is I_in: the model's equations
+    with the ring's period and the load capacitor measured at that current."""
     vdd = float(_env("SIGNOFF_VDD"))
     t_corner = float(_env("SIGNOFF_TEMP"))
-    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
-        bias_job = ex.submit(bias_point, t_corner, vdd)
-        noise_job = ex.submit(noise, t_corner, vdd)
-        i_in = sum(bias_job.result())
-        j = noise_job.result()
+
+    # one deck at a time: the corners run side by side
+    i_in = sum(bias_point(t_corner, vdd))
+    j = noise(t_corner, vdd)
+    c_l = c_load(t_corner)
     period = ring_runs(t_corner, vdd, [i_in])[0][0]
-    s = (j["s_own"] + model.N_STAGES * j["s_common"]) * i_in / j["current"]
-    print(f"stage source noise at {model.F_TARGET / 1e3:g} kHz: own {j['s_own']:.3g} A^2/Hz, "
-          f"drive line {j['s_common']:.3g} A^2/Hz, at {j['current'] * 1e9:.1f} nA", file=sys.stderr)
+
+    variances = model.period_variances(j, period, i_in, c_l)
+    parts = model.percents(variances, period)
+    aperture = model.sensor_aperture(j, i_in, c_l)
+    print(f"stage current {j['current'] * 1e9:.1f} nA, gm {j['gm'] * 1e6:.3g} uS; sensor gain "
+          f"{j['gain']:.3g}, unity gain at {j['f_unity'] / 1e6:.3g} MHz, swing {j['swing']:.3g} V, "
+          f"aperture {aperture * 1e9:.1f} ns; poly resistor noise {j['thermal_ratio']:.3f} x 4kTR",
+          file=sys.stderr)
+    run = Path(_env("SIGNOFF_DIR"))
+    (run / "jitter_params.json").write_text(json.dumps(
+        {"corner": _env("SIGNOFF_CORNER"), "run": run_name(), "jitter": j}, indent=1) + "\n")
     print(fmt("f_khz", 1e-3 / period))
-    print(fmt("period_rms_pct", 100 * math.sqrt(s / (2 * period)) / i_in))
+    print(fmt("f_low_hz", model.F_LOW))
+    print(fmt("line_pct", parts["line"]))
+    print(fmt("own_pct", parts["own"]))
+    print(fmt("sensor_pct", parts["sensor"]))
+    print(fmt("period_rms_pct", parts["total"]))
     return 0
+
+
+def run_name() -> str:
+    """The bench's command and the commit it ran on."""
+    root = Path(__file__).resolve().parent.parent
+    git = ["git", "-C", str(root)]
+    head = subprocess.run(git + ["rev-parse", "--short", "HEAD"], text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.DEVNULL).stdout.strip()
+    dirty = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no"], text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.DEVNULL).stdout.strip()
+    commit = (head or "unknown commit") + (" with uncommitted changes" if dirty else "")
+    return f"signoff sim signoff/drytick.toml jitter --corner {_env('SIGNOFF_CORNER')} on {commit}"
 
 
 def gather(run_dirs: list[str]) -> int:
@@ -376,14 +520,37 @@ def gather(run_dirs: list[str]) -> int:
     return 0
 
 
+def gather_jitter(run_dirs: list[str]) -> int:
+    """The jitter bench's .noise figures in place of each corner's in the committed file, until
+    make model rewrites it whole."""
+    data = json.loads(model.PARAMS_FILE.read_text())
+    runs = {}
+    for d in run_dirs:
+        p = json.loads((Path(d) / "jitter_params.json").read_text())
+        runs[p["corner"]] = p
+    if sorted(runs) != sorted(data["corners"]):
+        print(f"drytick.modelbench gather-jitter: runs for {sorted(runs)}, the file holds "
+              f"{sorted(data['corners'])}", file=sys.stderr)
+        return 1
+    for corner, p in runs.items():
+        data["corners"][corner]["jitter"] = p["jitter"]
+    data["jitter_generated_by"] = ("python3 -m drytick.modelbench gather-jitter, from the jitter "
+                                   "bench's runs: " + "; ".join(runs[c]["run"] for c in sorted(runs)))
+    model.PARAMS_FILE.write_text(json.dumps(data, indent=1) + "\n")
+    return 0
+
+
 def main(argv: list[str]) -> int:
     try:
         if argv[:1] == ["gather"]:
             return gather(argv[1:])
+        if argv[:1] == ["gather-jitter"]:
+            return gather_jitter(argv[1:])
         if argv == ["jitter"]:
             return jitter()
         if argv:
-            print("usage: python3 -m drytick.modelbench [jitter | gather RUN_DIR ...]", file=sys.stderr)
+            print("usage: python3 -m drytick.modelbench [jitter | gather RUN_DIR ... | "
+                  "gather-jitter RUN_DIR ...]", file=sys.stderr)
             return 2
         return bench()
     except (SimError, forced.TraceError, OSError, KeyError, ValueError) as exc:

@@ -13,7 +13,10 @@ FLAT = {
     "i_in": [[100e-9] * 3] * 3,
     "ring": {"c_l": 190e-15, "v0": [0.3] * 3, "s": [0.0] * 3, "a": [0.1] * 3, "b": [0.0] * 3, "c": [0.0] * 3,
              "supply_ratio": [1.0] * 3},
-    "jitter": {"current": 100e-9, "s_own": 2 * 1.602e-19 * 100e-9, "s_common": 0.0},
+    # the stages' own shot noise alone: the line and sensor far below it
+    "jitter": {"current": 100e-9, "freqs": [1e3, 1e9], "s_own": [2 * 1.602e-19 * 100e-9] * 2,
+               "s_line": [1e-40] * 2, "s_sensor": [1e-30] * 2, "gain": 30.0, "f_unity": 5e7,
+               "swing": 0.8},
 }
 
 
@@ -57,7 +60,8 @@ def test_jitter_shot_noise_known_answer():
     m = model.Model(FLAT)
     f = m.freq(25, 27, 1.2)
     want = 100 * math.sqrt(f / 2 * 2 * 1.602e-19 * 100e-9) / 100e-9
-    assert m.jitter_pct(25, 27, 1.2) == pytest.approx(want, rel=1e-9)
+    # the integrals keep 1 kHz to 1 GHz of the white spectrum
+    assert m.jitter_pct(25, 27, 1.2) == pytest.approx(want, rel=3e-3)
 
 
 def test_replay_search_known_codes():
