@@ -19,24 +19,24 @@ effect on I_in is inside I_in). The parameters at three temperatures come from b
 of the generators and of the ring (drytick.modelbench) and are interpolated by the parabola
 through them. The logic's search is replayed on f with its count quantization.
 
-Period jitter is an estimate from .noise, with single-sided spectra swept from F_LOW (1 kHz,
-the lowest frequency kept: slower noise is drift over a millisecond record, about one cold start)
-to 1 GHz. One stage ramps at a time, so the drive line's current noise at a stage source, S_line,
-is integrated once over the whole period, each stage's own source noise, S_own, over its own
-slot P/5 (five independent variances), and the trip sensor's input noise, S_sensor in V^2/Hz on
-V_trip, is averaged over the sensor's aperture t_a at each of the five trips (delta T =
-C_L * delta V / I):
+Period jitter is an estimate from .noise. Its spectra are single-sided and swept from F_LOW
+(1 kHz) to 1 GHz. F_LOW is the lowest frequency kept: slower noise counts as drift over a 1 ms
+record, about one cold start. One stage ramps at a time, so the drive line's current noise at a
+stage source (S_line, A^2/Hz) is integrated once over the whole period. Each stage's own source
+noise (S_own) is integrated over its own slot P/5, and the five variances add. The trip sensor's
+input noise (S_sensor, V^2/Hz) moves V_trip, and so each of the five trips by C_L * dV / I:
 
-    W(S, T)      = integral from F_LOW of S(f) * sin^2(pi f T) / (pi f)^2 df
-    sigma_P^2    = W(S_line, P) / I^2 + 5 * W(S_own, P / 5) / I^2
-                   + 5 * (C_L / I)^2 * W(S_sensor, t_a) / t_a^2
+    W(S, T)    = integral from F_LOW of S(f) * sin^2(pi f T) / (pi f)^2 df
+    sigma_P^2  = W(S_line, P) / I^2 + 5 * W(S_own, P / 5) / I^2
+                 + 5 * (C_L / I)^2 * W(S_sensor, t_a) / t_a^2
 
-Across its trip the sensor integrates its input on the node dout, so the ramp (slope I / C_L)
-makes it decide t_a = sqrt(dV * C_L / (pi * f_u * I)) after the crossing, where dV is dout's swing
-from its idle level to the output inverter's threshold and f_u the sensor's unity-gain frequency;
-a sensor that settles first (one pole at f_u / A0) averages over 1 / (pi * f_p) instead. The
-shorter of the two is taken, which bounds the sensor's band from above. At another stage current
-the densities scale as shot noise (S_line, S_own with I, S_sensor with 1 / I) and f_u with I.
+The sensor averages its input noise over an aperture t_a. While the ramp (slope I / C_L) passes
+its trip point, the sensor integrates on dout, which falls by dV from its idle level to the
+output inverter's threshold in t_a = sqrt(dV * C_L / (pi * f_u * I)), where f_u is the sensor's
+unity-gain frequency. A sensor whose pole (f_u / A0) settles sooner averages over 1 / (pi * f_p)
+instead. The shorter time is taken, which bounds the sensor's band from above. At another stage
+current the densities scale as shot noise (S_line and S_own with I, S_sensor with 1 / I), and
+f_u scales with I.
 """
 from __future__ import annotations
 

@@ -228,17 +228,18 @@ def spectrum(path: Path, deck: str) -> tuple[list[float], list[float]]:
     return freqs, dens
 
 
-def full_nodeset(path: Path) -> str:
-    """A .nodeset line of every node voltage that `print all` wrote (branch currents and the
-    compact models' inner unknowns left out)."""
-    pairs = []
+def full_nodeset(path: Path) -> dict:
+    """A .nodeset line ("line") of every node voltage that `print all` wrote (branch currents and
+    the compact models' inner unknowns left out), and the drive line's voltage ("idrv")."""
+    volts = {}
     for ln in path.read_text().splitlines():
         m = re.fullmatch(r"\s*([^\s#=]+)\s*=\s*(\S+)\s*", ln)
         if m and not m.group(1).startswith(("i(", "@")):
-            pairs.append(f"v({m.group(1)})={float(m.group(2)):.6g}")
-    if not pairs:
-        raise SimError(f"{path.name}: no node voltages")
-    return ".nodeset " + " ".join(pairs) + "\n"
+            volts[m.group(1)] = float(m.group(2))
+    if "idrv" not in volts:
+        raise SimError(f"{path.name}: no voltage of the drive line")
+    return {"line": ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in volts.items()) + "\n",
+            "idrv": volts["idrv"]}
 
 
 def noise(temp: float, vsup: float) -> dict:
@@ -263,7 +264,6 @@ Vxramp xramp 0 0
 * the same ramping stage on a quiet copy of the line: its own source and sensor alone
 {stage("own", "quiet", "0", "vdd", "rown", "down", "xown")}Vrown rown 0 dc 0.3 ac 1
 Vxown xown 0 0
-Vquiet quiet 0 {vsup - 0.4}
 Hown hown 0 Vrown 1
 * output inverter's threshold, dout driven
 {stage("inv", "quiet", "0", "vdd", "rinv", "dinv", "xinv")}Vrinv rinv 0 0
@@ -273,8 +273,10 @@ XRchk rchk 0 0 rppd w=0.5u l=20u b=0
 Ichk 0 rchk dc 1n
 """
 
-    # every node from one operating point: the analyses below then need no gmin stepping
+    # every node from one operating point, the quiet line following the live one: the analyses
+    # below then need no gmin stepping
     text = _header(f"model block: noise's operating point ({name})", temp) + circuit + state + f"""
+Equiet quiet 0 idrv 0 1
 .control
 op
 print all > {name}_op.txt
@@ -283,12 +285,10 @@ rusage time > {name}_op.usage
 .end
 """
     run_deck(f"{name}_op", text)
-    text = _header(f"model block: noise ({name})", temp) + circuit + full_nodeset(run / f"{name}_op.txt") + f"""
+    nodes = full_nodeset(run / f"{name}_op.txt")
+    text = _header(f"model block: noise ({name})", temp) + circuit + nodes["line"] + f"""
+Vquiet quiet 0 {nodes["idrv"]:.6g}
 .control
-op
-let vline = v(idrv)
-alter vquiet dc = $&vline
-
 dc vdinv 0 {vsup} 10m
 meas dc vinv when v(xinv)={half}
 set v_inv = "$&vinv"
