@@ -113,7 +113,9 @@ the code that the search finds at that temperature and supply with its error, an
 estimate, with the corner it assumes (`--corner`, default typ). Its parameters come from block
 simulations of the generators and of the ring at each corner, written by `make model` to
 drytick/model_params.json. The jitter figure is an estimate from .noise, since ngspice has no
-periodic noise analysis.
+periodic noise analysis. It adds the drive line's noise integrated once over the period, each
+stage's own source over its slot and the trip sensors' input noise on V_trip, from 1 kHz up,
+and predict prints the three parts.
 
 ## Yield and energy
 

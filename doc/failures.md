@@ -542,3 +542,36 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   dt_ptat's node nr at 5.8 us.
 - Fix: reltol 2e-4 in the sign-off's [spice] options, which the start-up, wake and power decks
   take; the forced-code and model decks keep 1e-4 on lines of their own.
+
+## Period jitter counted the drive line five times (model, review J1)
+- Seen: the estimate gave 0.26%, 0.26% and 0.31% at typ, slow and fast (CI run of 0cabca5) from
+  N * S_common + S_own at 320 kHz alone, against the 0.2% stretch limit.
+- Cause: one stage ramps at a time, so the drive line's noise, common to the five stages, is
+  integrated once over the period and not once a stage. The line is also low-pass with 1/f noise
+  below ~200 kHz, which one frequency cannot represent, and the trip sensor's noise was left out.
+- Fix: swept .noise from 1 kHz to 1 GHz, the line integrated over the period with the kernel
+  sin^2(pi f P) / (pi f)^2, each stage's own source over its slot, and the sensor's input noise
+  on V_trip averaged over its aperture at each trip. `signoff sim signoff/drytick.toml jitter
+  --corner typ,slow,fast -j 2` on 8a30746: 0.209%, 0.184% and 0.248% (line 0.194, 0.172 and
+  0.224%, own sources 0.069, 0.057 and 0.090%, sensors 0.037, 0.029 and 0.055%).
+- Open: the stretch limit is missed at typ and fast. The line also reaches each trip through the
+  sensor's load, which follows idrv and raises V_trip with the current, against the ramp. This
+  path is not counted, so the estimate errs high. The model's ring fit (drytick/model_params.json)
+  gives dlnP/dlnI of -0.77, -0.83 and -0.66 at code 25 at the three corners instead of -1.
+
+## Operating points of the swept noise deck (model bench)
+- Seen: the first swept noise deck took 13.3 s of analysis at typ against 2.2 s for the
+  one-frequency deck, and every dc, ac and .noise analysis in it began with gmin stepping.
+- Cause: ngspice solves the operating point afresh for each analysis, and the .nodeset of the
+  generators' nets leaves the ring stages' nodes to the solver.
+- Fix: a first deck solves the operating point once and prints every node, and the swept deck
+  takes all of them as a .nodeset: 2.6 s plus 1.3 s at typ. At slow the sensor's nodes still
+  step once an analysis at the trip point (5.4 s), as the trip is found only in the second deck.
+
+## Swept .noise in a control block (ngspice)
+- Seen: after a swept .noise, onoise_spectrum was not found, and a .meas result could not be
+  used by a .meas of the next dc sweep.
+- Cause: a swept .noise leaves the integrated noise as the current plot, and a .meas result is a
+  vector of the plot that was current when it ran.
+- Fix: `setplot previous` before wrdata, and each result carried into a string variable
+  (`set v_inv = "$&vinv"`).
