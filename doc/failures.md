@@ -560,8 +560,9 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   gives dlnP/dlnI of -0.77, -0.83 and -0.66 at code 25 at the three corners instead of -1.
 
 ## Operating points of the swept noise deck (model bench)
-- Seen: the first swept noise deck took 13.3 s of analysis at typ against 2.2 s for the
-  one-frequency deck, and every dc, ac and .noise analysis in it began with gmin stepping.
+- Seen: the first swept noise deck took 13.3 s of analysis against 2.2 s for the one-frequency
+  deck, and every dc, ac and .noise analysis in it began with gmin stepping (`signoff sim
+  signoff/drytick.toml jitter --corner typ`, first cut).
 - Cause: ngspice solves the operating point afresh for each analysis, and the .nodeset of the
   generators' nets leaves the ring stages' nodes to the solver.
 - Fix: a first deck solves the operating point once and prints every node, and the swept deck
