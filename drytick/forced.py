@@ -24,7 +24,7 @@ from drytick.measure import TraceError, fmt
 
 ROOT = Path(__file__).resolve().parent.parent
 T_SETTLE = 25e-6          # from the 1 us ramp: the drawn core settles in 20 us at fast
-N_SKIP = 1                # the whole period after a code step is left out: a ramp may straddle the step
+N_SKIP = 2                # periods left out after a code step: the first still reads up to 0.27% off (stepbias)
 N_MEAS = 1                # whole periods measured at each code
 T_CHUNK = 2e-6            # the transient is resumed in steps of this until enough edges exist
 T_GIVE_UP = 60e-6         # no clock for this long after a step: the run has failed
