@@ -576,3 +576,28 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   vector of the plot that was current when it ran.
 - Fix: `setplot previous` before wrdata, and each result carried into a string variable
   (`set v_inv = "$&vinv"`).
+
+## Forced codes measured one period after a code step (review F1)
+- Seen: the bench stepbias (`signoff sim signoff/drytick.toml stepbias --corner typ,slow,fast`)
+  runs the search's trials in one transient and compares each trial's clock, measured over the
+  period after the first whole period that follows its code step, with the clock five periods
+  later. The first period read up to 0.098%, 0.063% and 0.274% off at typ, slow and fast, two
+  periods averaged up to 0.16% off at fast.
+- Cause: the largest errors follow steps that change several bits (12 to 10 at fast), so the
+  steering switches' charge and the legs' drain nodes settle for about one period after a step.
+- Fix: two whole periods are left out after a code step, after which the trial reads within
+  0.009%, 0.002% and 0.055% (the same run).
+
+## Shorter settling for the forced-code decks (CI time)
+- Tried: reltol 2e-4 with a 5 us supply ramp in place of 1e-4 with 1 us, on the forced-code decks
+  (hand runs of codestep and the model bench from a scratch copy). codestep took 0.75x the time
+  points at every corner with its clock within 0.06%, but the model bench at fast stopped with
+  "timestep too small" at dt_ptat's node nr at 4.5 us. `.option cshunt=1e-17` did not stop it
+  (the same failure at 2.1 us, -10 C).
+- Tried: starting each forced-code transient from the operating point of the macro, with the bias
+  core's nets set (.nodeset) from a short transient of the bias core alone at the same code and
+  the ring held in its power-down pattern (.ic), so that 10 us replace the 25 us of settling. At
+  typ and fast every trial read the same clock as from the ramp (to 0.01%) and the first trial was
+  settled within 0.001% after 10 us, but at slow the run stopped with "timestep too small" at nr at
+  39.6 us, 2 ns after a resume; itl4=40 did not change it. The cause was not found.
+- Not used: the forced-code decks keep the 1 us ramp at reltol 1e-4 and 25 us of settling.
