@@ -135,7 +135,7 @@ test: build pytest
 # two ngspice runs at once at most; a failed bench does not stop the others
 CROSSINGS := crossings/drytick_crossings.toml
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot
-CROSSING_BENCHES := bias_start loop trim ring power
+CROSSING_BENCHES := bias_start loop trim ring power wake core_start
 crossings:
 	@rc=0; for b in $(CROSSING_BENCHES); do \
 	  echo "== $$b"; \
