@@ -2,8 +2,9 @@
 
 The sign-off corners move process, supply, temperature and passives together (slow is ss, wcs
 passives, 1.08 V, -10 C; fast is ff, bcs passives, 1.32 V, 80 C). The crossings take them apart
-within the specification's ranges. Each block's shortest bench runs once at each crossing, on the
-schematics, from a configuration of its own that CI does not run. `make crossings` runs `signoff
+within the specification's ranges. Each block's shortest bench runs once at each crossing, with the
+bias core as drawn and extracted (`make layout-extract`, as in the sign-off) and the ring and
+buffer as schematics, from a configuration of its own that CI does not run. `make crossings` runs `signoff
 sim crossings/drytick_crossings.toml BENCH --corner
 ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot -j 2` for each bench and leaves the
 runs in build/crossings/BENCH, in about 10 minutes with two runs at once. Every figure on this
@@ -25,7 +26,9 @@ and at -10, 27 and 80 C, so their ranges below span those points too.
 
 ## Results
 
-Run on the w=1.4u l=5.6u trim unit, `make crossings` on commit 42d772a.
+Run on the w=1.4u l=5.6u trim unit, `make crossings` on commit 42d772a, when the crossings still
+simulated the schematic core and did not run wake or core_start. Wake and the core's start-up on
+the extracted core follow under their own heading.
 
 | bench | figure | limit | ss_hot | ff_hot_low | ff_cold | ss_bcs | ff_wcs | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -74,3 +77,29 @@ most 1.96% over the supply range.
 
 The whole macro (dt_buf's only bench) gives a running clock at code 25 at every crossing. Its
 active power is at most 1.74 uW (ss_bcs) and its power-down current at most 16.9 nA (ff_wcs_hot).
+
+## Wake and the core's start-up
+
+Both benches run on the extracted core with the wake boost bounded by I_in (a copy of ~4 I_in
+into the reference diode, ended by a timer charged from the summing line):
+`signoff sim crossings/drytick_crossings.toml wake --corner
+ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot -j 2 --out build/crossings/wake`,
+and the same for core_start with `--out build/crossings/core_start`. The configuration holds both
+figures to 15 us at ff_wcs_hot and ff_hot_low as rows of its own (wake_hot_fast,
+core_startup_hot_fast).
+
+| bench | figure | limit | ss_hot | ff_hot_low | ff_cold | ss_bcs | ff_wcs | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| wake | t_settle_us, code 4 / code 59 | 15 us | **15.52** / 14.49 | 14.12 / 13.06 | 10.57 / 11.93 | 7.84 / 8.49 | 11.19 / 7.80 | 12.04 / 8.07 | **17.47** / **15.42** |
+| core_start | idrv_us, PD release / 1 us ramp | 15 us | 11.49 / 12.22 | 14.16 / 14.80 | 6.49 / 6.98 | 7.62 / 8.03 | 10.93 / 11.52 | 11.16 / 11.28 | **17.17** / **18.12** |
+
+Wake misses 15 us at ff_wcs_hot (both codes) and at ss_hot (code 4), and core_start misses at
+ff_wcs_hot. Before the boost was bounded, ff_wcs_hot read 18.28 / 15.37 us for wake and 17.49 /
+18.24 us for core_start (same commands, `--corner ff_wcs_hot`); ss_hot was not run then.
+
+The boost does not set the time at ff_wcs_hot. dt_vthref's current settles there in 14.10 us from
+PD release and 14.93 us from the ramp (`signoff sim crossings/drytick_crossings.toml bias_start
+--corner ff_wcs_hot`), where I_vth is least (55 nA). The trim's lines then lag I_in by ~4 us at
+low frequency, so idrv's error in that tail is about twice I_in's. doc/failures.md gives the
+figures ("Wake boost not bounded by the input current").
+

@@ -393,6 +393,33 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
 - Fix: four times longer sources (l=16u, l=24u): 1.1 uA at fast, 0.2 uA at slow; the settling
   from a 1 us ramp at slow went from ~12.5 us without the boost to 9.2 us (schematic).
 
+## Wake boost not bounded by the input current (dt_trim, review W1)
+- Seen: at the crossing ff_wcs_hot on the extracted core, core_start settled in 17.49 us from PD
+  release and 18.24 us from the 1 us ramp, and wake in 18.28 us at code 4 (`signoff sim
+  crossings/drytick_crossings.toml core_start --corner ff_wcs_hot`, likewise wake). The open-loop
+  boost drove idrv to ~12 times its final value.
+- Cause of the overdrive: the boost's sink and source were strong-inversion devices with no
+  relation to I_in. Its sink switch on vcp (NMOS, w=0.15u l=24u) also leaked ~0.7 nA into the
+  summing branch once off, which read as +0.9% of idrv at ff_wcs_hot, code 25 (74.35 against
+  73.68 nA without it; ngspice deck of the bias core, schematic trim with the extracted
+  generators, PD release).
+- Fix: the boost is now a copy of ~4 I_in (short PMOS copies of vbp_vth and vbp_ptat) switched
+  into the reference diode's node na, so every line slews at ~5 I_in and nothing moves before
+  dt_vthref has started. The one-shot's cap is charged by four units on vg, which carry nothing
+  until vg nears its level, so the shot ends there at every corner. A first cut that took the
+  copy into nac stalled at slow, because nacg cannot follow nac above vdd - V_TH through its pass
+  switch; a cut with an NMOS copy of nag on vcp leaked 1.7 nA through its switch (+3.5% of idrv).
+- Not fixed: at ff_wcs_hot the boost is not what sets the time. With no boost at all the same
+  deck settled in 16.15 us, as with the old one. dt_vthref's own current settles late there
+  (bias_start vth_us 14.10 and 14.93 us, `signoff sim crossings/drytick_crossings.toml bias_start
+  --corner ff_wcs_hot`), I_in reaches 5% at 12.2 us and then decays with tau ~4.6 us, and the trim
+  lags it by 4.1 us at low frequency (nag 1.1 us, vg 2.3 us, ndg 0.4 us; ngspice .ac of the drawn
+  dt_trim before this change, boost off, ff_wcs_hot, code 25). idrv's error in the tail is then
+  ~2.3 times I_in's. With the new boost core_start reads 17.17 and 18.11 us and wake 17.47 and
+  15.42 us there, and wake at code 4 misses at ss_hot too (15.52 us; doc/crossings.md). A fix
+  needs a faster settling of dt_vthref at the least I_vth, or less gate area on vg per unit of
+  I_in.
+
 ## Extracted trim array made every bench four times slower
 - Seen: a 35 us transient of the bias core took 16.1 s on the extracted netlist and 3.9 s on the
   schematic, with the same number of time points; the wake bench's first part took 237 s.
