@@ -113,30 +113,23 @@ XNoc noc busg no vss sg13_lv_nmos w=2u l=8u
 * w=3u: passes the full idrv at slow, 1.08 V; its gate tunnelling adds to idrv at fast
 XSo idrv pd noc vdd sg13_lv_pmos w=3u l=0.13u
 
-* wake boost, a one-shot from pd falling or from the supply ramp
-* About 4 I_in from copies of the input lines is switched into the reference diode, so every line
-* of the chain slews at ~5 I_in. The timer is charged by four units on vg, which carry nothing
-* until vg nears its level, so the shot ends there at every corner and input current.
-* Into na, under the cascode: nacg cannot follow nac above vdd - V_TH at slow.
-
-* boost source, short copies: a small load on the generators' lines, and the multiple need not be
-* exact
-XBv bv vbp_vth vdd vdd sg13_lv_pmos w=1u l=1u
-XBp bv vbp_ptat vdd vdd sg13_lv_pmos w=0.5u l=1u
-* l=1u: little off-leakage into na, which would read as a trim gain error
-XBa na bstb bv vdd sg13_lv_pmos w=0.5u l=1u
-
-* timer, pd discharges the cap and the vg units charge it
+* wake boost, a one-shot of a few us from pd falling or from the supply ramp
+* It pulls ~0.1-1 uA through the reference and summing branches, so their gate lines slew to near
+* their final levels at once instead of on I_in alone; they then settle as diodes. pd discharges
+* the timing cap, and the long PMOS recharges it with no current left once it is charged.
 XBr bt pd vss vss sg13_lv_nmos w=0.15u l=0.13u
-XBt bc vg vdd vdd sg13_lv_pmos w=5.6u l=5.6u ng=4
-XBc bt pd bc vdd sg13_lv_pmos w=0.5u l=0.5u
-XCbt bt vss cap_cmim w=4u l=4u
+XBc bt pd vdd vdd sg13_lv_pmos w=0.15u l=40u
+XCbt bt vss cap_cmim w=12u l=12u
 
 * boost = nor(bt, pd)
 XBn1 bst bt vss vss sg13_lv_nmos w=0.15u l=0.13u
 XBn2 bst pd vss vss sg13_lv_nmos w=0.15u l=0.13u
-XBq1 bq bt vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XBq2 bst pd bq vdd sg13_lv_pmos w=0.3u l=0.13u
+XBp1 bq bt vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XBp2 bst pd bq vdd sg13_lv_pmos w=0.3u l=0.13u
 XBip bstb bst vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XBin bstb bst vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* boost currents
+XBa nac bstb vdd vdd sg13_lv_pmos w=0.3u l=16u
+XBs vcp bst vss vss sg13_lv_nmos w=0.15u l=24u
 .ends

@@ -114,7 +114,7 @@ PLACEMENT = {
         "XNac": (1, 1), "XNbc": (1, 2), "XNdc": (1, 3), "XNoc": (1, 4),
         "XLd2": (1, 5), "XLdc": (1, 6), "XIpn": (1, 7),
         "XI0n": (1, 8), "XI1n": (1, 9), "XI2n": (1, 10), "XI3n": (1, 11), "XI4n": (1, 12), "XI5n": (1, 13),
-        "XBr": (1, 14), "XBn1": (1, 15), "XBn2": (1, 16), "XBin": (1, 17),
+        "XBr": (1, 14), "XBn1": (1, 15), "XBn2": (1, 16), "XBin": (1, 17), "XBs": (1, 18),
         # input copies in their references' unit and orientation
         "XPv": (2, 1), "XPs1": (2, 2), "XPs2": (2, 3), "XSv": (2, 4), "XSs": (2, 5),
         "XIpp": (2, 6), "XSc": (2, 7),
@@ -123,8 +123,7 @@ PLACEMENT = {
         "Xs0.XSon": (2, 19), "Xs0.XSdump": (2, 20), "Xs1.XSon": (2, 21), "Xs1.XSdump": (2, 22),
         "Xs2.XSon": (2, 23), "Xs2.XSdump": (2, 24), "Xs3.XSon": (2, 25), "Xs3.XSdump": (2, 26),
         "Xs4.XSon": (2, 27), "Xs4.XSdump": (2, 28), "Xs5.XSon": (2, 29), "Xs5.XSdump": (2, 30),
-        "XBc": (2, 31), "XBq1": (2, 32), "XBq2": (2, 33), "XBip": (2, 34), "XBa": (2, 35),
-        "XBv": (2, 36), "XBp": (2, 37), "XBt": (2, 38),
+        "XBc": (2, 31), "XBp1": (2, 32), "XBp2": (2, 33), "XBip": (2, 34), "XBa": (2, 35),
         # cascodes beside the unit array
         "XCd": (3, 1), "XC0": (3, 2), "XC1": (3, 3), "XC2": (3, 4), "XC3": (3, 5),
         "XCf": (4, 1), "XC4": (4, 2), "XC5": (4, 3),

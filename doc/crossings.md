@@ -80,26 +80,31 @@ active power is at most 1.74 uW (ss_bcs) and its power-down current at most 16.9
 
 ## Wake and the core's start-up
 
-Both benches run on the extracted core with the wake boost bounded by I_in (a copy of ~4 I_in
-into the reference diode, ended by a timer charged from the summing line):
-`signoff sim crossings/drytick_crossings.toml wake --corner
-ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot -j 2 --out build/crossings/wake`,
-and the same for core_start with `--out build/crossings/core_start`. The configuration holds both
-figures to 15 us at ff_wcs_hot and ff_hot_low as rows of its own (wake_hot_fast,
-core_startup_hot_fast).
+Both benches run on the extracted core. The configuration holds both figures to 15 us at
+ff_wcs_hot and ff_hot_low as rows of its own (wake_hot_fast, core_startup_hot_fast). The first
+table is the core as committed, with the open-loop wake boost. core_start comes from `signoff sim
+crossings/drytick_crossings.toml core_start --corner
+ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot -j 2 --out
+build/crossings/core_start_old`, and wake from the same command with wake at ss_hot,ff_hot_low (`--out build/crossings/wake_old`) and at ff_wcs_hot.
+
+| bench | figure | limit | ss_hot | ff_hot_low | ff_cold | ss_bcs | ff_wcs | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| wake | t_settle_us, code 4 / code 59 | 15 us | 9.04 / 9.80 | 14.56 / 13.43 | not run | not run | not run | not run | **18.28** / **15.37** |
+| core_start | idrv_us, PD release / 1 us ramp | 15 us | 10.13 / 10.74 | 14.59 / 14.88 | 5.71 / 6.58 | 7.67 / 8.13 | 10.72 / 11.30 | 10.26 / 10.82 | **17.49** / **18.24** |
+
+A wake boost bounded by I_in (commit 8372156: a copy of ~4 I_in into the reference diode, ended
+by a timer charged from the summing line) gave the following, from the same commands at all seven
+crossings with `--out build/crossings/wake` and `--out build/crossings/core_start`. It was not
+kept, because wake at the slow sign-off corner then failed (doc/failures.md, "Wake boost bounded
+by the input current, not kept").
 
 | bench | figure | limit | ss_hot | ff_hot_low | ff_cold | ss_bcs | ff_wcs | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | wake | t_settle_us, code 4 / code 59 | 15 us | **15.52** / 14.49 | 14.12 / 13.06 | 10.57 / 11.93 | 7.84 / 8.49 | 11.19 / 7.80 | 12.04 / 8.07 | **17.47** / **15.42** |
 | core_start | idrv_us, PD release / 1 us ramp | 15 us | 11.49 / 12.22 | 14.16 / 14.80 | 6.49 / 6.98 | 7.62 / 8.03 | 10.93 / 11.52 | 11.16 / 11.28 | **17.17** / **18.12** |
 
-Wake misses 15 us at ff_wcs_hot (both codes) and at ss_hot (code 4), and core_start misses at
-ff_wcs_hot. Before the boost was bounded, ff_wcs_hot read 18.28 / 15.37 us for wake and 17.49 /
-18.24 us for core_start (same commands, `--corner ff_wcs_hot`); ss_hot was not run then.
-
-The boost does not set the time at ff_wcs_hot. dt_vthref's current settles there in 14.10 us from
-PD release and 14.93 us from the ramp (`signoff sim crossings/drytick_crossings.toml bias_start
---corner ff_wcs_hot`), where I_vth is least (55 nA). The trim's lines then lag I_in by ~4 us at
-low frequency, so idrv's error in that tail is about twice I_in's. doc/failures.md gives the
-figures ("Wake boost not bounded by the input current").
-
+Both cores miss 15 us at ff_wcs_hot, and ff_hot_low is within 0.4 us of the limit. The boost does
+not set the time there. dt_vthref's current settles in 14.10 us from PD release and 14.93 us from
+the ramp (`signoff sim crossings/drytick_crossings.toml bias_start --corner ff_wcs_hot`), where
+I_vth is least (55 nA), and the trim's lines lag I_in by ~4 us at low frequency, so idrv's error
+in that tail is about twice I_in's.

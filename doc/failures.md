@@ -393,32 +393,36 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
 - Fix: four times longer sources (l=16u, l=24u): 1.1 uA at fast, 0.2 uA at slow; the settling
   from a 1 us ramp at slow went from ~12.5 us without the boost to 9.2 us (schematic).
 
-## Wake boost not bounded by the input current (dt_trim, review W1)
+## Wake boost bounded by the input current, not kept (dt_trim, review W1)
 - Seen: at the crossing ff_wcs_hot on the extracted core, core_start settled in 17.49 us from PD
   release and 18.24 us from the 1 us ramp, and wake in 18.28 us at code 4 (`signoff sim
   crossings/drytick_crossings.toml core_start --corner ff_wcs_hot`, likewise wake). The open-loop
-  boost drove idrv to ~12 times its final value.
-- Cause of the overdrive: the boost's sink and source were strong-inversion devices with no
-  relation to I_in. Its sink switch on vcp (NMOS, w=0.15u l=24u) also leaked ~0.7 nA into the
-  summing branch once off, which read as +0.9% of idrv at ff_wcs_hot, code 25 (74.35 against
-  73.68 nA without it; ngspice deck of the bias core, schematic trim with the extracted
-  generators, PD release).
-- Fix: the boost is now a copy of ~4 I_in (short PMOS copies of vbp_vth and vbp_ptat) switched
-  into the reference diode's node na, so every line slews at ~5 I_in and nothing moves before
-  dt_vthref has started. The one-shot's cap is charged by four units on vg, which carry nothing
-  until vg nears its level, so the shot ends there at every corner. A first cut that took the
-  copy into nac stalled at slow, because nacg cannot follow nac above vdd - V_TH through its pass
-  switch; a cut with an NMOS copy of nag on vcp leaked 1.7 nA through its switch (+3.5% of idrv).
-- Not fixed: at ff_wcs_hot the boost is not what sets the time. With no boost at all the same
-  deck settled in 16.15 us, as with the old one. dt_vthref's own current settles late there
-  (bias_start vth_us 14.10 and 14.93 us, `signoff sim crossings/drytick_crossings.toml bias_start
-  --corner ff_wcs_hot`), I_in reaches 5% at 12.2 us and then decays with tau ~4.6 us, and the trim
-  lags it by 4.1 us at low frequency (nag 1.1 us, vg 2.3 us, ndg 0.4 us; ngspice .ac of the drawn
-  dt_trim before this change, boost off, ff_wcs_hot, code 25). idrv's error in the tail is then
-  ~2.3 times I_in's. With the new boost core_start reads 17.17 and 18.11 us and wake 17.47 and
-  15.42 us there, and wake at code 4 misses at ss_hot too (15.52 us; doc/crossings.md). A fix
-  needs a faster settling of dt_vthref at the least I_vth, or less gate area on vg per unit of
-  I_in.
+  boost drives idrv to ~12 times its final value there.
+- Tried (commit 8372156): a copy of ~4 I_in (short PMOS copies of vbp_vth and vbp_ptat) switched
+  into the reference diode's node na, and a one-shot whose cap is charged by four units on vg, so
+  the shot ends when vg nears its level. DRC, LVS and PEX passed. Trim gain stayed within -0.98
+  to +0.18% (`signoff sim signoff/drytick.toml trim --corner typ,slow,fast`) and core_start met
+  at 7.17 to 11.67 us (`signoff sim signoff/dt_bias.toml core_start --corner typ,slow,fast`). But
+  wake at typ rose to 13.27 us (from 11.18), its slow run stopped with 'timestep too small' at
+  dt_ptat's node nr, and the crossings still missed: wake 17.47 us at ff_wcs_hot and 15.52 us at
+  ss_hot (code 4), core_start 17.17 and 18.12 us at ff_wcs_hot (doc/crossings.md). Without the
+  vbp_ptat copy the slow run finished but missed, 15.33 and 18.99 us (`signoff sim
+  signoff/drytick.toml wake --corner slow,typ`; typ 9.56 us). The open-loop boost is back.
+- Side findings: the open-loop boost's sink switch on vcp (NMOS, w=0.15u l=24u, off) leaks ~0.7
+  nA into the summing branch at ff, 80 C, +0.9% of idrv at ff_wcs_hot, code 25 (74.35 against
+  73.68 nA with no NMOS on vcp). An lv NMOS with its gate at 0 and 1.05 V across it leaks 0.4 nA
+  at w=0.15u l=0.13u and 2.6 nA at w=0.15u l=4u there (ngspice .op of single devices, ff, 80 C).
+  A copy taken into nac instead of na stalls at slow, since nacg cannot follow nac above
+  vdd - V_TH through its pass switch.
+- Cause at ff_wcs_hot: the boost is not what sets the time. With no boost at all the same deck
+  settled in 16.15 us, as with the open-loop one (ngspice deck of the bias core, schematic trim,
+  extracted generators, PD release). dt_vthref's own current settles late there (bias_start
+  vth_us 14.10 and 14.93 us, `signoff sim crossings/drytick_crossings.toml bias_start --corner
+  ff_wcs_hot`), I_in reaches 5% at 12.2 us and then decays with tau ~4.6 us, and the trim lags it
+  by 4.1 us at low frequency (nag 1.1 us, vg 2.3 us, ndg 0.4 us; ngspice .ac of the drawn
+  dt_trim, boost off, ff_wcs_hot, code 25). idrv's error in the tail is then ~2.3 times I_in's.
+- Open: a fix needs dt_vthref to settle faster at the least I_vth, or less gate area on vg per
+  unit of I_in; a bounded boost alone does not reach 15 us at ff_wcs_hot.
 
 ## Extracted trim array made every bench four times slower
 - Seen: a 35 us transient of the bias core took 16.1 s on the extracted netlist and 3.9 s on the
