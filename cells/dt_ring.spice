@@ -1,6 +1,6 @@
 * dt_ring: five-stage current-starved ring
 
-.subckt dt_ring_stage vdd vss pd idrv xin din r dout xout
+.subckt dt_ring_stage vdd vss pd idrv vbp_vth xin din r dout xout
 * ramp source, 1:1 copy of the drive diode
 XMS a idrv vdd vdd sg13_lv_pmos w=1u l=5u
 
@@ -37,9 +37,10 @@ XMNC f r h vss sg13_lv_nmos w=0.5u l=0.3u
 XME dout din f vss sg13_lv_nmos w=1u l=0.3u
 
 * sensor load, opened once xout is high
-* l=0.3u: in power-down the trim block's leakage biases idrv, and an off switch at l=0.13u
-* passes ~1 nA of it
-XML e idrv vdd vdd sg13_lv_pmos w=1u l=5u
+* XML is the threshold loop's own unit on vbp_vth, so MN carries I_vth at exactly Mr's density at
+* every code. Loaded from idrv, V_trip moved with ln(idrv) and the held-code drift with the code.
+* XMLS at l=0.3u: vbp_vth floats in power-down, and an off switch at l=0.13u passes ~1 nA.
+XML e vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 XMLS dout xout e vdd sg13_lv_pmos w=0.3u l=0.3u
 
 * sense-node pull-up
@@ -53,7 +54,7 @@ XMIP xout dout g vdd sg13_lv_pmos w=0.3u l=0.3u
 XMIN xout dout vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends dt_ring_stage
 
-.subckt dt_ring vdd vss pd idrv osc
+.subckt dt_ring vdd vss pd idrv vbp_vth osc
 * drive diode
 * long and 5 um^2 so that the stage sources match it
 XMD idrv idrv vdd vdd sg13_lv_pmos w=1u l=5u
@@ -63,11 +64,11 @@ XMPDP pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 XMPDN pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * stages
-Xstage0 vdd vss pd idrv x4 d4 r0 d0 osc dt_ring_stage
-Xstage1 vdd vss pd idrv osc d0 r1 d1 x1 dt_ring_stage
-Xstage2 vdd vss pd idrv x1 d1 r2 d2 x2 dt_ring_stage
-Xstage3 vdd vss pd idrv x2 d2 r3 d3 x3 dt_ring_stage
-Xstage4 vdd vss pd idrv x3 d3 r4 d4 x4 dt_ring_stage
+Xstage0 vdd vss pd idrv vbp_vth x4 d4 r0 d0 osc dt_ring_stage
+Xstage1 vdd vss pd idrv vbp_vth osc d0 r1 d1 x1 dt_ring_stage
+Xstage2 vdd vss pd idrv vbp_vth x1 d1 r2 d2 x2 dt_ring_stage
+Xstage3 vdd vss pd idrv vbp_vth x2 d2 r3 d3 x3 dt_ring_stage
+Xstage4 vdd vss pd idrv vbp_vth x3 d3 r4 d4 x4 dt_ring_stage
 
 * power-down state
 * d0 high, d1 and d3 low, x1 and x3 high, r0 low: the running ring just as stage 0 starts its

@@ -5,9 +5,9 @@
 The sign-off tool runs these as command benches, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A
 search runs the macro from a 1 us supply ramp in one transient, steps its code pins through the
 six trials and measures the clock over whole periods at each; drytick.model replays the logic's
-count rule on those frequencies. tempco and supply then hold the found code at the other
-temperatures or supplies, one transient each. codestep times the clock's settling after the
-code steps of review R1.
+count rule on those frequencies. tempco searches at 27 C with the corner's process, passives and
+supply, then holds the found code at HOLD_TEMPS; supply holds it at the range's ends. Each hold is
+a transient of its own. codestep times the clock's settling after the code steps of review R1.
 """
 from __future__ import annotations
 
@@ -36,6 +36,11 @@ STEP_CODES = (31, 32)
 # review L2: the held-code drift across the range, at five temperatures
 DRIFT_CODES = (10, 30, 50)
 DRIFT_TEMPS = (-10.0, 10.0, 27.0, 50.0, 80.0)
+
+# review D1: the searched code held over the range at every corner
+SEARCH_TEMP = 27.0
+HOLD_TEMPS = (-10.0, 10.0, 50.0, 80.0)
+WORKERS = 2               # two ngspice runs of one thread
 
 # review R1's code step, settled to 0.5%
 CODE_STEPS = (32, 16, 24)
@@ -236,7 +241,7 @@ def code_step(vsup: float) -> list[str]:
 def drift_by_code(vsup: float) -> list[str]:
     """Each of DRIFT_CODES held at DRIFT_TEMPS, one transient each, against its 27 C clock."""
     points = [(c, t) for c in DRIFT_CODES for t in DRIFT_TEMPS]
-    with ThreadPoolExecutor(max_workers=3) as ex:     # three ngspice runs of one thread
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         freqs = dict(zip(points, ex.map(lambda p: frequency_at(p[0], vsup, p[1]), points)))
     lines = []
     for c in DRIFT_CODES:
@@ -265,13 +270,8 @@ def main(argv: list[str]) -> int:
             print("\n".join(drift_by_code(vdd)))
             return 0
         lines = []
-        if what == "tempco" and os.environ.get("SIGNOFF_CORNER") != "typ":
-            # the specification holds temperature drift at typical process and 1.2 V only
-            print(f"tempco runs at the typical corner only, not at {os.environ.get('SIGNOFF_CORNER')}",
-                  file=sys.stderr)
-            return 1
         extra = STEP_CODES if what == "search" else ()
-        code, f, trials, f_by_code = search(vdd, 27.0 if what == "tempco" else None, extra)
+        code, f, trials, f_by_code = search(vdd, SEARCH_TEMP if what == "tempco" else None, extra)
         for trial, ft, n, kept in trials:
             print(f"trial {trial:2d}: {ft / 1e3:8.3f} kHz, count {n}, {'kept' if kept else 'cleared'}",
                   file=sys.stderr)
@@ -288,16 +288,15 @@ def main(argv: list[str]) -> int:
             lsb = model.gain(hi) / model.gain(lo) - 1
             lines.append(fmt("step_31_32_lsb", (f_by_code[hi] / f_by_code[lo] - 1) / lsb))
         elif what == "tempco":
-            temps = (-10.0, 80.0)
-            with ThreadPoolExecutor(max_workers=2) as ex:     # two ngspice runs of one thread
-                fts = list(ex.map(lambda t: frequency_at(code, vdd, t), temps))
-            for t, ft in zip(temps, fts):
+            with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+                fts = list(ex.map(lambda t: frequency_at(code, vdd, t), HOLD_TEMPS))
+            for t, ft in zip(HOLD_TEMPS, fts):
                 lines.append(fmt("drift_pct", (ft / f - 1) * 100))
-                lines.append(fmt(f"f_{'m10' if t < 0 else '80'}c_khz", ft / 1e3))
+                lines.append(fmt(f"f_{'m' if t < 0 else ''}{abs(t):g}c_khz", ft / 1e3))
         else:
             vs = [v for v in (float(_env("SIGNOFF_VDD_MIN")), float(_env("SIGNOFF_VDD_MAX")))
                   if abs(v - vdd) > 1e-9]
-            with ThreadPoolExecutor(max_workers=2) as ex:     # two ngspice runs of one thread
+            with ThreadPoolExecutor(max_workers=WORKERS) as ex:
                 fvs = list(ex.map(lambda v: frequency_at(code, v), vs))
             for v, fv in zip(vs, fvs):
                 lines.append(fmt("drift_pct", (fv / f - 1) * 100))

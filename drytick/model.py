@@ -6,11 +6,11 @@ The trim mirror feeds the ring with its designed share of the input current,
     idrv         = g(code) * I_in,             g(code) = (38 + code) / 63
 
 and every ring stage charges its load C_L with a 1:1 copy of idrv until its sensor trips at
-V_trip, the threshold reference's V_GS at the stage current. The stage delay beyond the ideal
-ramp (the sensor's own delay and the output inverter) is the overdrive term ov, so
+V_trip. The sensor carries I_vth from a unit of the threshold loop at the reference's density,
+so V_trip is the reference's V_GS at I_vth at every code. The stage delay beyond the ideal ramp
+(the sensor's own delay and the output inverter) is the overdrive term ov, so
 
-    P(I, T)      = 5 * C_L * V_trip(I, T) * (1 + ov(I, T)) / I
-    V_trip(I, T) = v0(T) + s(T) * ln(I / I_in(T))
+    P(I, T)      = 5 * C_L * V_trip(T) * (1 + ov(I, T)) / I
     ov(I, T)     = a(T) + b(T) * x + c(T) * x^2,    x = ln(I / I_in(T))
     f(code, T, V) = r(V) / P(idrv, T)
 
@@ -110,9 +110,8 @@ class Model:
     def _ring(self, name: str, temp: float) -> float:
         return parabola(self.temps, self.p["ring"][name], temp)
 
-    def v_trip(self, current: float, temp: float) -> float:
-        x = math.log(current / self.i_in(temp, self.p["vdd"]))
-        return self._ring("v0", temp) + self._ring("s", temp) * x
+    def v_trip(self, temp: float) -> float:
+        return self._ring("v_trip", temp)
 
     def overdrive(self, current: float, temp: float) -> float:
         x = math.log(current / self.i_in(temp, self.p["vdd"]))
@@ -120,7 +119,7 @@ class Model:
 
     def period(self, current: float, temp: float) -> float:
         c_l = self.p["ring"]["c_l"]
-        return N_STAGES * c_l * self.v_trip(current, temp) * (1 + self.overdrive(current, temp)) / current
+        return N_STAGES * c_l * self.v_trip(temp) * (1 + self.overdrive(current, temp)) / current
 
     def supply_ratio(self, vdd: float) -> float:
         return parabola(self.vdds, self.p["ring"]["supply_ratio"], vdd)

@@ -138,15 +138,16 @@ tran 20n {T_SETTLED} 0 50n
                                   for k, n in enumerate(STATE_NETS))
 
 
-def ring_runs(temp: float, vsup: float, currents: list[float]) -> list[tuple[float, float]]:
-    """The ring with its buffer, driven by an ideal sink of each current: (period, V_GS) each.
-    The V_GS is the threshold reference device's at that current, the sensor's trip point."""
+def ring_runs(temp: float, vsup: float, currents: list[float],
+              i_vth: float) -> list[tuple[float, float]]:
+    """The ring with its buffer, driven by an ideal sink of each current, its sensor loads' gate
+    line by a diode of the threshold loop's unit at I_vth: (period, V_GS) each. The V_GS is the
+    threshold reference device's at I_vth, the sensors' trip point."""
     name = f"ring_t{temp:g}_v{vsup:.3f}"
     runs = []
     for k, cur in enumerate(currents):
         t_stop = 0.3e-6 + 3.6 * model.N_STAGES * 190e-15 * 0.45 / cur
         runs.append(f"""alter iring dc = {cur:.6g}
-alter ir dc = {cur:.6g}
 tran 20n {t_stop:.4g} 0 50n
 let vh = {vsup / 2}
 meas tran ta when v(osc)=$&vh rise=2
@@ -161,13 +162,17 @@ Vpd pd 0 pwl(0 {vsup} 0.2u {vsup} 0.21u 0)
 Iring idrv 0 dc 100n
 * the trim's output capacitance, roughly
 Cdrv idrv 0 100f
-Xring vdd 0 pd idrv osc dt_ring
+* the sensor loads' gate line and the wiring of the bias core and the ring, roughly
+XPv vbp_vth vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
+Iv vbp_vth 0 dc {i_vth:.6g}
+Cv vbp_vth 0 25f
+Xring vdd 0 pd idrv vbp_vth osc dt_ring
 Xbuf vdd 0 pd osc clk dt_buf
 * the logic's clock input, roughly
 Cclk clk 0 5f
-* trip point: the threshold reference's device at the stage current
+* trip point: the threshold reference's device at I_vth
 XMr gr gr 0 0 sg13_lv_nmos w=0.5u l=8u
-Ir 0 gr dc 100n
+Ir 0 gr dc {i_vth:.6g}
 .nodeset v(gr)=0.3
 .save v(osc) v(gr)
 .control
@@ -243,11 +248,6 @@ rusage time > {name}.usage
             "s_total": s_tot, "gm": gm}
 
 
-def fit_line(xs: list[float], ys: list[float]) -> tuple[float, float]:
-    slope, icpt = np.polyfit(np.asarray(xs), np.asarray(ys), 1)
-    return float(icpt), float(slope)
-
-
 def block_parameters(vdd: float, vmin: float, vmax: float, t_corner: float) -> dict:
     # the supply grid holds the corner's own vdd, at either end or in the middle
     vdds = [vmin, round((vmin + vmax) / 2, 6), vmax]
@@ -261,25 +261,26 @@ def block_parameters(vdd: float, vmin: float, vmax: float, t_corner: float) -> d
         bias = {k: j.result() for k, j in jobs.items()}
         c_l = c_l_job.result()
         i_in = {k: iv + ip for k, (iv, ip) in bias.items()}
-        ring_jobs = {t: ex.submit(ring_runs, t, vdd, [s * i_in[(t, vdd)] for s in RING_SHARES])
+        ring_jobs = {t: ex.submit(ring_runs, t, vdd, [s * i_in[(t, vdd)] for s in RING_SHARES],
+                                  bias[(t, vdd)][0])
                      for t in TEMPS}
-        sup_jobs = {v: ex.submit(ring_runs, t_corner, v, [RING_SHARES[-1] * i_in[(t_corner, vdd)]])
+        sup_jobs = {v: ex.submit(ring_runs, t_corner, v, [RING_SHARES[-1] * i_in[(t_corner, vdd)]],
+                                 bias[(t_corner, v)][0])
                     for v in others}
         noise_job = ex.submit(noise, t_corner, vdd)
         rings = {t: j.result() for t, j in ring_jobs.items()}
         sup = {v: j.result()[0][0] for v, j in sup_jobs.items()}
         jit = noise_job.result()
 
-    ring = {"c_l": c_l, "v0": [], "s": [], "a": [], "b": [], "c": []}
+    ring = {"c_l": c_l, "v_trip": [], "a": [], "b": [], "c": []}
     for t in TEMPS:
         cur = [s * i_in[(t, vdd)] for s in RING_SHARES]
         x = [math.log(s) for s in RING_SHARES]
         per = [p for p, _ in rings[t]]
-        vgs = [g for _, g in rings[t]]
-        ov = [p * i / (model.N_STAGES * c_l * g) - 1 for p, i, g in zip(per, cur, vgs)]
-        v0, s = fit_line(x, vgs)
+        v_trip = float(np.mean([g for _, g in rings[t]]))
+        ov = [p * i / (model.N_STAGES * c_l * v_trip) - 1 for p, i in zip(per, cur)]
         c, b, a = (float(k) for k in np.polyfit(np.asarray(x), np.asarray(ov), 2))
-        for key, val in zip(("v0", "s", "a", "b", "c"), (v0, s, a, b, c)):
+        for key, val in zip(("v_trip", "a", "b", "c"), (v_trip, a, b, c)):
             ring[key].append(val)
     sup[vdd] = rings[t_corner][-1][0]
     ring["supply_ratio"] = [sup[vdd] / sup[v] for v in vdds]
@@ -347,9 +348,10 @@ def jitter() -> int:
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         bias_job = ex.submit(bias_point, t_corner, vdd)
         noise_job = ex.submit(noise, t_corner, vdd)
-        i_in = sum(bias_job.result())
+        i_vth, i_ptat = bias_job.result()
+        i_in = i_vth + i_ptat
         j = noise_job.result()
-    period = ring_runs(t_corner, vdd, [i_in])[0][0]
+    period = ring_runs(t_corner, vdd, [i_in], i_vth)[0][0]
     s = (j["s_own"] + model.N_STAGES * j["s_common"]) * i_in / j["current"]
     print(f"stage source noise at {model.F_TARGET / 1e3:g} kHz: own {j['s_own']:.3g} A^2/Hz, "
           f"drive line {j['s_common']:.3g} A^2/Hz, at {j['current'] * 1e9:.1f} nA", file=sys.stderr)

@@ -87,29 +87,42 @@ def tempco_codes(run_dir: str, out_md: str) -> int:
     return 0
 
 
+HOLD = re.compile(r"^drift_pct = ([-+0-9.eE]+)\nf_(m?)([0-9.]+)c_khz = [-+0-9.eE]+$", re.M)
+
+
+def holds(log: Path) -> list[tuple[float, float]]:
+    """(temperature, drift in %) of each hold that tempco printed, in order."""
+    return [(-float(m.group(3)) if m.group(2) else float(m.group(3)), float(m.group(1)))
+            for m in HOLD.finditer(log.read_text())]
+
+
 def mc_drift(run_dir: str, out_md: str) -> int:
     folders = sorted(Path(run_dir).glob("spec/tempco/*_sample_*"),
                      key=lambda p: int(p.name.split("_sample_")[1]))
     if not folders:
         raise ValueError(f"{run_dir}: no tempco sample folders")
+    temps = [t for t, _ in holds(folders[0] / "command.log")]
+    if len(temps) < 2:
+        raise ValueError(f"{folders[0] / 'command.log'}: {len(temps)} holds printed, two or more expected")
     lines = ["# Held-code drift of each mismatch sample", "",
              "Written by `make mc-drift` (python3 -m drytick.record mc_drift); not edited by hand.",
              "`signoff sim signoff/drytick.toml tempco --corner typ --samples 10` on the extracted bias",
-             "core: each sample searches at 27 C, then holds its code at -10 and 80 C, one transient",
+             "core: each sample searches at 27 C, then holds its code at "
+             f"{', '.join(f'{t:g}' for t in temps[:-1])} and {temps[-1]:g} C, one transient",
              "each. Sample k has the kit's mismatch with seed k, the same draw as trim_mc's sample k.", "",
-             "| sample | code | f at 27 C (kHz) | drift at -10 C (%) | drift at 80 C (%) |",
-             "|---|---|---|---|---|"]
+             "| sample | code | f at 27 C (kHz) | " + " | ".join(f"drift at {t:g} C (%)" for t in temps) + " |",
+             "|---|---|---|" + "---|" * len(temps)]
     drifts = []
     for folder in folders:
         log = folder / "command.log"
         found = figures(log)
-        values = [float(m.group(1)) for m in
-                  re.finditer(r"^drift_pct = ([-+0-9.eE]+)$", log.read_text(), re.M)]
-        if len(values) != 2:
-            raise ValueError(f"{log}: {len(values)} drifts printed, two expected")
+        held = holds(log)
+        if [t for t, _ in held] != temps:
+            raise ValueError(f"{log}: holds at {[t for t, _ in held]}, expected {temps}")
+        values = [d for _, d in held]
         drifts += values
         lines.append(f"| {folder.name.split('_sample_')[1]} | {found['code']:.0f} | "
-                     f"{found['f_khz']:.3f} | {values[0]:+.2f} | {values[1]:+.2f} |")
+                     f"{found['f_khz']:.3f} | " + " | ".join(f"{v:+.2f}" for v in values) + " |")
     lines += ["", f"Over the {len(folders)} samples the drift lies within {min(drifts):+.2f} to "
               f"{max(drifts):+.2f} %.", ""]
     Path(out_md).write_text("\n".join(lines))

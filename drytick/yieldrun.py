@@ -47,8 +47,10 @@ def block() -> int:
         alters = "\n".join(f"alter vd{b} dc = {vdd if code >> b & 1 else 0}" for b in range(6))
         ops.append(f"""{alters}
 op
+let ivth = i(vmv)
 let iin = i(vmv) + i(vmp)
 let idrv = i(vmeas)
+echo "ivth_{code} = $&ivth"
 echo "iin_{code} = $&iin"
 echo "idrv_{code} = $&idrv"
 """)
@@ -68,7 +70,7 @@ echo "idrv_{code} = $&idrv"
     for k in range(6):
         leg = one(lines, f"idrv_{1 << k}", name) - idrv0
         out[f"b{k}"] = leg / (iin * (1 << k) / 63)
-    period = ring_runs(temp, vdd, [iin])[0][0]
+    period = ring_runs(temp, vdd, [iin], one(lines, "ivth_0", name))[0][0]
     out["ring_q"] = period * iin
     Path(_env("SIGNOFF_DIR"), "blockmc.json").write_text(json.dumps(out) + "\n")
     print(fmt("iin_na", iin * 1e9))

@@ -67,3 +67,14 @@ def test_mc_drift_reads_both_holds(tmp_path):
 def test_mc_drift_with_one_hold_fails(tmp_path):
     _drift_sample(tmp_path, 1, "code = 30\nf_khz = 321.0\ndrift_pct = 0.1\n")
     assert record.main(["mc_drift", str(tmp_path), str(tmp_path / "d.md")]) == 1
+
+
+def test_mc_drift_reads_four_holds(tmp_path):
+    holds = "".join(f"drift_pct = {d}\nf_{name}c_khz = 320\n"
+                    for d, name in [(-0.5, "m10"), (-0.2, "10"), (0.1, "50"), (0.6, "80")])
+    _drift_sample(tmp_path, 1, f"code = 12\nf_khz = 319.0\n{holds}")
+    out = tmp_path / "d.md"
+    assert record.mc_drift(str(tmp_path), str(out)) == 0
+    text = out.read_text()
+    assert "| drift at -10 C (%) | drift at 10 C (%) | drift at 50 C (%) | drift at 80 C (%) |" in text
+    assert "| 1 | 12 | 319.000 | -0.50 | -0.20 | +0.10 | +0.60 |" in text
