@@ -24,10 +24,11 @@ XC r vss cap_cmim w=11.2u l=11.2u
 Cw_r r vss 2f
 
 * trip sensor
-* MN has the threshold reference's size and current density, so V_trip tracks V_GS(Mr) over
-* temperature. MNC is a self-cascode 27x wider in W/L that holds MN's drain near 3 UT, so V_trip
-* does not follow vdd through drain-induced barrier lowering.
-XMN h r vss vss sg13_lv_nmos w=0.5u l=8u
+* MN carries I_vth at 5/3 of Mr's current density (Mr's length, w=0.3u), so V_trip tracks V_GS(Mr)
+* plus n*UT*ln(5/3). That PTAT term holds the clock flat over temperature at typ: at Mr's own
+* density it rose 3% from -10 to 80 C. MNC is a self-cascode 45x wider in W/L that holds MN's
+* drain near 3 UT, so V_trip does not follow vdd through drain-induced barrier lowering.
+XMN h r vss vss sg13_lv_nmos w=0.3u l=8u
 XMNC f r h vss sg13_lv_nmos w=0.5u l=0.3u
 
 * sensor enable, off while the previous stage has tripped
