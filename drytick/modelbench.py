@@ -141,8 +141,8 @@ tran 20n {T_SETTLED} 0 50n
 def ring_runs(temp: float, vsup: float, currents: list[float],
               i_vth: float) -> list[tuple[float, float]]:
     """The ring with its buffer, driven by an ideal sink of each current, its sensor loads' gate
-    line by a diode of the threshold loop's unit at I_vth: (period, V_GS) each. The V_GS is the
-    threshold reference device's at I_vth, the sensors' trip point."""
+    line by a diode of the threshold loop's unit at I_vth: (period, V_GS) each. The V_GS is that
+    of a replica of the trip sensor at I_vth, the sensors' trip point."""
     name = f"ring_t{temp:g}_v{vsup:.3f}"
     runs = []
     for k, cur in enumerate(currents):
@@ -170,8 +170,8 @@ Xring vdd 0 pd idrv vbp_vth osc dt_ring
 Xbuf vdd 0 pd osc clk dt_buf
 * the logic's clock input, roughly
 Cclk clk 0 5f
-* trip point: the threshold reference's device at I_vth
-XMr gr gr 0 0 sg13_lv_nmos w=0.5u l=8u
+* trip point: a replica of the stages' sensor MN at I_vth
+XMn gr gr 0 0 sg13_lv_nmos w=0.3u l=8u
 Ir 0 gr dc {i_vth:.6g}
 .nodeset v(gr)=0.3
 .save v(osc) v(gr)
