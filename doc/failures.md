@@ -542,3 +542,30 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   dt_ptat's node nr at 5.8 us.
 - Fix: reltol 2e-4 in the sign-off's [spice] options, which the start-up, wake and power decks
   take; the forced-code and model decks keep 1e-4 on lines of their own.
+
+## Held-code drift that moved with the code (dt_ring, review D1)
+- Seen: `make tempco-codes` at typ gave spans of 3.21%, 0.19% and 2.16% over -10 to 80 C at codes
+  10, 30 and 50, while fast calibrates near code 10 and slow near 49.
+- Cause: each stage's sensor MN was loaded by XML, a copy of idrv, so it ran at idrv and V_trip
+  carried n*UT*ln(idrv/I_vth). The size of that PTAT term followed the code, and the PTAT share
+  of I_ref cancelled it at one code only.
+- First fix: XML became a unit of the threshold loop (w=1u l=4u on vbp_vth, a new port of dt_ring
+  and of the level dt_bias), so MN carries I_vth at every code. With MN at Mr's own density the
+  clock at typ then rose from -1.11% at -10 C to +1.92% at 80 C at code 27 (`signoff sim
+  signoff/drytick.toml tempco --corner typ`), since the PTAT term that idrv had given the sensor
+  at typ's code was gone. A buffered copy of vbp_vth on the loads gave the same drift (+1.90% at
+  80 C, hand runs of the forced-code deck), so the loads' switching into the loop's gate line is
+  not the cause.
+- Fix at typ: MN at 5/3 of Mr's density (w=0.3u, Mr's l=8u). Its n*UT*ln(5/3) restores the PTAT
+  term at a fixed size. Ring-alone runs (ideal V_GS/R drive at 1.2 I_vth, typ) moved the ring's
+  own drift by +0.66/-1.37% (-10/80 C) at w=0.35u and +1.23/-2.47% at w=0.25u against w=0.5u.
+  tempco then gives -0.07 to +0.17% at typ (code 31) and -0.64 to +0.14% at slow (code 49).
+- Still missed: fast (code 14) gives -1.01% at -10 C and +1.57% at 80 C (`signoff sim
+  signoff/drytick.toml tempco --corner fast`), so clk_drift_corners fails there. Cause: the PTAT
+  share's ratio to I_vth scales with 1/V_GS(Mr) (0.16 to 0.30 at fast, 0.11 to 0.18 at slow over
+  -10 to 80 C, from the model's block runs), while the overdrive it cancels is nearly the same
+  fraction of the period at every corner (0.38 to 0.43), so fast is over-compensated and slow
+  under-compensated. A single tilt of MN's density meets both ends only at the edge of the limits
+  (estimate: fast +0.99% at 80 C and slow -1.00% at 80 C). Open: a sensor load of I_ref (a unit on
+  vbp_vth and a series pair on vbp_ptat, as the trim's input copies) puts n*UT*ln(1 + I_ptat/2I_vth)
+  into V_trip, which scales with the share at each corner.
