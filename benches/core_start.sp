@@ -18,12 +18,16 @@ Ed2 d2 0 vdd 0 0
 Ed3 d3 0 vdd 0 1
 Ed4 d4 0 vdd 0 1
 Ed5 d5 0 vdd 0 0
-Xbias vdd 0 pd d0 d1 d2 d3 d4 d5 idrv vbp_vth dt_bias
+Xbias vdd 0 pd d0 d1 d2 d3 d4 d5 idrv vbp_vth vbp_ptat dt_bias
 XMdrv ndrv ndrv vdd vdd sg13_lv_pmos w=1u l=5u
 Vmeas ndrv idrv 0
-* the ring's five sensor loads on vbp_vth (drains at vdd, as with their switches open) and its wire
-XMload vdd vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u m=5
-Cw_ring vbp_vth 0 10f
+* the ring's load-line copies on vbp_vth and vbp_ptat, and their wires
+XRLV rlv vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
+XRLP1 rlp vbp_ptat vdd vdd sg13_lv_pmos w=1u l=4u
+XRLP2 rlv vbp_ptat rlp vdd sg13_lv_pmos w=1u l=4u
+Vrl rlv 0 0.4
+Cw_ring_vth vbp_vth 0 10f
+Cw_ring_ptat vbp_ptat 0 10f
 
 .control
 * (a) pd release, supply steady

@@ -16,8 +16,8 @@ Xvth vdd 0 pd vbp_vth dt_vthref
 * unit copy of I_vth (sg13_lv_pmos w=1u l=4u), into 0.6 V
 xpm om vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 vm om 0 0.6
-* the ring's five sensor loads, conducting, and their wire
-xpr orl vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u m=5
+* the ring's load-line copy and its wire
+xpr orl vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 vr orl 0 0.6
 cwr vbp_vth 0 10f
 ib 0 vbp_vth dc 0 ac 1

@@ -2,7 +2,8 @@
 *
 * The drive: a replica of the threshold reference Mr (sg13_lv_nmos w=0.5u l=8u, diode) carries
 * I = V_GS/R_i from an ideal source, and equal ideal sources sink I from idrv and from a PMOS diode
-* of the loop's unit (w=1u l=4u) on vbp_vth, the sensor loads' gate line. R_i is ideal and
+* of the loop's unit (w=1u l=4u) on vbp_vth; vbp_ptat sits at vdd, so the sensor loads carry I
+* too. R_i is ideal and
 * flat over temperature (2.8 MOhm, the value of R_v: ~100 nA at typ), so what the bench prints is the ring's own
 * behaviour, T*I/V_GS. C_L is measured on a replica cap_cmim of the ring's size, charged by an
 * ideal 100 nA, at the same corner.
@@ -29,12 +30,12 @@ Bmr 0 gr I=max(V(gr),0.05)/ri
 Bdrv idrv 0 I=V(gr)/ri
 * the trim block's output capacitance, roughly
 Cdrv idrv 0 100f
-* the sensor loads' gate line: a diode of the threshold loop's unit at the same current, and the
-* wiring of the bias core and of the ring, roughly
+* the load line's input: a diode of the threshold loop's unit at the same current, and the wiring
+* of the bias core and of the ring, roughly; the PTAT pair off
 XPv vbp_vth vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 Bvth vbp_vth 0 I=V(gr)/ri
 Cvth vbp_vth 0 25f
-Xring vdd 0 pd idrv vbp_vth osc dt_ring
+Xring vdd 0 pd idrv vbp_vth vdd osc dt_ring
 * load of the output buffer's input, roughly
 Cosc osc 0 5f
 * C_L replica: 100 nA from 1 us to 3 us

@@ -17,7 +17,7 @@ Vd5 d5 0 {b5*vdd}
 Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
 
 * gate lines at their rails: PMOS lines at vdd, NMOS lines at vss
-.ic v(xa.vbp_vth)={vdd} v(xa.xbias.vbp_ptat)={vdd} v(xa.xbias.vbn_ptat)=0
+.ic v(xa.vbp_vth)={vdd} v(xa.vbp_ptat)={vdd} v(xa.xbias.vbn_ptat)=0 v(xa.xring.vbl)={vdd}
 + v(xa.idrv)={vdd} v(xa.xbias.xtrim.vg)={vdd} v(xa.xbias.xtrim.vcp)={vdd}
 + v(xa.xbias.xtrim.nag)=0 v(xa.xbias.xtrim.nacg)=0 v(xa.xbias.xtrim.ndg)=0 v(xa.xbias.xtrim.busg)=0
 * the power-down operating point under these .ic lines needs more than the default 100 DC

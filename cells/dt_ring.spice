@@ -1,6 +1,6 @@
 * dt_ring: five-stage current-starved ring
 
-.subckt dt_ring_stage vdd vss pd idrv vbp_vth xin din r dout xout
+.subckt dt_ring_stage vdd vss pd idrv vbl xin din r dout xout
 * ramp source, 1:1 copy of the drive diode
 XMS a idrv vdd vdd sg13_lv_pmos w=1u l=5u
 
@@ -24,11 +24,12 @@ XC r vss cap_cmim w=11.2u l=11.2u
 Cw_r r vss 2f
 
 * trip sensor
-* MN carries I_vth at 5/3 of Mr's current density (Mr's length, w=0.3u), so V_trip tracks V_GS(Mr)
-* plus n*UT*ln(5/3). That PTAT term holds the clock flat over temperature at typ: at Mr's own
-* density it rose 3% from -10 to 80 C. MNC is a self-cascode 45x wider in W/L that holds MN's
-* drain near 3 UT, so V_trip does not follow vdd through drain-induced barrier lowering.
-XMN h r vss vss sg13_lv_nmos w=0.3u l=8u
+* MN carries I_ref at every code, at I_ref/I_vth times Mr's current density (Mr's size), so V_trip
+* is V_GS(Mr) plus n*UT*ln(1 + I_ptat/(2*I_vth)). That term grows with the PTAT share, which keeps
+* the PTAT share's over- and under-compensation at fast and slow small. MNC is a self-cascode 27x
+* wider in W/L that holds MN's drain near 3 UT, so V_trip does not follow vdd through
+* drain-induced barrier lowering.
+XMN h r vss vss sg13_lv_nmos w=0.5u l=8u
 XMNC f r h vss sg13_lv_nmos w=0.5u l=0.3u
 
 * sensor enable, off while the previous stage has tripped
@@ -37,11 +38,10 @@ XMNC f r h vss sg13_lv_nmos w=0.5u l=0.3u
 * did not restore it.
 XME dout din f vss sg13_lv_nmos w=1u l=0.3u
 
-* sensor load, opened once xout is high
-* XML is the threshold loop's own unit on vbp_vth, so MN carries I_vth at exactly Mr's density at
-* every code. Loaded from idrv, V_trip moved with ln(idrv) and the held-code drift with the code.
-* XMLS at l=0.3u: vbp_vth floats in power-down, and an off switch at l=0.13u passes ~1 nA.
-XML e vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
+* sensor load, I_ref from the ring's load line, opened once xout is high
+* Loaded from idrv, V_trip moved with ln(idrv) and the held-code drift with the code.
+* XMLS at l=0.3u: an off switch at l=0.13u passes ~1 nA from a conducting XML.
+XML e vbl vdd vdd sg13_lv_pmos w=1u l=4u
 XMLS dout xout e vdd sg13_lv_pmos w=0.3u l=0.3u
 
 * sense-node pull-up
@@ -55,21 +55,34 @@ XMIP xout dout g vdd sg13_lv_pmos w=0.3u l=0.3u
 XMIN xout dout vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends dt_ring_stage
 
-.subckt dt_ring vdd vss pd idrv vbp_vth osc
+.subckt dt_ring vdd vss pd idrv vbp_vth vbp_ptat osc
 * drive diode
 * long and 5 um^2 so that the stage sources match it
 XMD idrv idrv vdd vdd sg13_lv_pmos w=1u l=5u
+
+* sensor load line, I_ref = I_vth + I_ptat/2
+* XLV and the pair XLP1, XLP2 are the trim's input copies again, the generators' w=1u l=4u units.
+* XLN and XLM mirror their sum into the line's own diode XLD, so each generator's gate line carries
+* one copy more, not five: five loads on vbp_vth slowed its recovery after PD, and wake took 23 us.
+* XLN and XLM are long and narrow, so their V_GS stays above 4 UT at fast, 80 C.
+XLV la vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
+XLP1 lp vbp_ptat vdd vdd sg13_lv_pmos w=1u l=4u
+XLP2 la vbp_ptat lp vdd sg13_lv_pmos w=1u l=4u
+XLS ln pd la vdd sg13_lv_pmos w=0.5u l=1u
+XLN ln ln vss vss sg13_lv_nmos w=0.5u l=16u
+XLM vbl ln vss vss sg13_lv_nmos w=0.5u l=16u
+XLD vbl vbl vdd vdd sg13_lv_pmos w=1u l=4u
 
 * pd inverter for the PMOS clamps
 XMPDP pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 XMPDN pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * stages
-Xstage0 vdd vss pd idrv vbp_vth x4 d4 r0 d0 osc dt_ring_stage
-Xstage1 vdd vss pd idrv vbp_vth osc d0 r1 d1 x1 dt_ring_stage
-Xstage2 vdd vss pd idrv vbp_vth x1 d1 r2 d2 x2 dt_ring_stage
-Xstage3 vdd vss pd idrv vbp_vth x2 d2 r3 d3 x3 dt_ring_stage
-Xstage4 vdd vss pd idrv vbp_vth x3 d3 r4 d4 x4 dt_ring_stage
+Xstage0 vdd vss pd idrv vbl x4 d4 r0 d0 osc dt_ring_stage
+Xstage1 vdd vss pd idrv vbl osc d0 r1 d1 x1 dt_ring_stage
+Xstage2 vdd vss pd idrv vbl x1 d1 r2 d2 x2 dt_ring_stage
+Xstage3 vdd vss pd idrv vbl x2 d2 r3 d3 x3 dt_ring_stage
+Xstage4 vdd vss pd idrv vbl x3 d3 r4 d4 x4 dt_ring_stage
 
 * power-down state
 * d0 high, d1 and d3 low, x1 and x3 high, r0 low: the running ring just as stage 0 starts its

@@ -6,9 +6,9 @@ The trim mirror feeds the ring with its designed share of the input current,
     idrv         = g(code) * I_in,             g(code) = (38 + code) / 63
 
 and every ring stage charges its load C_L with a 1:1 copy of idrv until its sensor trips at
-V_trip. The sensor is loaded by a unit of the threshold loop, so V_trip is the sensor's V_GS at
-I_vth, whatever the code. The stage delay beyond the ideal ramp (the sensor's own delay and the
-output inverter) is the overdrive term ov, so
+V_trip. The sensor is loaded by a copy of I_in from the generators' lines, so V_trip is the
+sensor's V_GS at I_in, whatever the code. The stage delay beyond the ideal ramp (the sensor's own
+delay and the output inverter) is the overdrive term ov, so
 
     P(I, T)      = 5 * C_L * V_trip(T) * (1 + ov(I, T)) / I
     ov(I, T)     = a(T) + b(T) * x + c(T) * x^2,    x = ln(I / I_in(T))

@@ -138,11 +138,11 @@ tran 20n {T_SETTLED} 0 50n
                                   for k, n in enumerate(STATE_NETS))
 
 
-def ring_runs(temp: float, vsup: float, currents: list[float],
-              i_vth: float) -> list[tuple[float, float]]:
-    """The ring with its buffer, driven by an ideal sink of each current, its sensor loads' gate
-    line by a diode of the threshold loop's unit at I_vth: (period, V_GS) each. The V_GS is that
-    of a replica of the trip sensor at I_vth, the sensors' trip point."""
+def ring_runs(temp: float, vsup: float, currents: list[float], i_vth: float,
+              i_share: float) -> list[tuple[float, float]]:
+    """The ring with its buffer, driven by an ideal sink of each current, its load line's inputs
+    by the generators' units as diodes at I_vth and at I_ptat = 2 * i_share: (period, V_GS) each.
+    The V_GS is that of a replica of the trip sensor at I_in = I_vth + i_share, the trip point."""
     name = f"ring_t{temp:g}_v{vsup:.3f}"
     runs = []
     for k, cur in enumerate(currents):
@@ -162,17 +162,20 @@ Vpd pd 0 pwl(0 {vsup} 0.2u {vsup} 0.21u 0)
 Iring idrv 0 dc 100n
 * the trim's output capacitance, roughly
 Cdrv idrv 0 100f
-* the sensor loads' gate line and the wiring of the bias core and the ring, roughly
+* the generators' gate lines and the wiring of the bias core and the ring, roughly
 XPv vbp_vth vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 Iv vbp_vth 0 dc {i_vth:.6g}
 Cv vbp_vth 0 25f
-Xring vdd 0 pd idrv vbp_vth osc dt_ring
+XPp vbp_ptat vbp_ptat vdd vdd sg13_lv_pmos w=1u l=4u
+Ip vbp_ptat 0 dc {2 * i_share:.6g}
+Cp vbp_ptat 0 25f
+Xring vdd 0 pd idrv vbp_vth vbp_ptat osc dt_ring
 Xbuf vdd 0 pd osc clk dt_buf
 * the logic's clock input, roughly
 Cclk clk 0 5f
-* trip point: a replica of the stages' sensor MN at I_vth
-XMn gr gr 0 0 sg13_lv_nmos w=0.3u l=8u
-Ir 0 gr dc {i_vth:.6g}
+* trip point: a replica of the stages' sensor MN at I_in
+XMn gr gr 0 0 sg13_lv_nmos w=0.5u l=8u
+Ir 0 gr dc {i_vth + i_share:.6g}
 .nodeset v(gr)=0.3
 .save v(osc) v(gr)
 .control
@@ -262,10 +265,10 @@ def block_parameters(vdd: float, vmin: float, vmax: float, t_corner: float) -> d
         c_l = c_l_job.result()
         i_in = {k: iv + ip for k, (iv, ip) in bias.items()}
         ring_jobs = {t: ex.submit(ring_runs, t, vdd, [s * i_in[(t, vdd)] for s in RING_SHARES],
-                                  bias[(t, vdd)][0])
+                                  *bias[(t, vdd)])
                      for t in TEMPS}
         sup_jobs = {v: ex.submit(ring_runs, t_corner, v, [RING_SHARES[-1] * i_in[(t_corner, vdd)]],
-                                 bias[(t_corner, v)][0])
+                                 *bias[(t_corner, v)])
                     for v in others}
         noise_job = ex.submit(noise, t_corner, vdd)
         rings = {t: j.result() for t, j in ring_jobs.items()}
@@ -348,10 +351,10 @@ def jitter() -> int:
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         bias_job = ex.submit(bias_point, t_corner, vdd)
         noise_job = ex.submit(noise, t_corner, vdd)
-        i_vth, i_ptat = bias_job.result()
-        i_in = i_vth + i_ptat
+        i_vth, i_share = bias_job.result()
+        i_in = i_vth + i_share
         j = noise_job.result()
-    period = ring_runs(t_corner, vdd, [i_in], i_vth)[0][0]
+    period = ring_runs(t_corner, vdd, [i_in], i_vth, i_share)[0][0]
     s = (j["s_own"] + model.N_STAGES * j["s_common"]) * i_in / j["current"]
     print(f"stage source noise at {model.F_TARGET / 1e3:g} kHz: own {j['s_own']:.3g} A^2/Hz, "
           f"drive line {j['s_common']:.3g} A^2/Hz, at {j['current'] * 1e9:.1f} nA", file=sys.stderr)

@@ -48,9 +48,11 @@ def block() -> int:
         ops.append(f"""{alters}
 op
 let ivth = i(vmv)
+let ishare = i(vmp)
 let iin = i(vmv) + i(vmp)
 let idrv = i(vmeas)
 echo "ivth_{code} = $&ivth"
+echo "ishare_{code} = $&ishare"
 echo "iin_{code} = $&iin"
 echo "idrv_{code} = $&idrv"
 """)
@@ -70,7 +72,7 @@ echo "idrv_{code} = $&idrv"
     for k in range(6):
         leg = one(lines, f"idrv_{1 << k}", name) - idrv0
         out[f"b{k}"] = leg / (iin * (1 << k) / 63)
-    period = ring_runs(temp, vdd, [iin], one(lines, "ivth_0", name))[0][0]
+    period = ring_runs(temp, vdd, [iin], one(lines, "ivth_0", name), one(lines, "ishare_0", name))[0][0]
     out["ring_q"] = period * iin
     Path(_env("SIGNOFF_DIR"), "blockmc.json").write_text(json.dumps(out) + "\n")
     print(fmt("iin_na", iin * 1e9))
