@@ -14,7 +14,7 @@ holds its frequency over temperature and supply.
 | PTAT generator | dt_ptat | self-biased beta multiplier (1:8 pair, R_p of rppd) with a start-up kick |
 | threshold reference | dt_vthref | I_vth = V_GS(Mr) / R_v, loop closed through a PMOS mirror, start-up kick, start-up timer |
 | trim mirror | dt_trim | idrv = (I_vth + I_ptat / 2) x (38 + code) / 63, 63-unit PMOS summing diode, cascoded legs, wake boost |
-| ring | dt_ring | five current-starved stages, each a 190 fF MIM load tripping an NMOS that carries I_vth from the threshold loop's unit at 5/3 of the reference's current density |
+| ring | dt_ring | five current-starved stages, each a 190 fF MIM load tripping an NMOS of the reference's size that carries I_ref = I_vth + I_ptat / 2 from the ring's own load line |
 | output buffer | dt_buf | restores the ring's slow edges to a rail-to-rail CLK |
 | calibration logic | dt_cal | synchronisers, 8-bit window counter, six-trial search, held code |
 

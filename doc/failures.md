@@ -556,16 +556,27 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   at typ's code was gone. A buffered copy of vbp_vth on the loads gave the same drift (+1.90% at
   80 C, hand runs of the forced-code deck), so the loads' switching into the loop's gate line is
   not the cause.
-- Fix at typ: MN at 5/3 of Mr's density (w=0.3u, Mr's l=8u). Its n*UT*ln(5/3) restores the PTAT
+- Second step: MN at 5/3 of Mr's density (w=0.3u, Mr's l=8u). Its n*UT*ln(5/3) restores the PTAT
   term at a fixed size. Ring-alone runs (ideal V_GS/R drive at 1.2 I_vth, typ) moved the ring's
   own drift by +0.66/-1.37% (-10/80 C) at w=0.35u and +1.23/-2.47% at w=0.25u against w=0.5u.
   tempco then gives -0.07 to +0.17% at typ (code 31) and -0.64 to +0.14% at slow (code 49).
-- Still missed: fast (code 14) gives -1.01% at -10 C and +1.57% at 80 C (`signoff sim
-  signoff/drytick.toml tempco --corner fast`), so clk_drift_corners fails there. Cause: the PTAT
-  share's ratio to I_vth scales with 1/V_GS(Mr) (0.16 to 0.30 at fast, 0.11 to 0.18 at slow over
-  -10 to 80 C, from the model's block runs), while the overdrive it cancels is nearly the same
-  fraction of the period at every corner (0.38 to 0.43), so fast is over-compensated and slow
-  under-compensated. A single tilt of MN's density meets both ends only at the edge of the limits
-  (estimate: fast +0.99% at 80 C and slow -1.00% at 80 C). Open: a sensor load of I_ref (a unit on
-  vbp_vth and a series pair on vbp_ptat, as the trim's input copies) puts n*UT*ln(1 + I_ptat/2I_vth)
-  into V_trip, which scales with the share at each corner.
+- Seen next: fast (code 14) gave -1.01% at -10 C and +1.57% at 80 C (`signoff sim
+  signoff/drytick.toml tempco --corner fast`). Cause: the PTAT share's ratio to I_vth scales with
+  1/V_GS(Mr) (0.16 to 0.30 at fast, 0.11 to 0.18 at slow over -10 to 80 C, from the model's block
+  runs), while the overdrive it cancels is nearly the same fraction of the period at every corner
+  (0.38 to 0.43), so fast was over-compensated and slow under-compensated. A tilt of MN's density
+  alone met both corners only at the edge of the limits (estimate).
+- Seen as well: wake took 16.7 to 23.2 us (`signoff sim signoff/drytick.toml wake --corner
+  typ,slow,fast`, limit 15 us), and the threshold loop's phase margin fell from 71.6, 62.1 and
+  79.0 deg to 63.2, 52.7 and 74.1 deg (`... loop --corner typ,slow,fast`). Cause: the five loads'
+  gates on vbp_vth slowed the loop's recovery from its rail. With the loads on a buffered copy of
+  vbp_vth the same wake deck (typ, code 4) had vbp_vth within 1 mV of its final value by 8 us
+  after release, against 58 mV high at 6 us and a tail past 20 us without it (hand runs).
+- Fix: the sensor loads carry I_ref = I_vth + I_ptat/2 from a load line of the ring's own. One
+  unit on vbp_vth and a series pair on vbp_ptat (the trim's input copies again, a new port vbp_ptat
+  on dt_ring and dt_bias) feed an NMOS mirror into the line's diode XLD, so each generator's line
+  carries one copy more. MN is back at Mr's size, and V_trip gains n*UT*ln(I_ref/I_vth), which
+  follows the share at each corner.
+  tempco then holds the searched code within -0.25 to +0.02% at typ (code 29), -0.43 to -0.06% at
+  slow (code 46) and -0.28 to +0.03% at fast (code 15) at -10, 10, 50 and 80 C (`signoff sim
+  signoff/drytick.toml tempco --corner typ|slow|fast`).
