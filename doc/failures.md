@@ -580,3 +580,13 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
   tempco then holds the searched code within -0.25 to +0.02% at typ (code 29), -0.43 to -0.06% at
   slow (code 46) and -0.28 to +0.03% at fast (code 15) at -10, 10, 50 and 80 C (`signoff sim
   signoff/drytick.toml tempco --corner typ|slow|fast`).
+
+## Wake at typ, code 4, with the ring's load line (dt_ring)
+- Seen: with the load line of I_ref, wake at typ took 16.04 us at code 4 and 12.92 us at code 59
+  (`signoff sim signoff/drytick.toml wake --corner typ,slow,fast`, limit 15 us); slow took 9.49
+  and 12.35 us, fast 10.28 and 8.59 us. The first period at typ, code 4 ran 64% fast.
+- Cause, not yet shown by a run: the deck starts every gate line at its rail, and the load line
+  now follows vbp_vth and vbp_ptat as they recover, while the trim's wake boost presets idrv only.
+  Until the generators' lines settle the loads are weak, V_trip is low and the ring runs fast.
+- Open: a preset of the load line bounded by a replica, as the trim's boost does for idrv, or
+  the load line fed from the trim's own summed input.
