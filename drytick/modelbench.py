@@ -140,15 +140,16 @@ tran 20n {T_SETTLED} 0 50n
                                   for k, n in enumerate(STATE_NETS))
 
 
-def ring_runs(temp: float, vsup: float, currents: list[float]) -> list[tuple[float, float]]:
-    """The ring with its buffer, driven by an ideal sink of each current: (period, V_GS) each.
-    The V_GS is the threshold reference device's at that current, the sensor's trip point."""
+def ring_runs(temp: float, vsup: float, currents: list[float], i_vth: float,
+              i_share: float) -> list[tuple[float, float]]:
+    """The ring with its buffer, driven by an ideal sink of each current, its load line's inputs
+    by the generators' units as diodes at I_vth and at I_ptat = 2 * i_share: (period, V_GS) each.
+    The V_GS is that of a replica of the trip sensor at I_in = I_vth + i_share, the trip point."""
     name = f"ring_t{temp:g}_v{vsup:.3f}"
     runs = []
     for k, cur in enumerate(currents):
         t_stop = 0.3e-6 + 3.6 * model.N_STAGES * 190e-15 * 0.45 / cur
         runs.append(f"""alter iring dc = {cur:.6g}
-alter ir dc = {cur:.6g}
 tran 20n {t_stop:.4g} 0 50n
 let vh = {vsup / 2}
 meas tran ta when v(osc)=$&vh rise=2
@@ -163,13 +164,20 @@ Vpd pd 0 pwl(0 {vsup} 0.2u {vsup} 0.21u 0)
 Iring idrv 0 dc 100n
 * the trim's output capacitance, roughly
 Cdrv idrv 0 100f
-Xring vdd 0 pd idrv osc dt_ring
+* the generators' gate lines and the wiring of the bias core and the ring, roughly
+XPv vbp_vth vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
+Iv vbp_vth 0 dc {i_vth:.6g}
+Cv vbp_vth 0 25f
+XPp vbp_ptat vbp_ptat vdd vdd sg13_lv_pmos w=1u l=4u
+Ip vbp_ptat 0 dc {2 * i_share:.6g}
+Cp vbp_ptat 0 25f
+Xring vdd 0 pd idrv vbp_vth vbp_ptat osc dt_ring
 Xbuf vdd 0 pd osc clk dt_buf
 * the logic's clock input, roughly
 Cclk clk 0 5f
-* trip point: the threshold reference's device at the stage current
-XMr gr gr 0 0 sg13_lv_nmos w=0.5u l=8u
-Ir 0 gr dc 100n
+* trip point: a replica of the stages' sensor MN at I_in
+XMn gr gr 0 0 sg13_lv_nmos w=0.5u l=8u
+Ir 0 gr dc {i_vth + i_share:.6g}
 .nodeset v(gr)=0.3
 .save v(osc) v(gr)
 .control
@@ -203,9 +211,10 @@ rusage time > {name}.usage
     return one(run_deck(name, text), "cl", name)
 
 
-def stage(name: str, line: str, xin: str, din: str, r: str, dout: str, xout: str) -> str:
-    """One ring stage on a drive line; every deck that holds a bare stage instantiates it here."""
-    return f"X{name} vdd 0 0 {line} {xin} {din} {r} {dout} {xout} dt_ring_stage\n"
+def stage(name: str, line: str, load: str, xin: str, din: str, r: str, dout: str, xout: str) -> str:
+    """One ring stage on a drive line and a sensor load line; every deck that holds a bare stage
+    instantiates it here."""
+    return f"X{name} vdd 0 0 {line} {load} {xin} {din} {r} {dout} {xout} dt_ring_stage\n"
 
 
 NOISE_TOP = 1e9           # Hz, the sweeps' highest frequency
@@ -230,16 +239,18 @@ def spectrum(path: Path, deck: str) -> tuple[list[float], list[float]]:
 
 def full_nodeset(path: Path) -> dict:
     """A .nodeset line ("line") of every node voltage that `print all` wrote (branch currents and
-    the compact models' inner unknowns left out), and the drive line's voltage ("idrv")."""
+    the compact models' inner unknowns left out), and the drive and load lines' voltages ("idrv",
+    "vbl")."""
     volts = {}
     for ln in path.read_text().splitlines():
         m = re.fullmatch(r"\s*([^\s#=]+)\s*=\s*(\S+)\s*", ln)
         if m and not m.group(1).startswith(("i(", "@")):
             volts[m.group(1)] = float(m.group(2))
-    if "idrv" not in volts:
-        raise SimError(f"{path.name}: no voltage of the drive line")
+    for line in ("idrv", "vbl"):
+        if line not in volts:
+            raise SimError(f"{path.name}: no voltage of the line {line}")
     return {"line": ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in volts.items()) + "\n",
-            "idrv": volts["idrv"]}
+            "idrv": volts["idrv"], "vbl": volts["vbl"]}
 
 
 def noise(temp: float, vsup: float) -> dict:
@@ -255,18 +266,20 @@ def noise(temp: float, vsup: float) -> dict:
     circuit = _bias_core(vsup, BIAS_CODE) + f"""
 * wire estimate of the drive line
 Cw_idrv idrv 0 10f
+* the ring's sensor load line
+Xload vdd 0 0 vbp_vth vbp_ptat vbl dt_ring_load
 * the ramping stage: r held near its trip, the stop switch and sensor load on
-{stage("ramp", "gramp", "0", "vdd", "rramp", "dramp", "xramp")}Vgramp gramp idrv 0
+{stage("ramp", "gramp", "vbl", "0", "vdd", "rramp", "dramp", "xramp")}Vgramp gramp idrv 0
 Vrramp rramp 0 0.3
 Vxramp xramp 0 0
 * the other four, reset, load the line as in the ring
-{"".join(stage(f"rst{k}", "idrv", "vdd", "0", f"rrst{k}", f"drst{k}", f"xrst{k}") for k in range(1, 5))}\
-* the same ramping stage on a quiet copy of the line: its own source and sensor alone
-{stage("own", "quiet", "0", "vdd", "rown", "down", "xown")}Vrown rown 0 dc 0.3 ac 1
+{"".join(stage(f"rst{k}", "idrv", "vbl", "vdd", "0", f"rrst{k}", f"drst{k}", f"xrst{k}") for k in range(1, 5))}\
+* the same ramping stage on quiet copies of both lines: its own source and sensor alone
+{stage("own", "quiet", "quietl", "0", "vdd", "rown", "down", "xown")}Vrown rown 0 dc 0.3 ac 1
 Vxown xown 0 0
 Hown hown 0 Vrown 1
 * output inverter's threshold, dout driven
-{stage("inv", "quiet", "0", "vdd", "rinv", "dinv", "xinv")}Vrinv rinv 0 0
+{stage("inv", "quiet", "quietl", "0", "vdd", "rinv", "dinv", "xinv")}Vrinv rinv 0 0
 Vdinv dinv 0 {half}
 * a poly resistor alone, to show that r3_cmc makes thermal noise
 XRchk rchk 0 0 rppd w=0.5u l=20u b=0
@@ -277,6 +290,7 @@ Ichk 0 rchk dc 1n
     # below then need no gmin stepping
     text = _header(f"model block: noise's operating point ({name})", temp) + circuit + state + f"""
 Equiet quiet 0 idrv 0 1
+Equietl quietl 0 vbl 0 1
 .control
 op
 print all > {name}_op.txt
@@ -288,6 +302,7 @@ rusage time > {name}_op.usage
     nodes = full_nodeset(run / f"{name}_op.txt")
     text = _header(f"model block: noise ({name})", temp) + circuit + nodes["line"] + f"""
 Vquiet quiet 0 {nodes["idrv"]:.6g}
+Vquietl quietl 0 {nodes["vbl"]:.6g}
 .control
 dc vdinv 0 {vsup} 10m
 meas dc vinv when v(xinv)={half}
@@ -363,11 +378,6 @@ rusage time > {name}.usage
             "s_sensor": spectra["sensor"]}
 
 
-def fit_line(xs: list[float], ys: list[float]) -> tuple[float, float]:
-    slope, icpt = np.polyfit(np.asarray(xs), np.asarray(ys), 1)
-    return float(icpt), float(slope)
-
-
 def block_parameters(vdd: float, vmin: float, vmax: float, t_corner: float) -> dict:
     # the supply grid holds the corner's own vdd, at either end or in the middle
     vdds = [vmin, round((vmin + vmax) / 2, 6), vmax]
@@ -381,25 +391,26 @@ def block_parameters(vdd: float, vmin: float, vmax: float, t_corner: float) -> d
         bias = {k: j.result() for k, j in jobs.items()}
         c_l = c_l_job.result()
         i_in = {k: iv + ip for k, (iv, ip) in bias.items()}
-        ring_jobs = {t: ex.submit(ring_runs, t, vdd, [s * i_in[(t, vdd)] for s in RING_SHARES])
+        ring_jobs = {t: ex.submit(ring_runs, t, vdd, [s * i_in[(t, vdd)] for s in RING_SHARES],
+                                  *bias[(t, vdd)])
                      for t in TEMPS}
-        sup_jobs = {v: ex.submit(ring_runs, t_corner, v, [RING_SHARES[-1] * i_in[(t_corner, vdd)]])
+        sup_jobs = {v: ex.submit(ring_runs, t_corner, v, [RING_SHARES[-1] * i_in[(t_corner, vdd)]],
+                                 *bias[(t_corner, v)])
                     for v in others}
         noise_job = ex.submit(noise, t_corner, vdd)
         rings = {t: j.result() for t, j in ring_jobs.items()}
         sup = {v: j.result()[0][0] for v, j in sup_jobs.items()}
         jit = noise_job.result()
 
-    ring = {"c_l": c_l, "v0": [], "s": [], "a": [], "b": [], "c": []}
+    ring = {"c_l": c_l, "v_trip": [], "a": [], "b": [], "c": []}
     for t in TEMPS:
         cur = [s * i_in[(t, vdd)] for s in RING_SHARES]
         x = [math.log(s) for s in RING_SHARES]
         per = [p for p, _ in rings[t]]
-        vgs = [g for _, g in rings[t]]
-        ov = [p * i / (model.N_STAGES * c_l * g) - 1 for p, i, g in zip(per, cur, vgs)]
-        v0, s = fit_line(x, vgs)
+        v_trip = float(np.mean([g for _, g in rings[t]]))
+        ov = [p * i / (model.N_STAGES * c_l * v_trip) - 1 for p, i in zip(per, cur)]
         c, b, a = (float(k) for k in np.polyfit(np.asarray(x), np.asarray(ov), 2))
-        for key, val in zip(("v0", "s", "a", "b", "c"), (v0, s, a, b, c)):
+        for key, val in zip(("v_trip", "a", "b", "c"), (v_trip, a, b, c)):
             ring[key].append(val)
     sup[vdd] = rings[t_corner][-1][0]
     ring["supply_ratio"] = [sup[vdd] / sup[v] for v in vdds]
@@ -466,10 +477,11 @@ def jitter() -> int:
     t_corner = float(_env("SIGNOFF_TEMP"))
 
     # one deck at a time: the corners run side by side
-    i_in = sum(bias_point(t_corner, vdd))
+    i_vth, i_share = bias_point(t_corner, vdd)
+    i_in = i_vth + i_share
     j = noise(t_corner, vdd)
     c_l = c_load(t_corner)
-    period = ring_runs(t_corner, vdd, [i_in])[0][0]
+    period = ring_runs(t_corner, vdd, [i_in], i_vth, i_share)[0][0]
 
     variances = model.period_variances(j, period, i_in, c_l)
     parts = model.percents(variances, period)

@@ -11,7 +11,7 @@ FLAT = {
     "temps": [-10.0, 27.0, 80.0],
     "vdds": [1.08, 1.2, 1.32],
     "i_in": [[100e-9] * 3] * 3,
-    "ring": {"c_l": 190e-15, "v0": [0.3] * 3, "s": [0.0] * 3, "a": [0.1] * 3, "b": [0.0] * 3, "c": [0.0] * 3,
+    "ring": {"c_l": 190e-15, "v_trip": [0.3] * 3, "a": [0.1] * 3, "b": [0.0] * 3, "c": [0.0] * 3,
              "supply_ratio": [1.0] * 3},
     # the stages' own shot noise alone: the line and sensor far below it
     "jitter": {"current": 100e-9, "freqs": [1e3, 1e9], "s_own": [2 * 1.602e-19 * 100e-9] * 2,
