@@ -16,12 +16,13 @@ xs1 y pd d1 vdd sg13_lv_pmos w=0.5u l=1u
 xmr y x vss vss sg13_lv_nmos w=0.5u l=8u
 
 * compensation, dominant pole at y
-* The lead resistor's zero sits near the pole of node x. 4.1 pF sets the dominant pole, and the
-* loop's lowest unity-gain frequency (fast, 80 C) sets the last settling.
+* The lead resistor's zero sits near the pole of node x. 2.8 pF sets the dominant pole, and the
+* loop's lowest unity-gain frequency (ff, wcs passives, 80 C) sets the last settling. A larger
+* cap left I_vth's tail at 14.1 us there; a smaller one costs phase at ss, bcs, -10 C.
 * The lead resistor is drawn as two halves so that the kick can enter at its midpoint.
 xrzy y mid vss rppd w=0.5u l=134u b=1
 xrzc mid cz vss rppd w=0.5u l=134u b=1
-xcy cz vss cap_cmim w=52u l=52u
+xcy cz vss cap_cmim w=43.5u l=43.5u
 
 * y clamp in power-down
 * Minimum area because its gate tunnels from pd. At l=0.13u it also leaks least while running,
@@ -35,12 +36,14 @@ xs2 x pd d2 vdd sg13_lv_pmos w=0.5u l=1u
 xrv x vss vss rppd w=0.5u l=271u b=19
 
 * branch 3, closes the loop
-* the diode runs at ~I_vth/4 to save power; its pd switch opens the diode link, so vbp_vth floats
-xp3 d3 vbp_vth vdd vdd sg13_lv_pmos w=0.5u l=8u
+* The diode runs at the full I_vth, since at a quarter of it the pole of vbp_vth cost the loop its
+* phase margin once the ring's sensor loads joined the line. Its pd switch opens the diode link, so
+* vbp_vth floats.
+xp3 d3 vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 xs3 vbp_vth pd d3 vdd sg13_lv_pmos w=0.5u l=1u
-* long and narrow for a low gm/I (loop gain and unity-gain frequency down), and so that y sits
-* high enough to keep Mr saturated
-xm3 vbp_vth y vss vss sg13_lv_nmos w=0.15u l=60u
+* narrow for a low gm/I, which sets the loop gain, and so that y sits high enough to keep Mr
+* saturated
+xm3 vbp_vth y vss vss sg13_lv_nmos w=0.15u l=8u
 
 * start-up state
 * s high means not started. It is precharged in power-down and until the timer runs out.
