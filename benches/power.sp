@@ -5,6 +5,8 @@ Drytick power: analog supply power with the search idle, then the power-down cur
 * on the code pins tunnel from those pins. The logic's leakage is reported apart.
 .include cells/dt_bias.spice
 .include cells/dt_analog.spice
+* the 1 us supply ramp stopped at dt_ptat's node nr at reltol 2e-4 (fast)
+.option method=gear reltol=1e-4 chgtol=1e-16
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Vpd pd 0 PWL(0 0 45u 0 45.01u {vdd})
 Vd0 d0 0 {vdd}

@@ -424,6 +424,32 @@ Figures from `signoff sim signoff/drytick.toml tempco --corner typ` and `... tri
 - Open: a fix needs dt_vthref to settle faster at the least I_vth, or less gate area on vg per
   unit of I_in; a bounded boost alone does not reach 15 us at ff_wcs_hot.
 
+## Threshold loop's slow tail at the least I_vth (dt_vthref, review W1)
+Loop figures from `signoff sim crossings/drytick_crossings.toml loop --corner C` and `signoff sim
+signoff/drytick.toml loop --corner C`; the attempts from the same loop deck on the extracted
+dt_vthref with its devices edited, at the ten corners and crossings.
+- Seen: at ff_wcs_hot the loop's unity gain was 26.1 kHz (83.5 deg), against 187.7 kHz (57.3
+  deg) at ss_bcs_cold, and I_vth settled with tau ~4.6 us after the kick had left cz ~0.07 V high
+  (bias_start vth_us 14.10 and 14.93 us). Five more w=1u l=4u PMOS on vbp_vth, as the ring's
+  sensor loads will add, left 47.9 deg at ss_bcs_cold before any change.
+- Attempt 1, the compensation alone: xcy at 0.7 and 0.5 times its area raised ff_wcs_hot's unity
+  gain to 35 and 46 kHz, but left 42.5 and 28.5 deg at ss_bcs_cold (32.4 and 18.0 deg with the
+  five loads). A lead resistor of 0.5 or 1.5 times its length lost margin at ss_bcs_cold either
+  way. Cause: the pole of vbp_vth, set by the diode xp3 at a quarter of I_vth against the gates
+  on the line, sits near the crossover at the slow, cold end, so margin there limits C_y.
+- Fix: xp3 at the full I_vth (w=1u l=4u, the unit of xp1 and xp2) moves that pole up four times;
+  xm3 at l=8u instead of 60u restores the loop gain, and xcy is 43.5u x 43.5u (2.8 pF, from 4.1
+  pF). The unity gain is 50.3 kHz at ff_wcs_hot and the phase margin at least 55.3 deg (ss_bcs_cold)
+  over the crossings and 59.7 deg over the sign-off corners; with the five loads it is at least
+  49.4 deg (ss_bcs_cold). bias_start vth_us is 8.90 and 9.49 us at ff_wcs_hot. The diode's extra
+  current costs 0.09 uW at typ (active 1.47 uW), and the shorter xm3 leaks more from the floating
+  vbp_vth in power-down (dt_vthref 2.13 nA at fast, from 1.05; power pd_na 18.0 nA).
+- The power deck at fast then stopped at 1.9 us of its 1 us ramp with "timestep too small" at
+  dt_ptat's node nr, where every node was smooth, at reltol 2e-4; it passes at 1e-4. Fix: the
+  power deck keeps reltol 1e-4 on a line of its own, as the forced-code decks do.
+- Not kept: a shorter start-up sense (xmsen2 at l=8u or 6u) ends the kick earlier and gained 0.4
+  to 0.7 us at ff_wcs_hot and ff_hot_low; the tail is the loop's own.
+
 ## Extracted trim array made every bench four times slower
 - Seen: a 35 us transient of the bias core took 16.1 s on the extracted netlist and 3.9 s on the
   schematic, with the same number of time points; the wake bench's first part took 237 s.
