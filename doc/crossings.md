@@ -108,3 +108,31 @@ not set the time there. dt_vthref's current settles in 14.10 us from PD release 
 the ramp (`signoff sim crossings/drytick_crossings.toml bias_start --corner ff_wcs_hot`), where
 I_vth is least (55 nA), and the trim's lines lag I_in by ~4 us at low frequency, so idrv's error
 in that tail is about twice I_in's.
+
+## Threshold loop with the full-current diode
+
+dt_vthref's diode xp3 now runs at the full I_vth, xm3 is 8 um long and the compensation
+capacitor is 2.8 pF, which raises the loop's unity gain at ff_wcs_hot from 26.1 to 50.3 kHz (design
+failures, "Threshold loop's slow tail at the least I_vth"). The figures below come from commit
+8d9dbc3 with the extracted core, from `signoff sim crossings/drytick_crossings.toml BENCH --corner
+ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot --out build/crossings/BENCH`, with
+`-j 2` for loop and core_start and `-j 1` for bias_start and wake.
+
+| bench | figure | limit | ss_hot | ff_hot_low | ff_cold | ss_bcs | ff_wcs | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| loop | vth_pm_deg | >= 45 deg | 69.2 | 76.2 | 63.4 | 59.4 | 72.0 | 55.3 | 78.8 |
+| loop | vth_ugf_khz | | 127.4 | 60.0 | 190.0 | 231.0 | 111.3 | 310.1 | 50.3 |
+| bias_start | vth_us, PD release / 1 us ramp | 15 us | 3.93 / 4.41 | 7.10 / 7.64 | 3.59 / 4.21 | 2.91 / 3.46 | 5.65 / 6.26 | 3.27 / 3.80 | 8.90 / 9.49 |
+| bias_start | ptat_us, PD release / 1 us ramp | 15 us | 2.83 / 3.33 | 2.38 / 2.76 | 3.53 / 3.61 | 3.23 / 3.48 | 3.45 / 3.54 | 3.63 / 3.88 | 2.84 / 3.11 |
+| bias_start | vth_na | | 108.6 | 64.4 | 91.4 | 139.9 | 71.9 | 148.7 | 55.8 |
+| core_start | idrv_us, PD release / 1 us ramp | 15 us | 8.74 / 9.31 | 11.98 / 12.52 | 6.91 / 7.61 | 5.95 / 6.55 | 9.69 / 10.32 | 7.70 / 8.75 | 13.76 / 14.32 |
+| wake | t_settle_us, code 4 / code 59 | 15 us | 7.86 / 8.65 | 13.87 / 10.50 | 7.74 / 6.72 | 7.61 / 6.00 | 12.66 / 9.76 | 8.11 / 8.02 | 13.19 / 12.33 |
+
+Wake and the core's start-up now meet 15 us at every crossing. The least margin is the core's
+start-up from the 1 us ramp at ff_wcs_hot, 0.68 us. At the sign-off corners the loop keeps 65.3,
+59.7 and 73.1 deg at typ, slow and fast (`signoff sim signoff/drytick.toml loop --corner
+typ,slow,fast -j 2`).
+
+The ring's sensor loads will add five w=1u l=4u PMOS gates to vbp_vth. With them in a copy of the
+loop deck the phase margin is at least 49.4 deg (ss_bcs_cold) and the unity gain 50.2 kHz at
+ff_wcs_hot, and in a copy of the core_start deck at ff_wcs_hot idrv settles in 13.63 and 14.17 us.
