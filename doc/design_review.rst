@@ -1,13 +1,15 @@
 Design review
 =============
 
-Each finding of the reviews of Drytick's plan and first cut, with its failing case, its
-severity, the fix (or the reason for none) and the test or run that covers it. R1-R8 come from
-the review of the architecture, S1-S2 from the second review of the plan, L1-L8 from the review
-of the first cut, M1-M5 from the review of the revised plan and P1-P4 from the review of the PMOS
-trim array. Results name their run: ``signoff sim signoff/drytick.toml BENCH --corner C`` for
-single benches, "CI" for ``bash .ci/run`` on a clean clone of the commit that carries this page.
-A result marked pending is on signoff/pending with its reason.
+Each finding of the reviews of Drytick's plan, first cut and first release, with its failing
+case, its severity, the fix (or the reason for none) and the test or run that covers it. R1-R8
+come from the review of the architecture, S1-S2 from the second review of the plan, L1-L8 from
+the review of the first cut, M1-M5 from the review of the revised plan, P1-P4 from the review of
+the PMOS trim array, and W1, D1, J1, T1, E1, F1 and S1 (release) from the review of the first
+release. C1-C10, from the reviews of the temperature converter's plan, are open because the
+converter is not built. Results name their run: ``signoff sim signoff/drytick.toml BENCH --corner
+C`` for single benches, "CI" for ``bash .ci/run`` on a clean clone of the commit named in the
+README. A result marked pending is on signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +237,112 @@ A result marked pending is on signoff/pending with its reason.
      - Each device of both pairs 100 um^2; PMOS steering switches.
      - ``make mc-drift`` (doc/mc_drift.md): the held-code drift of each of trim_mc's ten samples
        at -10 and 80 C lies within -0.53 to +0.38%, outside CI (pending in CI, mismatch_drift).
+   * - W1
+     - Wake and the core's start-up miss 15 us at ff, wcs passives, 1.32 V, 80 C (18.28 and
+       17.49 us on the extracted core).
+     - high
+     - A wake boost bounded by I_in was built and not kept: the boost does not set the time
+       there, the threshold loop's slow tail at the least I_vth does (doc/failures.md). The loop's
+       closing diode now runs at the full I_vth, xm3 is shorter and the compensation 2.8 pF in
+       place of 4.1 pF, so the loop's unity gain at that crossing doubles (26 to 50 kHz).
+     - crossings/drytick_crossings.toml simulates the extracted core and holds wake and
+       core_start to 15 us at ff_wcs_hot and ff_hot_low as rows; ``make crossings`` records all
+       seven crossings in doc/crossings.md: RESULT_W1.
+   * - D1
+     - The held-code drift depends on the code (spans 3.21%, 0.19%, 2.16% at codes 10, 30, 50),
+       because the trip sensor's load follows idrv.
+     - high
+     - Each stage's sensor is loaded by I_ref = I_vth + I_ptat/2 from the ring's own load line
+       (dt_ring_load, one copy on vbp_vth and a pair on vbp_ptat), so V_trip no longer depends on
+       the code.
+     - tempco at every corner, search at 27 C, code held at -10, 10, 50 and 80 C; the project's
+       row clk_drift_corners (within 1%) at slow and fast: RESULT_D1.
+   * - J1
+     - The jitter estimate took N times the line's noise at one frequency and left the trip
+       sensor out.
+     - medium
+     - Swept .noise from 1 kHz; the drive line integrated once over the period with the kernel
+       sin^2(pi f P)/(pi f)^2, each stage's own source over its slot, the sensor's input noise on
+       V_trip over its aperture.
+     - tests/test_jitter.py (white noise, a one-pole line, garbled spectra); jitter (stretch,
+       0.2%): RESULT_J1.
+   * - T1
+     - Two goals (trim gain, code step) were never judged, since signoff runs only the benches
+       that feed a row.
+     - medium
+     - Both are the project's own rows in signoff/drytick.toml: trim_gain (within 1%) and
+       code_step (15 us).
+     - RESULT_T1.
+   * - E1
+     - Energy per wake-up assumed a calibration at one wake-up in ten.
+     - low
+     - A stated read sequence: one power-up with calibration and nine wake-ups with the code held
+       in 100 ms, each event's energy and the sequence's.
+     - ``make yield`` (doc/yield.md): RESULT_E1. tests/test_yieldrun.py checks the sequence's
+       arithmetic.
+   * - F1
+     - Forced codes were measured over the first whole period after a code step, while a step
+       takes up to 4.4 us to settle within 0.5%.
+     - low
+     - Two whole periods are left out after a code step.
+     - stepbias (``signoff sim signoff/drytick.toml stepbias --corner typ,slow,fast``, outside
+       CI): the first period read up to 0.098%, 0.063% and 0.274% off, the second 0.009%,
+       0.002% and 0.055%, against the clock five periods after the step.
+   * - S1 (release)
+     - dt_cal.sv opened with a summary, several files had ruled comments, the README's CI paragraph
+       was a history.
+     - low
+     - The summary's two non-obvious rules moved to the lines they govern, rulers became labels,
+       one CI figure with its run. The locked limits files keep their rulers (not the project's
+       to edit).
+     - Read, not tested.
+   * - C1
+     - Counting one ramp against CLK passes every clock error into the result.
+     - high
+     - Open: the temperature converter is not built.
+     - None yet (signoff/pending, tsense).
+   * - C2
+     - Leakage and a fixed comparator delay do not trim out.
+     - high
+     - Open: the temperature converter is not built.
+     - None yet (signoff/pending, tsense).
+   * - C3
+     - The sensor's output handshake halves or misses edges.
+     - high
+     - Open: the temperature converter is not built.
+     - None yet (signoff/pending, tsense).
+   * - C4
+     - The CI budget had no named cut for the converter's benches.
+     - high
+     - Open: the temperature converter is not built.
+     - None yet (signoff/pending, tsense).
+   * - C5
+     - The energy row left out the clock.
+     - medium
+     - Open: the temperature converter is not built.
+     - None yet (signoff/pending, tsense).
+   * - C6
+     - The ramp restarts on the old current before sel changes.
+     - high
+     - Open: the temperature converter is not built.
+     - None yet (signoff/pending, tsense).
+   * - C7
+     - Interleaved counting does not keep one count of quantization.
+     - high
+     - Open: the temperature converter is not built.
+     - None yet (signoff/pending, tsense).
+   * - C8
+     - The B reference lies below the comparator's input range.
+     - high
+     - Open: the temperature converter is not built.
+     - None yet (signoff/pending, tsense).
+   * - C9
+     - The PTAT generator's supply slope does not cancel in the ratio.
+     - medium-high
+     - Open: the temperature converter is not built.
+     - None yet (signoff/pending, tsense).
+   * - C10
+     - The resolution row read N_A only.
+     - medium
+     - Open: the temperature converter is not built.
+     - None yet (signoff/pending, tsense).
