@@ -706,3 +706,14 @@ dt_vthref with its devices edited, at the ten corners and crossings.
   Until the generators' lines settle the loads are weak, V_trip is low and the ring runs fast.
 - Open: a preset of the load line bounded by a replica, as the trim's boost does for idrv, or
   the load line fed from the trim's own summed input.
+
+## Wake at typ stopped at dt_ptat's node nr (all decks)
+- Seen: with the ring's load line and the faster threshold loop together, wake at typ stopped at
+  4.09 us with "timestep too small" at dt_ptat's node nr (reltol 2e-4, `signoff sim
+  signoff/drytick.toml wake --corner typ`). Each change alone had run.
+- Tried on a copy of that run's deck, its first 12 us: itl4=50 stopped at the same instant;
+  gmin=1e-11, rshunt=1e12 and a 100 fF capacitor on nr each ran through, with the clock's period
+  within 0.1% of each other.
+- Fix: `rshunt=1e12` in the [spice] options of every configuration, because it changes no device
+  and passes ~1 pA a node. wake then ran at every corner (9.83, 8.74 and 10.07 us at most). The
+  node itself is not mended; the same stop had come and gone with earlier changes of tolerance.
