@@ -78,10 +78,10 @@ README. A result marked pending is on signoff/pending with its reason.
      - The trim-range rule had no margin and nothing showed the code.
      - medium
      - Codes 4..59 at every corner and at 3 sigma.
-     - startup codes 30, 49, 10 (typ, slow, fast), trim_mc codes 27-34 (CI); a search ending at
-       code 0 or 63 gives no figure. ``make yield`` (1,000 draws a corner, doc/yield.md): no draw
-       beyond ±5% and no miss, 3-sigma ends -1.48/+1.85%, -1.23/+1.82%, -1.71/+1.97%; codes
-       reach 3 at fast and 61 at slow, beyond the review's 4..59 (pending, yield_code_range).
+     - startup and trim_mc print the code (CI, README); a search ending at code 0 or 63 gives no
+       figure. ``make yield`` on d837bcc (1,000 draws a corner, doc/yield.md): no miss, 3-sigma
+       ends -1.82/+2.02%, -1.50/+1.95%, -2.06/+1.93% at typ, slow, fast; codes 19-40, 34-57 and
+       7-24, within 4..59 since the ring's sensor no longer follows the code (D1).
    * - R7
      - bias_start timed from the start of a 50 us ramp cannot meet 15 us.
      - medium
@@ -247,7 +247,10 @@ README. A result marked pending is on signoff/pending with its reason.
        place of 4.1 pF, so the loop's unity gain at that crossing doubles (26 to 50 kHz).
      - crossings/drytick_crossings.toml simulates the extracted core and holds wake and
        core_start to 15 us at ff_wcs_hot and ff_hot_low as rows; ``make crossings`` records all
-       seven crossings in doc/crossings.md: RESULT_W1.
+       seven crossings in doc/crossings.md. On d837bcc core_start is within 14.27 us at every
+       crossing, wake within 13.44 us except at ff_wcs_hot, code 4, 16.88 us, where the ring's
+       load line starts from the generators' rails (pending, crossing_wake, after two attempts).
+       Sign-off corners: see README.
    * - D1
      - The held-code drift depends on the code (spans 3.21%, 0.19%, 2.16% at codes 10, 30, 50),
        because the trip sensor's load follows idrv.
@@ -256,7 +259,10 @@ README. A result marked pending is on signoff/pending with its reason.
        (dt_ring_load, one copy on vbp_vth and a pair on vbp_ptat), so V_trip no longer depends on
        the code.
      - tempco at every corner, search at 27 C, code held at -10, 10, 50 and 80 C; the project's
-       row clk_drift_corners (within 1%) at slow and fast: RESULT_D1.
+       row clk_drift_corners (within 1%) at slow and fast: -0.19 to -0.03% (typ, code 29), -0.35
+       to -0.07% (slow, code 46), -0.38 to +0.13% (fast, code 15) on d837bcc (``signoff sim
+       signoff/drytick.toml tempco --corner typ,slow,fast``). tempco_codes at typ: spans 0.47,
+       0.30 and 0.75% at codes 10, 30, 50 (doc/tempco_codes.md, was 3.21, 0.19, 2.16%).
    * - J1
      - The jitter estimate took N times the line's noise at one frequency and left the trip
        sensor out.
@@ -265,20 +271,24 @@ README. A result marked pending is on signoff/pending with its reason.
        sin^2(pi f P)/(pi f)^2, each stage's own source over its slot, the sensor's input noise on
        V_trip over its aperture.
      - tests/test_jitter.py (white noise, a one-pole line, garbled spectra); jitter (stretch,
-       0.2%): RESULT_J1.
+       0.2%): 0.203, 0.181 and 0.241% at typ, slow, fast on d837bcc (``signoff sim
+       signoff/drytick.toml jitter --corner typ,slow,fast``), missed at typ and fast (pending).
    * - T1
      - Two goals (trim gain, code step) were never judged, since signoff runs only the benches
        that feed a row.
      - medium
      - Both are the project's own rows in signoff/drytick.toml: trim_gain (within 1%) and
        code_step (15 us).
-     - RESULT_T1.
+     - Both run in CI at every corner. On d837bcc: trim gain -0.99 to +0.85%, code step 2.20,
+       5.46 and 3.69 us at most at typ, slow, fast (``signoff sim signoff/drytick.toml trim
+       codestep --corner typ,slow,fast``).
    * - E1
      - Energy per wake-up assumed a calibration at one wake-up in ten.
      - low
      - A stated read sequence: one power-up with calibration and nine wake-ups with the code held
        in 100 ms, each event's energy and the sequence's.
-     - ``make yield`` (doc/yield.md): RESULT_E1. tests/test_yieldrun.py checks the sequence's
+     - ``make yield`` on d837bcc (doc/yield.md): a sequence of 20.62, 18.49 and 25.28 nJ at typ,
+       slow and fast, 4.33 nJ for the power-up at typ and 1.80 nJ for each wake-up. tests/test_yieldrun.py checks the sequence's
        arithmetic.
    * - F1
      - Forced codes were measured over the first whole period after a code step, while a step

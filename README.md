@@ -33,68 +33,60 @@ drawn, extracted by Magic with each array's parallel units merged and its capaci
 removed (`make layout-extract`), and the ring and buffer as schematics with estimated wire loads.
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs
 passives, 1.32 V, 80 C). The figures come from the CI run `bash .ci/run` on a clean clone of
-commit 0cabca5 (8 cores), which ended SIGNOFF OPEN for signoff/drytick.toml (every row met, the
-two goals that the tool cannot judge pending) and SIGNOFF PASS for signoff/dt_bias.toml.
+commit d837bcc (8 cores), which ended SIGNOFF PASS for signoff/drytick.toml and for
+signoff/dt_bias.toml. The rows trim_gain, code_step and clk_drift_corners are the project's own.
 
 | row | bench.figure | typ | slow | fast | limit | state |
 |---|---|---|---|---|---|---|
-| cal_freq | startup.freq_err_pct (search in the logic, real windows) | +0.81% (code 30) | -0.08% (code 49) | +0.39% (code 10) | ±5% | met |
-| cold_start | startup.t_done_us (from a 50 us ramp) | 1,404.6 us | 1,407.3 us | 1,406.5 us | 1,500 us | met |
-| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.34 .. +0.71% (codes 27-34) | | | ±5% | met |
-| temp_drift | tempco.drift_pct at -10 and 80 C | -0.16, +0.02% (code 29) | | | ±6% (stretch ±3%) | met |
-| supply_drift | supply.drift_pct over 1.08-1.32 V | -0.91, +1.03% (code 29) | +2.02% (code 49) | -2.60% (code 10) | ±5% | met |
-| wake | wake.t_settle_us at codes 4, 59 (lines at their rails) | 11.18, 9.80 us | 9.77, 9.71 us | 11.16, 8.45 us | 15 us | met |
-| active_power | power.active_uw | 1.38 uW | | | 3 uW | met |
-| pd_current | power.pd_na (every pin) | 0.89 nA | | 16.9 nA | 50 nA at fast | met |
-| vth_loop_stability | loop.vth_pm_deg | 71.6 deg | 62.1 deg | 79.0 deg | >= 45 deg | met |
-| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 3.38, 3.53 us | 4.70, 4.90 us | 2.26, 2.54 us | 15 us | met |
-| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 5.96, 5.75 us | 7.94, 8.08 us | 7.70, 8.83 us | 15 us | met |
-| core_startup | core_start.idrv_us, signoff/dt_bias.toml (PD release, 1 us ramp) | 8.06, 6.65 us | 9.20, 9.75 us | 10.55, 11.69 us | 15 us | met |
-| model_agreement | model.freq_err_pct, codes 4, 25, 59 at -10, 27, 80 C | -0.51 .. +0.56% | -0.12 .. +0.97% | -1.23 .. +0.17% | ±2% | met |
+| cal_freq | startup.freq_err_pct (search in the logic, real windows) | -0.17% (code 29) | +1.09% (code 47) | -0.81% (code 14) | ±5% | met |
+| cold_start | startup.t_done_us (from a 50 us ramp) | 1,406.1 us | 1,405.2 us | 1,407.3 us | 1,500 us | met |
+| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.44 .. +0.42% (codes 25-31) | | | ±5% | met |
+| temp_drift | tempco.drift_pct at -10, 10, 50, 80 C | -0.20 .. -0.03% (code 29) | | | ±6% (stretch ±3%) | met |
+| clk_drift_corners | tempco.drift_pct at -10, 10, 50, 80 C, code searched at 27 C | | -0.35 .. -0.07% (code 46) | -0.38 .. +0.13% (code 15) | ±1% | met |
+| supply_drift | supply.drift_pct over 1.08-1.32 V | -0.75, +0.74% (code 29) | +1.73% (code 46) | -1.81% (code 14) | ±5% | met |
+| wake | wake.t_settle_us at codes 4, 59 (lines at their rails) | 9.83, 7.40 us | 8.74, 5.98 us | 9.73, 10.07 us | 15 us | met |
+| active_power | power.active_uw | 1.77 uW | | | 3 uW | met |
+| pd_current | power.pd_na (every pin) | 1.20 nA | | 19.5 nA | 50 nA at fast | met |
+| vth_loop_stability | loop.vth_pm_deg | 64.1 deg | 58.0 deg | 72.4 deg | >= 45 deg | met |
+| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 3.42, 3.53 us | 4.71, 4.88 us | 2.25, 2.54 us | 15 us | met |
+| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 3.80, 4.39 us | 3.43, 3.96 us | 5.24, 5.85 us | 15 us | met |
+| core_startup | core_start.idrv_us, signoff/dt_bias.toml (PD release, 1 us ramp) | 7.22, 7.85 us | 4.62, 5.01 us | 9.90, 10.49 us | 15 us | met |
+| trim_gain | trim.gain_err_pct, codes 0, 32, 63 at 1.08, 1.2, 1.32 V | -0.59 .. -0.24% | -0.99 .. -0.46% | +0.22 .. +0.87% | ±1% | met |
+| code_step | codestep.t_settle_us (32 to 16, 16 to 24, within 0.5%) | 2.20 us | 5.46 us | 3.69 us | 15 us | met |
+| model_agreement | model.freq_err_pct, codes 4, 25, 59 at -10, 27, 80 C | -0.00 .. +0.43% | +0.53 .. +0.99% | -1.09 .. +0.08% | ±2% | met |
 | logic_reset | logic.reset_unknowns (Icarus, CLK held at 0) | 0 | | | 0 | met |
 | logic_bench | logic.failures (18 cases, the model's clock at typ) | 0 | | | 0 | met |
 | flow_violations, flow_setup, flow_hold | flow.* (stock OpenROAD flow, slow and fast libraries, 5% derate) | 0 violations, setup 1560.4 ns, hold 0.114 ns | | | 0, >= 0 ns | met |
-| jitter (stretch) | jitter.period_rms_pct (estimate from .noise) | 0.26% | 0.26% | 0.31% | 0.2% | missed |
+| jitter (stretch) | jitter.period_rms_pct (estimate from .noise, 1 kHz up) | 0.203% | 0.181% | 0.241% | 0.2% | missed |
 | logic_leakage (stretch) | flow.leakage_nw (typical library) | 47.8 nW | | | none | printed |
 
 The planted faults were all caught in that run: ptat_kick_gate (the PTAT kick switch's gate on
-vdd, drawn and extracted) by ptat_startup (50.3 us at slow), trim_fixed_leg_34 (the trim's fixed
-leg drawn with 34 units) by model_agreement (+2.0 to +9.7%), logic_count_ge (the count compared
-with >=) by logic_bench (27 failed checks), and trim_gate_strap (a trim unit without its gate
-strap) by the LVS of dt_trim. The bias core passes DRC, LVS and PEX; its area is 83,397 um^2
-(dt_ptat 8,309, dt_vthref 34,924, dt_trim 40,164) against a 0.05 mm^2 target (pending).
+vdd, drawn and extracted) by ptat_startup, trim_fixed_leg_34 (the trim's fixed leg drawn with 34
+units) by model_agreement, logic_count_ge (the count compared with >=) by logic_bench, and
+trim_gate_strap (a trim unit without its gate strap) by the LVS of dt_trim. The bias core passes
+DRC, LVS and PEX; its area is 80,978 um^2 (dt_ptat 8,309, dt_vthref 32,505, dt_trim 40,164)
+against a 0.05 mm^2 target (pending).
 
-Outside CI: the trim mirror's gain is within -0.99 to +0.86% of (38 + code)/63 (`signoff sim
-signoff/drytick.toml trim --corner typ,slow,fast`, goal ±1%), a code step settles within 0.5% in
-4.4, 2.9 and 4.2 us at most at typ, slow and fast (`signoff sim signoff/drytick.toml codestep
---corner typ,slow,fast`, goal 15 us). signoff run does not judge these two goals, since their
-benches feed no row (signoff/pending, 'tool:'). At the crossings of the specification's ranges
-(`make crossings`, doc/crossings.md) the trim's gain misses ±1% at three of seven (-1.97% at ss,
-bcs passives, 1.08 V, -10 C; +1.20% and +1.53% at ff, 80 C; pending). `make mc` (doc/mc.md)
-calibrates ten mismatch samples at slow and fast to within -0.15 to +0.78% and -0.85 to +0.76%.
-`make tempco-codes` (doc/tempco_codes.md) holds codes 10, 30 and 50 within +1.90/-1.31%,
-±0.19% and +0.63/-1.53% of their 27 C clocks over -10 to 80 C. `make mc-drift` (doc/mc_drift.md)
-holds each of trim_mc's ten samples within -0.53 to +0.38% of its 27 C clock at -10 and 80 C.
-`make unit-sigma` gives the trim unit's current sigma, 2.85% at ss and 2.86% at ff, -10 C (review
-R1 asks 3%). `make yield` (doc/yield.md) gives a calibrated error within -1.48/+1.85% (typ),
--1.23/+1.82% (slow) and -1.71/+1.97% (fast) at 3 sigma over 1,000 draws a corner, with no miss;
-its codes reach 3 at fast and 61 at slow (pending). The datasheet (doc/datasheet.md) holds the
-curves.
+Outside CI, on commit d837bcc unless named: at the crossings of the specification's ranges
+(`make crossings`, doc/crossings.md) the core's start-up meets 15 us everywhere (14.27 us at most)
+and wake everywhere but ff, wcs passives, 1.32 V, 80 C at code 4 (16.88 us, pending), and the
+trim's gain misses ±1% at three of seven (pending). The bench stepbias (`signoff sim
+signoff/drytick.toml stepbias --corner typ,slow,fast`, commit 990dc36) shows that a
+trial read one period after its code step is up to 0.27% off, two periods after it under 0.06%,
+so the forced-code benches leave two periods out. `make tempco-codes` (doc/tempco_codes.md, run on
+the ring's load line before the threshold loop's change, cf55c6d) holds codes 10, 30 and 50 within
+spans of 0.47%, 0.30% and 0.75% over -10 to 80 C. `make yield` (doc/yield.md) gives a calibrated
+error within -1.82/+2.02% (typ), -1.50/+1.95% (slow) and -2.06/+1.93% (fast) at 3 sigma over 1,000
+draws a corner with no miss, codes 7 to 57, and a read sequence of one power-up and nine wake-ups
+of 20.6, 18.5 and 25.3 nJ. `make mc`, `make mc-drift` and `make unit-sigma` (doc/mc.md,
+doc/mc_drift.md) were last run on the ring before its load line. The datasheet
+(doc/datasheet.md) holds the curves.
 
-CI time (review R8, M4): the whole `bash .ci/run` of commit 0cabca5 on a clean clone took 52.7
-minutes of wall time and 236.1 core-minutes of user time on 8 cores (`time make test`); the start-up
-deck took 122.8 of ngspice's 245.0 core-minutes of analysis time, the model bench 28.9 and its
-planted fault 20.0, trim_mc 34.8, supply 14.9, wake 11.1 and tempco 6.1 (`python3 -m
-drytick.benchtime`, printed at the end of every CI run). The run of 42d772a (the same circuits,
-every deck at reltol 1e-4) took 52.9 minutes and 218.2 core-minutes, the run of 7636e73 (the
-smaller trim unit) 47.8 minutes and 199.4. This host's speed varied by up to 1.6x over the day:
-a reference deck (the ring and buffer for 13.3 us) took 8.3 s before these runs, 10.3 s during
-the last and 13.4 s after it, and the forced-code benches, which did the same work in both of the
-last two runs, took 22 to 30% more CPU in the second. So the start-up deck's 1.24x fewer time
-points (reltol 2e-4) do not show in the totals. The 200 core-minute budget for a 2-core machine
-is not shown to be met, and the specification's 30-minute aim is missed (signoff/pending,
-ci_time). A last run on ad59fdb (comments only changed; the same figures) took 45.6 minutes
-and 205.5 core-minutes, the start-up deck 105.6 of ngspice's 213.2.
+CI time: that run took 55.0 minutes of wall time and 269.5 core-minutes of user time on 8 cores
+(`time make test`), with other simulations of this project sharing the machine for most of it;
+`python3 -m drytick.benchtime` prints each bench's time at the end of every run. The 200
+core-minutes of a 2-core machine and the specification's 30-minute aim are missed
+(signoff/pending, ci_time).
 
 ## Set-up and use
 

@@ -133,6 +133,20 @@ start-up from the 1 us ramp at ff_wcs_hot, 0.68 us. At the sign-off corners the 
 59.7 and 73.1 deg at typ, slow and fast (`signoff sim signoff/drytick.toml loop --corner
 typ,slow,fast -j 2`).
 
-The ring's sensor loads will add five w=1u l=4u PMOS gates to vbp_vth. With them in a copy of the
-loop deck the phase margin is at least 49.4 deg (ss_bcs_cold) and the unity gain 50.2 kHz at
-ff_wcs_hot, and in a copy of the core_start deck at ff_wcs_hot idrv settles in 13.63 and 14.17 us.
+## With the ring's load line
+
+The ring's trip sensors now carry I_ref from the ring's own load line (dt_ring_load, one copy on
+vbp_vth and a pair on vbp_ptat). The figures below come from commit d837bcc (the load line and the
+threshold loop above together), from `signoff sim crossings/drytick_crossings.toml BENCH --corner
+ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot --out build/crossings/BENCH` with
+`-j 2` for core_start and `-j 3` for wake.
+
+| bench | figure | limit | ss_hot | ff_hot_low | ff_cold | ss_bcs | ff_wcs | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| core_start | idrv_us, PD release / 1 us ramp | 15 us | 8.71 / 9.29 | 11.93 / 12.46 | 6.90 / 7.59 | 5.92 / 6.51 | 9.66 / 10.32 | 7.36 / 8.71 | 13.72 / 14.27 |
+| wake | t_settle_us, code 4 / code 59 | 15 us | 7.65 / 9.57 | 13.44 / 11.40 | 7.07 / 6.89 | 8.46 / 6.09 | 11.80 / 9.26 | 8.86 / 8.86 | **16.88** / 12.29 |
+
+The core's start-up meets 15 us at every crossing. Wake misses at ff_wcs_hot, code 4, where the
+first period runs 218% fast: the load line follows vbp_vth and vbp_ptat as they recover from their
+rails, while the trim's wake boost presets idrv alone, so V_trip starts low. Without the load line
+the same crossing took 13.19 us (table above). The case stays on signoff/pending (crossing_wake).

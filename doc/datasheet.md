@@ -49,8 +49,8 @@ pulls the trim mirror's gate lines to near their final levels.
 |---|---|
 | search | six WIN pulses after arming, 1.2 ms plus the gaps |
 | cold start, 50 us supply ramp to DONE | 1.41 ms (startup deck, every corner, CI) |
-| wake from power-down to within 5% of the calibrated frequency | 8.5 to 11.2 us (wake bench, every corner, codes 4 and 59, CI) |
-| code step 32 to 16 to 24, settling to 0.5% | 4.4 us at most (`signoff sim signoff/drytick.toml codestep --corner typ,slow,fast`) |
+| wake from power-down to within 5% of the calibrated frequency | 6.0 to 10.1 us (wake bench, every corner, codes 4 and 59, CI) |
+| code step 32 to 16 to 24, settling to 0.5% | 5.5 us at most (codestep bench, every corner, CI) |
 
 ## Results
 
@@ -61,27 +61,29 @@ The run of each figure is named in the column "run".
 
 | row | figure | typ | slow | fast | limit | state | from | run |
 |---|---|---|---|---|---|---|---|---|
-| calibrated frequency | startup.freq_err_pct | +0.81% (code 30) | -0.08% (code 49) | +0.39% (code 10) | ±5% | met | extracted core, logic in d_cosim | CI |
-| cold start | startup.t_done_us | 1,404.6 us | 1,407.3 us | 1,406.5 us | 1,500 us | met | extracted core | CI |
-| calibrated frequency under mismatch | trim_mc.freq_err_pct, 10 samples | -0.34 .. +0.71% (codes 27-34) | -0.15 .. +0.78% (codes 47-55) | -0.85 .. +0.76% (codes 9-14) | ±5% | met | extracted core, search replayed by the model | CI (typ), `make mc` |
-| temperature drift | tempco.drift_pct, -10 and 80 C | -0.16, +0.02% (code 29) | | | ±6% | met | extracted core | CI |
-| supply drift | supply.drift_pct | -0.91, +1.03% (code 29) | +2.02% (code 49) | -2.60% (code 10) | ±5% | met | extracted core | CI |
-| wake, codes 4 and 59 | wake.t_settle_us | 11.18, 9.80 us | 9.77, 9.71 us | 11.16, 8.45 us | 15 us | met | extracted core | CI |
-| active power | power.active_uw | 1.38 uW | | | 3 uW | met | extracted core | CI |
-| power-down current | power.pd_na | 0.89 nA | | 16.9 nA | 50 nA (fast) | met | extracted core | CI |
-| loop phase margin | loop.vth_pm_deg | 71.6 deg | 62.1 deg | 79.0 deg | >= 45 deg | met | extracted core | CI |
-| PTAT start-up (PD, ramp) | bias_start.ptat_us | 3.38, 3.53 us | 4.70, 4.90 us | 2.26, 2.54 us | 15 us | met | extracted core | CI |
-| threshold start-up (PD, ramp) | bias_start.vth_us | 5.96, 5.75 us | 7.94, 8.08 us | 7.70, 8.83 us | 15 us | met | extracted core | CI |
-| bias core start-up (PD, ramp) | core_start.idrv_us | 8.06, 6.65 us | 9.20, 9.75 us | 10.55, 11.69 us | 15 us | met | extracted core | CI (signoff/dt_bias.toml) |
-| model against transistors | model.freq_err_pct | -0.51 .. +0.56% | -0.12 .. +0.97% | -1.23 .. +0.17% | ±2% | met | model and extracted core | CI |
+| calibrated frequency | startup.freq_err_pct | -0.17% (code 29) | +1.09% (code 47) | -0.81% (code 14) | ±5% | met | extracted core, logic in d_cosim | CI |
+| cold start | startup.t_done_us | 1,406.1 us | 1,405.2 us | 1,407.3 us | 1,500 us | met | extracted core | CI |
+| calibrated frequency under mismatch | trim_mc.freq_err_pct, 10 samples | -0.44 .. +0.42% (codes 25-31) | | | ±5% | met | extracted core, search replayed by the model | CI |
+| temperature drift | tempco.drift_pct, -10, 10, 50, 80 C | -0.20 .. -0.03% (code 29) | -0.35 .. -0.07% (code 46) | -0.38 .. +0.13% (code 15) | ±6% (typ), ±1% (slow, fast, project's row) | met | extracted core | CI |
+| supply drift | supply.drift_pct | -0.75, +0.74% (code 29) | +1.73% (code 46) | -1.81% (code 14) | ±5% | met | extracted core | CI |
+| wake, codes 4 and 59 | wake.t_settle_us | 9.83, 7.40 us | 8.74, 5.98 us | 9.73, 10.07 us | 15 us | met | extracted core | CI |
+| active power | power.active_uw | 1.77 uW | | | 3 uW | met | extracted core | CI |
+| power-down current | power.pd_na | 1.20 nA | | 19.5 nA | 50 nA (fast) | met | extracted core | CI |
+| loop phase margin | loop.vth_pm_deg | 64.1 deg | 58.0 deg | 72.4 deg | >= 45 deg | met | extracted core | CI |
+| PTAT start-up (PD, ramp) | bias_start.ptat_us | 3.42, 3.53 us | 4.71, 4.88 us | 2.25, 2.54 us | 15 us | met | extracted core | CI |
+| threshold start-up (PD, ramp) | bias_start.vth_us | 3.80, 4.39 us | 3.43, 3.96 us | 5.24, 5.85 us | 15 us | met | extracted core | CI |
+| bias core start-up (PD, ramp) | core_start.idrv_us | 7.22, 7.85 us | 4.62, 5.01 us | 9.90, 10.49 us | 15 us | met | extracted core | CI (signoff/dt_bias.toml) |
+| trim gain (project's row) | trim.gain_err_pct | -0.59 .. -0.24% | -0.99 .. -0.46% | +0.22 .. +0.87% | ±1% | met | extracted core | CI |
+| code step (project's row) | codestep.t_settle_us | 2.20 us | 5.46 us | 3.69 us | 15 us | met | extracted core | CI |
+| model against transistors | model.freq_err_pct | -0.00 .. +0.43% | +0.53 .. +0.99% | -1.09 .. +0.08% | ±2% | met | model and extracted core | CI |
 | logic bench | logic.failures | 0 | | | 0 | met | Icarus, the model's clock | CI |
 | logic reset | logic.reset_unknowns | 0 | | | 0 | met | Icarus | CI |
 | OpenROAD flow | flow.violations, setup, hold | 0 violations, setup 1560.4 ns, hold 0.114 ns | | | 0, >= 0 ns | met | routed logic, slow and fast libraries | CI |
-| period jitter (stretch) | jitter.period_rms_pct | 0.26% | 0.26% | 0.31% | 0.2% | missed | model, from .noise | CI |
+| period jitter (stretch) | jitter.period_rms_pct | 0.203% | 0.181% | 0.241% | 0.2% | missed | model, from .noise | CI |
 | logic leakage (stretch) | flow.leakage_nw | 47.8 nW | | | none | printed | typical library | CI |
-| calibrated error at 3 sigma | make yield | -1.48 .. +1.85% | -1.23 .. +1.82%, codes to 61 | -1.71 .. +1.97%, codes to 3 | ±5% | met, code range pending | model with block mismatch spreads | `make yield` |
+| calibrated error at 3 sigma | make yield | -1.82 .. +2.02% (codes 19-40) | -1.50 .. +1.95% (codes 34-57) | -2.06 .. +1.93% (codes 7-24) | ±5% | met | model with block mismatch spreads | `make yield` on d837bcc |
 
-CI is `bash .ci/run` on a clean clone of commit 0cabca5; a row with several figures in one cell lists its points.
+CI is `bash .ci/run` on a clean clone of commit d837bcc; a row with several figures in one cell lists its points.
 
 ## Curves
 
@@ -102,8 +104,8 @@ The drawn bias core (dt_ptat, dt_vthref, dt_trim):
 ![layout](dt_bias_layout.png)
 
 The curves are made by `make plots` (python3 -m drytick.plots) from the model bench's runs at
-the three corners and the start-up deck's trace at typ, both taken here from the CI run of
-0cabca5 (`make model` and `signoff sim signoff/drytick.toml startup --corner typ` make the same
+the three corners and the start-up deck's trace at typ, both taken here from the model bench's runs on d837bcc (`make model`) and the
+start-up trace of its CI run (`make model` and `signoff sim signoff/drytick.toml startup --corner typ` make the same
 runs); the layout picture by `make layout-png`.
 
 ## Model

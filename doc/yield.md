@@ -5,7 +5,7 @@ Block spreads from `signoff sim signoff/drytick.toml blockmc --corner typ,slow,f
 
 ## typ
 
-10 mismatch samples of the blocks: sigma of the drive current at code 0 3.09 %, of the ring's charge per period 1.35 %, of each bit leg against the fixed leg b0 2.63 %, b1 1.43 %, b2 0.74 %, b3 0.94 %, b4 0.60 %, b5 0.64 %.
+10 mismatch samples of the blocks: sigma of the drive current at code 0 3.33 %, of the ring's charge per period 2.45 %, of each bit leg against the fixed leg b0 2.63 %, b1 1.43 %, b2 0.74 %, b3 0.94 %, b4 0.61 %, b5 0.64 %.
 
 | calibrated error (%) | draws |
 |---|---|
@@ -13,10 +13,10 @@ Block spreads from `signoff sim signoff/drytick.toml blockmc --corner typ,slow,f
 | -5.0 .. -4.0 | 0 |
 | -4.0 .. -3.0 | 0 |
 | -3.0 .. -2.0 | 0 |
-| -2.0 .. -1.0 | 7 |
-| -1.0 .. +0.0 | 375 |
-| +0.0 .. +1.0 | 533 |
-| +1.0 .. +2.0 | 85 |
+| -2.0 .. -1.0 | 41 |
+| -1.0 .. +0.0 | 398 |
+| +0.0 .. +1.0 | 463 |
+| +1.0 .. +2.0 | 98 |
 | +2.0 .. +3.0 | 0 |
 | +3.0 .. +4.0 | 0 |
 | +4.0 .. +5.0 | 0 |
@@ -24,31 +24,32 @@ Block spreads from `signoff sim signoff/drytick.toml blockmc --corner typ,slow,f
 
 | code | draws |
 |---|---|
-| 21 | 3 |
-| 22 | 3 |
-| 23 | 9 |
-| 24 | 25 |
-| 25 | 31 |
-| 26 | 75 |
-| 27 | 93 |
+| 19 | 1 |
+| 20 | 1 |
+| 21 | 5 |
+| 22 | 9 |
+| 23 | 19 |
+| 24 | 31 |
+| 25 | 50 |
+| 26 | 96 |
+| 27 | 111 |
 | 28 | 126 |
-| 29 | 124 |
-| 30 | 135 |
-| 31 | 119 |
-| 32 | 81 |
-| 33 | 65 |
-| 34 | 45 |
-| 35 | 33 |
-| 36 | 15 |
-| 37 | 13 |
-| 38 | 3 |
+| 29 | 134 |
+| 30 | 116 |
+| 31 | 100 |
+| 32 | 70 |
+| 33 | 55 |
+| 34 | 31 |
+| 35 | 23 |
+| 36 | 12 |
+| 37 | 8 |
 | 40 | 2 |
 
 Misses (outside +-5 % or at an end of the code range): 0.
 
 ## slow
 
-10 mismatch samples of the blocks: sigma of the drive current at code 0 3.15 %, of the ring's charge per period 1.45 %, of each bit leg against the fixed leg b0 3.00 %, b1 1.64 %, b2 0.85 %, b3 1.07 %, b4 0.69 %, b5 0.73 %.
+10 mismatch samples of the blocks: sigma of the drive current at code 0 3.35 %, of the ring's charge per period 2.37 %, of each bit leg against the fixed leg b0 3.00 %, b1 1.63 %, b2 0.85 %, b3 1.07 %, b4 0.69 %, b5 0.73 %.
 
 | calibrated error (%) | draws |
 |---|---|
@@ -56,10 +57,10 @@ Misses (outside +-5 % or at an end of the code range): 0.
 | -5.0 .. -4.0 | 0 |
 | -4.0 .. -3.0 | 0 |
 | -3.0 .. -2.0 | 0 |
-| -2.0 .. -1.0 | 1 |
-| -1.0 .. +0.0 | 297 |
-| +0.0 .. +1.0 | 605 |
-| +1.0 .. +2.0 | 97 |
+| -2.0 .. -1.0 | 6 |
+| -1.0 .. +0.0 | 371 |
+| +0.0 .. +1.0 | 520 |
+| +1.0 .. +2.0 | 103 |
 | +2.0 .. +3.0 | 0 |
 | +3.0 .. +4.0 | 0 |
 | +4.0 .. +5.0 | 0 |
@@ -67,35 +68,36 @@ Misses (outside +-5 % or at an end of the code range): 0.
 
 | code | draws |
 |---|---|
-| 38 | 2 |
-| 39 | 3 |
-| 40 | 7 |
-| 41 | 11 |
-| 42 | 17 |
-| 43 | 28 |
-| 44 | 55 |
-| 45 | 66 |
-| 46 | 92 |
-| 47 | 97 |
-| 48 | 118 |
-| 49 | 127 |
-| 50 | 82 |
-| 51 | 78 |
-| 52 | 65 |
-| 53 | 51 |
-| 54 | 35 |
-| 55 | 28 |
-| 56 | 14 |
-| 57 | 14 |
-| 58 | 7 |
-| 59 | 1 |
-| 61 | 2 |
+| 34 | 1 |
+| 35 | 2 |
+| 36 | 5 |
+| 37 | 11 |
+| 38 | 8 |
+| 39 | 25 |
+| 40 | 35 |
+| 41 | 53 |
+| 42 | 93 |
+| 43 | 86 |
+| 44 | 101 |
+| 45 | 106 |
+| 46 | 110 |
+| 47 | 102 |
+| 48 | 64 |
+| 49 | 62 |
+| 50 | 43 |
+| 51 | 32 |
+| 52 | 26 |
+| 53 | 14 |
+| 54 | 11 |
+| 55 | 5 |
+| 56 | 3 |
+| 57 | 2 |
 
 Misses (outside +-5 % or at an end of the code range): 0.
 
 ## fast
 
-10 mismatch samples of the blocks: sigma of the drive current at code 0 3.21 %, of the ring's charge per period 1.39 %, of each bit leg against the fixed leg b0 2.21 %, b1 1.16 %, b2 0.61 %, b3 0.85 %, b4 0.54 %, b5 0.51 %.
+10 mismatch samples of the blocks: sigma of the drive current at code 0 3.50 %, of the ring's charge per period 2.88 %, of each bit leg against the fixed leg b0 2.23 %, b1 1.14 %, b2 0.60 %, b3 0.86 %, b4 0.56 %, b5 0.51 %.
 
 | calibrated error (%) | draws |
 |---|---|
@@ -103,10 +105,10 @@ Misses (outside +-5 % or at an end of the code range): 0.
 | -5.0 .. -4.0 | 0 |
 | -4.0 .. -3.0 | 0 |
 | -3.0 .. -2.0 | 0 |
-| -2.0 .. -1.0 | 28 |
-| -1.0 .. +0.0 | 392 |
-| +0.0 .. +1.0 | 486 |
-| +1.0 .. +2.0 | 94 |
+| -2.0 .. -1.0 | 90 |
+| -1.0 .. +0.0 | 444 |
+| +0.0 .. +1.0 | 408 |
+| +1.0 .. +2.0 | 58 |
 | +2.0 .. +3.0 | 0 |
 | +3.0 .. +4.0 | 0 |
 | +4.0 .. +5.0 | 0 |
@@ -114,32 +116,40 @@ Misses (outside +-5 % or at an end of the code range): 0.
 
 | code | draws |
 |---|---|
-| 3 | 4 |
-| 4 | 5 |
-| 5 | 20 |
-| 6 | 32 |
-| 7 | 64 |
-| 8 | 110 |
-| 9 | 128 |
-| 10 | 147 |
-| 11 | 159 |
-| 12 | 115 |
-| 13 | 71 |
-| 14 | 58 |
-| 15 | 43 |
-| 16 | 22 |
-| 17 | 16 |
-| 18 | 4 |
-| 20 | 2 |
+| 7 | 3 |
+| 8 | 2 |
+| 9 | 15 |
+| 10 | 21 |
+| 11 | 42 |
+| 12 | 95 |
+| 13 | 120 |
+| 14 | 128 |
+| 15 | 163 |
+| 16 | 134 |
+| 17 | 96 |
+| 18 | 78 |
+| 19 | 47 |
+| 20 | 26 |
+| 21 | 18 |
+| 22 | 10 |
+| 24 | 2 |
 
 Misses (outside +-5 % or at an end of the code range): 0.
 
 ## Summary
 
-| corner | block samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | misses | energy per wake-up (nJ) |
-|---|---|---|---|---|---|---|---|
-| typ | 10 | +0.18 | 0.56 | -1.48 | +1.85 | 0 | 1.591 |
-| slow | 10 | +0.30 | 0.51 | -1.23 | +1.82 | 0 | 1.390 |
-| fast | 10 | +0.13 | 0.61 | -1.71 | +1.97 | 0 | 2.081 |
+| corner | block samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | misses |
+|---|---|---|---|---|---|---|
+| typ | 10 | +0.10 | 0.64 | -1.82 | +2.02 | 0 |
+| slow | 10 | +0.22 | 0.58 | -1.50 | +1.95 | 0 |
+| fast | 10 | -0.06 | 0.66 | -2.06 | +1.93 | 0 |
 
-The energy per wake-up covers one read sequence period of 10 ms: 1 ms of clock at the measured active power, a 1.45 ms calibration at one wake-up in 10 plus one more for each miss, and power-down for the rest at the measured power-down current (every pin) and the corner's supply.
+## Energy of the read sequence
+
+The reader powers the tag up once in each 100 ms read sequence. The power-up ramps the supply and calibrates (1.45 ms to DONE, one more calibration for each miss), then the clock runs for 1 ms. 9 wake-ups follow with the code held, each a wake of at most 15 us and 1 ms of clock. The macro is powered down for the rest of the sequence. Active power and power-down current (every pin) are measured at the corner's supply. No temperature conversion is counted, because the converter is not built.
+
+| corner | power-up with calibration (nJ) | wake-up, code held (nJ) | power-down, whole sequence (nJ) | sequence (nJ) | mean per power-up or wake-up (nJ) |
+|---|---|---|---|---|---|
+| typ | 4.333 | 1.795 | 0.127 | 20.62 | 2.062 |
+| slow | 3.903 | 1.617 | 0.037 | 18.49 | 1.849 |
+| fast | 4.865 | 2.016 | 2.273 | 25.28 | 2.528 |
