@@ -104,9 +104,8 @@ The drawn bias core (dt_ptat, dt_vthref, dt_trim):
 ![layout](dt_bias_layout.png)
 
 The curves are made by `make plots` (python3 -m drytick.plots) from the model bench's runs at
-the three corners and the start-up deck's trace at typ, both taken here from the model bench's runs on d837bcc (`make model`) and the
-start-up trace of its CI run (`make model` and `signoff sim signoff/drytick.toml startup --corner typ` make the same
-runs); the layout picture by `make layout-png`.
+the three corners (`make model` on d837bcc) and the start-up deck's trace at typ from the CI run of
+d837bcc; the layout picture by `make layout-png`.
 
 ## Model
 
