@@ -58,7 +58,7 @@ XMIN xout dout vss vss sg13_lv_nmos w=0.3u l=0.13u
 .subckt dt_ring_load vdd vss pd vbp_vth vbp_ptat vbl
 * XLV and the pair XLP1, XLP2 are the trim's input copies again, the generators' w=1u l=4u units.
 * XLN and XLM mirror their sum into the line's own diode XLD, so each generator's gate line carries
-* one copy more, not five: five loads on vbp_vth slowed its recovery after PD, and wake took 23 us.
+* one copy more, not five, and recovers from power-down as fast as before.
 * XLN and XLM are long and narrow, so their V_GS stays above 4 UT at fast, 80 C.
 XLV la vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 XLP1 lp vbp_ptat vdd vdd sg13_lv_pmos w=1u l=4u
