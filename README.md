@@ -26,6 +26,9 @@ measurement and the model are Python.
                                                             └────────────────────────────┘
 ```
 
+dt_ring also takes vbp_vth and vbp_ptat, from which its own load line gives every stage's trip
+sensor I_ref at every code.
+
 ## Results
 
 Every transistor figure comes from ngspice with the bias core (dt_ptat, dt_vthref, dt_trim)

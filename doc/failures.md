@@ -704,8 +704,11 @@ dt_vthref with its devices edited, at the ten corners and crossings.
 - Cause, not yet shown by a run: the deck starts every gate line at its rail, and the load line
   now follows vbp_vth and vbp_ptat as they recover, while the trim's wake boost presets idrv only.
   Until the generators' lines settle the loads are weak, V_trip is low and the ring runs fast.
-- Open: a preset of the load line bounded by a replica, as the trim's boost does for idrv, or
-  the load line fed from the trim's own summed input.
+- Fix: the threshold loop's faster tail (its closing diode at the full I_vth, 2.8 pF; review W1)
+  brings vbp_vth back sooner, and wake at typ then took 9.83 and 7.40 us (CI of d837bcc, with
+  rshunt, next note). The same start from the rails still sets wake at ff, wcs passives, 1.32 V,
+  80 C, code 4 (16.88 us, signoff/pending crossing_wake). Open there: a preset of the load line
+  bounded by a replica, or the line fed from the trim's own summed input.
 
 ## Wake at typ stopped at dt_ptat's node nr (all decks)
 - Seen: with the ring's load line and the faster threshold loop together, wake at typ stopped at
