@@ -31,7 +31,7 @@ XNb7 db vbn_ptat nr vss sg13_lv_nmos w=1u l=8u
 XNb8 db vbn_ptat nr vss sg13_lv_nmos w=1u l=8u
 
 * R_p, ~2.0 MOhm of rppd: n*UT*ln(8) across it at ~33 nA
-XRp nr vss vss rppd w=0.5u l=40u b=95
+XRp nr vss vss rppd w=0.5u l=40u b=95 sw_et=1
 
 * start-up kick
 * kn low means not started. l=4u bounds the kick to ~1-2 uA into vbn_ptat.

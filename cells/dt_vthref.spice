@@ -20,8 +20,8 @@ xmr y x vss vss sg13_lv_nmos w=0.5u l=8u
 * loop's lowest unity-gain frequency (ff, wcs passives, 80 C) sets the last settling. A larger
 * cap left I_vth's tail at 14.1 us there; a smaller one costs phase at ss, bcs, -10 C.
 * The lead resistor is drawn as two halves so that the kick can enter at its midpoint.
-xrzy y mid vss rppd w=0.5u l=134u b=1
-xrzc mid cz vss rppd w=0.5u l=134u b=1
+xrzy y mid vss rppd w=0.5u l=134u b=1 sw_et=1
+xrzc mid cz vss rppd w=0.5u l=134u b=1 sw_et=1
 xcy cz vss cap_cmim w=43.5u l=43.5u
 
 * y clamp in power-down
@@ -33,7 +33,7 @@ xcly y pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 * R_v ~2.8 MOhm of rppd, 20 runs of 271 um
 xp2 d2 vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 xs2 x pd d2 vdd sg13_lv_pmos w=0.5u l=1u
-xrv x vss vss rppd w=0.5u l=271u b=19
+xrv x vss vss rppd w=0.5u l=271u b=19 sw_et=1
 
 * branch 3, closes the loop
 * The diode runs at the full I_vth, since at a quarter of it the pole of vbp_vth cost the loop its

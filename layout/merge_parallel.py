@@ -13,12 +13,16 @@ resistor's terminals) has no DC path, and the sign-off's extraction ties it to g
 transform: its capacitors C_i to nets i become C_i*C_j/sum(C) between each pair of those nets,
 which is exact for a node that carries no DC current. Other capacitors and resistors are kept as
 Magic wrote them.
+
+Resistors get sw_et=1, as in the schematics: with the kit's default of 0 the model's thermal node
+is left floating, and transients stop at dt_ptat's node nr with "timestep too small".
 """
 import re
 import sys
 from collections import OrderedDict
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
+RES = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+(rppd|rhigh|rsil)\s", re.I)
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -104,6 +108,9 @@ def merge(lines):
                            f"ng={int(ng)} pre_layout=0")
             groups = None
             out.append(ln)
+            continue
+        if RES.match(ln) and "sw_et=" not in ln:
+            out.append(ln + " sw_et=1")
             continue
         m = MOS.match(ln) if groups is not None else None
         if not m:
