@@ -720,3 +720,18 @@ dt_vthref with its devices edited, at the ten corners and crossings.
 - Fix: `rshunt=1e12` in the [spice] options of every configuration, because it changes no device
   and passes ~1 pA a node. wake then ran at every corner (9.83, 8.74 and 10.07 us at most). The
   node itself is not mended; the same stop had come and gone with earlier changes of tolerance.
+
+## The resistors' floating thermal node (all decks)
+- Seen: the forced-code search at slow stopped with "timestep too small" at dt_ptat's node nr at
+  3.76 us at reltol 2e-4 (`signoff sim signoff/drytick.toml tempco --corner slow` with the decks'
+  reltol raised), and the start-up deck at slow stopped there at 61.1 us at reltol 3e-4, both with
+  rshunt=1e12 in place.
+- Cause: the kit's rppd and rhigh leave their model's self-heating off (sw_et=0), and the model's
+  thermal node is then a node of the circuit with no conductance of its own. rshunt=1e11 moved the
+  start-up deck's stop to 107 us; a 1 MOhm resistor from each resistor's thermal node to ground, on
+  a copy of each deck, ran both through (12 us and 120 us).
+- Fix: every resistor carries sw_et=1, in the schematics and in the merged extraction
+  (layout/merge_parallel.py adds it). The thermal network is then the model's own, and the
+  self-heating it computes is below 0.1 K at the nanoamps these resistors carry. The 12 us deck
+  ran through at reltol 2e-4; LVS is unchanged (`signoff run signoff/dt_bias.toml --only
+  drc,lvs,pex`).
