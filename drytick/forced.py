@@ -82,8 +82,8 @@ Vdd vdd 0 PWL(0 0 1u {vsup})
 Vpd pd 0 0
 {bits}
 Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
-* reltol 1e-4: this 1 us ramp stops at dt_ptat's node nr at 2e-4
-.option method=gear reltol=1e-4 chgtol=1e-16
+* abstol 1e-13: with the default 1e-12 this reltol stops at dt_ptat's node nr, in the rppd model
+.option method=gear reltol=3e-4 chgtol=1e-16 abstol=1e-13
 .save v(clk)
 .end
 """
