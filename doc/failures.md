@@ -710,6 +710,35 @@ dt_vthref with its devices edited, at the ten corners and crossings.
   80 C, code 4 (16.88 us, signoff/pending crossing_wake). Open there: a preset of the load line
   bounded by a replica, or the line fed from the trim's own summed input.
 
+## Load line preset at wake, not kept (dt_ring, review W1)
+Runs: the wake deck of `signoff sim crossings/drytick_crossings.toml wake --corner ff_wcs_hot`
+(extracted core) run by hand with more nodes saved and the ring edited, code 4 unless named.
+Errors are averages over each clock period against the last four periods.
+- Seen: wake at ff_wcs_hot took 16.88 us at code 4 and 12.29 us at code 59, at ff_hot_low 13.44
+  and 11.40 us (`signoff sim crossings/drytick_crossings.toml wake --corner ff_wcs_hot,ff_hot_low`).
+  At code 4 the period from 11.67 us ran +5.04% fast while idrv was +5.45% high and the load line
+  +0.48% high. From 7.28 us it ran +24.85% fast, idrv +27.81%, the line +3.50%.
+- Cause: the ring's error is idrv's, less about 0.7 times the load line's. The line is never
+  weak after release. The threshold loop's kick leaves vbp_vth low, so the line runs high and
+  already takes a little off idrv's error. idrv's tail is the trim's lag behind I_in, which the
+  wake boost's overshoot adds to. With the boost's gates tied off, idrv was still +7.36% high
+  from 9.21 us and wake took 14.35 us. The per-period error falls through 5% near 11.7 us at
+  code 4 and 12.3 us at code 59. The next period at code 4 starts 5.2 us later, so the figure
+  lands anywhere from about 11.7 to 17 us, depending on where the periods fall.
+- Tried: a 1:1 copy of idrv switched into the line's NMOS diode in place of the generators'
+  copies, for 3 or 6 us after release, from an ideal one-shot. Wake took 12.85 and 13.57 us
+  (code 59, 3 us: 12.32 us, +4.79% in its first counted period). The ring's error still followed
+  idrv's (+3.34% against +3.61% from 12.85 us), so only the period boundaries moved, because the
+  stronger loads slowed the first periods. The off switch also leaked into the line (settled
+  clock -0.04%). Settled, the copy carries 0.60 of the line's current at code 4 and 1.39 at code
+  59, so the preset's level follows the code. Not kept, because the pass comes from where the
+  periods fall.
+- Seen as well: the line fed from idrv's copy after the one-shot (the loads before review D1)
+  removed about 30% of idrv's error (+3.39% against +4.84%), but its V_trip follows the code.
+- Open: the ring cannot follow idrv's error without the code. The fix is in the drawn core: idrv
+  within 5% by about 9.5 us at ff_wcs_hot, from less gate area on vg per unit of I_in or a boost
+  that does not overshoot.
+
 ## Wake at typ stopped at dt_ptat's node nr (all decks)
 - Seen: with the ring's load line and the faster threshold loop together, wake at typ stopped at
   4.09 us with "timestep too small" at dt_ptat's node nr (reltol 2e-4, `signoff sim
