@@ -707,8 +707,8 @@ dt_vthref with its devices edited, at the ten corners and crossings.
 - Fix: the threshold loop's faster tail (its closing diode at the full I_vth, 2.8 pF; review W1)
   brings vbp_vth back sooner, and wake at typ then took 9.83 and 7.40 us (CI of d837bcc, with
   rshunt, next note). The same start from the rails still sets wake at ff, wcs passives, 1.32 V,
-  80 C, code 4 (16.88 us, signoff/pending crossing_wake). Open there: a preset of the load line
-  bounded by a replica, or the line fed from the trim's own summed input.
+  80 C, code 4 (16.88 us, signoff/pending crossing_wake). The next note shows that the cause
+  there is idrv's own tail, not the load line.
 
 ## Load line preset at wake, not kept (dt_ring, review W1)
 Runs: the wake deck of `signoff sim crossings/drytick_crossings.toml wake --corner ff_wcs_hot`
