@@ -701,9 +701,9 @@ dt_vthref with its devices edited, at the ten corners and crossings.
 - Seen: with the load line of I_ref, wake at typ took 16.04 us at code 4 and 12.92 us at code 59
   (`signoff sim signoff/drytick.toml wake --corner typ,slow,fast`, limit 15 us); slow took 9.49
   and 12.35 us, fast 10.28 and 8.59 us. The first period at typ, code 4 ran 64% fast.
-- Cause, not yet shown by a run: the deck starts every gate line at its rail, and the load line
-  now follows vbp_vth and vbp_ptat as they recover, while the trim's wake boost presets idrv only.
-  Until the generators' lines settle the loads are weak, V_trip is low and the ring runs fast.
+- Cause, first read: the deck starts every gate line at its rail, and the load line follows
+  vbp_vth and vbp_ptat as they recover. A later run at ff_wcs_hot (next note) found idrv's tail
+  to be most of the error and the line near its final level.
 - Fix: the threshold loop's faster tail (its closing diode at the full I_vth, 2.8 pF; review W1)
   brings vbp_vth back sooner, and wake at typ then took 9.83 and 7.40 us (CI of d837bcc, with
   rshunt, next note). The same start from the rails still sets wake at ff, wcs passives, 1.32 V,
