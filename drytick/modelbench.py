@@ -36,8 +36,8 @@ Xvth vdd 0 pd vbp_vth dt_vthref
 
 def _header(title: str, temp: float) -> str:
     return (f"{title}\n.include {_env('SIGNOFF_HEADER')}\n.include {_env('SIGNOFF_NETLIST')}\n"
-            f".temp {temp}\n* the forced-code decks' tolerances, as they are compared with them\n"
-            ".option method=gear reltol=3e-4 chgtol=1e-16 abstol=1e-13\n")
+            f".temp {temp}\n* reltol 1e-4: the ring alone stops at idrv at 3e-4\n"
+            ".option method=gear reltol=1e-4 chgtol=1e-16\n")
 
 
 def _bias_core(vsup: float, code: int) -> str:
