@@ -764,3 +764,21 @@ Errors are averages over each clock period against the last four periods.
   self-heating it computes is below 0.1 K at the nanoamps these resistors carry. The 12 us deck
   ran through at reltol 2e-4; LVS is unchanged (`signoff run signoff/dt_bias.toml --only
   drc,lvs,pex`).
+
+## Looser tolerances once more (CI time)
+- Tried: with the resistors' thermal node tied (previous note), reltol 3e-4 on the forced-code
+  decks still stopped at dt_ptat's node nr (tempco at slow, the 50 C hold, 3.38 us). On that
+  deck's first 6 us, abstol 1e-13 or 1e-14 and vntol 1e-7 ran through, and so did a plain 2 MOhm
+  resistor in place of the rppd; abstol 1e-11 and vntol 1e-5 stopped. reltol 5e-4 with abstol
+  1e-14 stopped there at 4.46 us (the -10 C hold).
+- Kept: the forced-code decks at reltol 3e-4 with abstol 1e-13. tempco at slow took 330 s of
+  analysis against 444 s in the CI of d837bcc, with every trial within 0.01% of the 1e-4 run
+  (`signoff sim signoff/drytick.toml tempco --corner slow`, code 46, drift -0.36 to -0.07%).
+- Not kept: the model's block decks at 3e-4 with abstol 1e-13, where the ring alone stopped at
+  idrv at typ and slow; they stay at 1e-4. The start-up deck at 3e-4: without abstol it stopped at
+  nr at slow (356 us), with abstol 1e-14 it ran 400 us at slow in 0.95x the time of 2e-4, and
+  with abstol 1e-13 it stopped at 34.6 us at fast. vntol 1e-7 stopped it at 55 us at slow. It
+  stays at 2e-4.
+- Also tried: 0.3 fF on each internal node of the ring's stage and 1 fF on dout and xout, on the
+  first 200 us of the start-up deck at typ: 48,240 time points against 48,415, and 333 s against
+  319 s of analysis. The ring's time points are set by its transitions, not by its nodes' speed.
