@@ -83,7 +83,7 @@ Vpd pd 0 0
 {bits}
 Xa vdd 0 pd d0 d1 d2 d3 d4 d5 clk dt_analog
 * abstol 1e-13: with the default 1e-12 this reltol stops at dt_ptat's node nr, in the rppd model
-.option method=gear reltol=3e-4 chgtol=1e-16 abstol=1e-13
+.option method=gear reltol=2e-4 chgtol=1e-16 abstol=1e-13
 .save v(clk)
 .end
 """

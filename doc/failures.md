@@ -771,10 +771,15 @@ Errors are averages over each clock period against the last four periods.
   deck's first 6 us, abstol 1e-13 or 1e-14 and vntol 1e-7 ran through, and so did a plain 2 MOhm
   resistor in place of the rppd; abstol 1e-11 and vntol 1e-5 stopped. reltol 5e-4 with abstol
   1e-14 stopped there at 4.46 us (the -10 C hold).
-- Kept: the forced-code decks at reltol 3e-4 with abstol 1e-13. tempco at slow took 330 s of
+- Not kept: the forced-code decks at reltol 3e-4 with abstol 1e-13. tempco at slow took 330 s of
   analysis against 444 s in the CI of d837bcc, every trial's clock 0.04 to 0.05% above that
-  run's and the same code and drift (`signoff sim signoff/drytick.toml tempco --corner slow`,
-  code 46, -0.36 to -0.07%).
+  run's, with the same code and drift (`signoff sim signoff/drytick.toml tempco --corner slow`),
+  but trim_mc's sample 1, supply at fast and tempco's 50 C hold at typ then stopped at nr.
+- Kept: the forced-code decks at reltol 2e-4 with abstol 1e-13. trim_mc, supply and tempco at
+  every corner ran through with the codes of the CI of d837bcc and its figures within 0.03%, in
+  0.74x, 0.85x and 0.70x of its analysis time (`signoff sim signoff/drytick.toml trim_mc
+  --corner typ`, `... supply --corner typ,slow,fast`, `... tempco --corner typ,slow,fast`, on a
+  loaded machine).
 - Not kept: the model's block decks at 3e-4 with abstol 1e-13, where the ring alone stopped at
   idrv at typ and slow; they stay at 1e-4. The start-up deck at 3e-4: without abstol it stopped at
   nr at slow (356 us), with abstol 1e-14 it ran 400 us at slow in 0.95x the time of 2e-4, and
