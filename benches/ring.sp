@@ -52,7 +52,7 @@ Rcr cr 0 1e13
 set vn0 = "$&vnom"
 
 * corner point
-tran 20n 26u
+tran 20n 40u
 let vh = mean(v(vdd))/2
 meas tran ta when v(osc)=$&vh rise=3
 meas tran tb when v(osc)=$&vh rise=7
@@ -89,7 +89,7 @@ alterparam vdd = $&vmin
 * the count restarts at reset: keep this part's analysis time
 rusage time > ring_1.usage
 reset
-tran 20n 26u
+tran 20n 40u
 let vh = mean(v(vdd))/2
 meas tran ta when v(osc)=$&vh rise=3
 meas tran tb when v(osc)=$&vh rise=7
@@ -107,7 +107,7 @@ alterparam vdd = $&vmax
 * the count restarts at reset: keep this part's analysis time
 rusage time > ring_2.usage
 reset
-tran 20n 26u
+tran 20n 40u
 let vh = mean(v(vdd))/2
 meas tran ta when v(osc)=$&vh rise=3
 meas tran tb when v(osc)=$&vh rise=7
@@ -127,7 +127,7 @@ rusage time > ring_3.usage
 reset
 foreach tc -10 27 80
   option temp = $tc
-  tran 20n 26u
+  tran 20n 40u
   let vh = mean(v(vdd))/2
   meas tran ta when v(osc)=$&vh rise=3
   meas tran tb when v(osc)=$&vh rise=7

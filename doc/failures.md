@@ -788,3 +788,8 @@ Errors are averages over each clock period against the last four periods.
 - Also tried: 0.3 fF on each internal node of the ring's stage and 1 fF on dout and xout, on the
   first 200 us of the start-up deck at typ: 48,240 time points against 48,415, and 333 s against
   319 s of analysis. The ring's time points are set by its transitions, not by its nodes' speed.
+
+## The ring bench too short at wcs passives (crossings)
+- Seen: `make crossings` could not measure the ring at ff_wcs and ff_wcs_hot: its seventh rising
+  edge came after the 26 us run, since the ring on its ideal drive runs near 245 kHz there.
+- Fix: the ring bench runs 40 us at each point.
