@@ -791,5 +791,6 @@ Errors are averages over each clock period against the last four periods.
 
 ## The ring bench too short at wcs passives (crossings)
 - Seen: `make crossings` could not measure the ring at ff_wcs and ff_wcs_hot: its seventh rising
-  edge came after the 26 us run, since the ring on its ideal drive runs near 245 kHz there.
+  edge came after the 26 us run. The ring on its ideal drive ran at 251 and 247 kHz there in an
+  earlier run (42d772a), so seven periods take about 28 us.
 - Fix: the ring bench runs 40 us at each point.
