@@ -93,11 +93,8 @@ README. A result marked pending is on signoff/pending with its reason.
      - medium
      - Only startup runs real windows; forced searches; short benches for faults.
      - ``python3 -m drytick.benchtime`` after every CI run (wall and CPU time of every run
-       folder): 52.7 minutes and 236.1 core-minutes (CI of 0cabca5, 8 cores; 52.9 and 218.2 for
-       42d772a, 47.8 and 199.4 for 7636e73), the start-up deck 122.8 of ngspice's 245.0; the
-       host's speed varied by up to 1.6x over the day (a reference deck, the ring and buffer for
-       13.3 us, took 8.3 s before the runs and 13.4 s after the last); ci_time pending for the
-       30-minute aim.
+       folder): 55.4 minutes and 266.0 core-minutes (CI of ebe21e7, 8 cores), the start-up deck
+       128.1 of ngspice's 277.3; ci_time pending for the 200 core-minutes and the 30-minute aim.
    * - S1
      - EN held high through PD restarts a search.
      - medium
@@ -204,10 +201,10 @@ README. A result marked pending is on signoff/pending with its reason.
      - CI within 30 minutes is out of reach with the locked rows.
      - high
      - At most 60 minutes on 8 cores and 200 core-minutes, each bench's times recorded.
-     - 52.7 minutes and 236.1 core-minutes (CI of 0cabca5, 8 cores; 52.9 and 218.2 for 42d772a,
-       47.8 and 199.4 for 7636e73), the start-up deck 122.8 of ngspice's 245.0; the host's speed
-       varied by up to 1.6x over the day (a reference deck, the ring and buffer for 13.3 us, took
-       8.3 s before the runs and 13.4 s after the last); the 30-minute aim is missed, ci_time
+     - 55.4 minutes and 266.0 core-minutes (CI of ebe21e7, 8 cores), the start-up deck 128.1 of
+       ngspice's 277.3. The forced-code decks run at reltol 2e-4 with abstol 1e-13 (0.70 to 0.85x
+       their analysis time at 1e-4); looser tolerances stop at dt_ptat's node nr, in the rppd
+       model (doc/failures.md). The 200 core-minutes and the 30-minute aim are missed, ci_time
        pending with these figures.
    * - M5
      - The planted model fault was too small to be caught.

@@ -36,27 +36,27 @@ drawn, extracted by Magic with each array's parallel units merged and its capaci
 removed (`make layout-extract`), and the ring and buffer as schematics with estimated wire loads.
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs
 passives, 1.32 V, 80 C). The figures come from the CI run `bash .ci/run` on a clean clone of
-commit d837bcc (8 cores), which ended SIGNOFF PASS for signoff/drytick.toml and for
+commit ebe21e7 (8 cores), which ended SIGNOFF PASS for signoff/drytick.toml and for
 signoff/dt_bias.toml. The rows trim_gain, code_step and clk_drift_corners are the project's own.
 
 | row | bench.figure | typ | slow | fast | limit | state |
 |---|---|---|---|---|---|---|
 | cal_freq | startup.freq_err_pct (search in the logic, real windows) | -0.17% (code 29) | +1.09% (code 47) | -0.81% (code 14) | ±5% | met |
 | cold_start | startup.t_done_us (from a 50 us ramp) | 1,406.1 us | 1,405.2 us | 1,407.3 us | 1,500 us | met |
-| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.44 .. +0.42% (codes 25-31) | | | ±5% | met |
+| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.42 .. +0.44% (codes 25-31) | | | ±5% | met |
 | temp_drift | tempco.drift_pct at -10, 10, 50, 80 C | -0.20 .. -0.03% (code 29) | | | ±6% (stretch ±3%) | met |
-| clk_drift_corners | tempco.drift_pct at -10, 10, 50, 80 C, code searched at 27 C | | -0.35 .. -0.07% (code 46) | -0.38 .. +0.13% (code 15) | ±1% | met |
+| clk_drift_corners | tempco.drift_pct at -10, 10, 50, 80 C, code searched at 27 C | | -0.35 .. -0.06% (code 46) | -0.37 .. +0.12% (code 15) | ±1% | met |
 | supply_drift | supply.drift_pct over 1.08-1.32 V | -0.75, +0.74% (code 29) | +1.73% (code 46) | -1.81% (code 14) | ±5% | met |
 | wake | wake.t_settle_us at codes 4, 59 (lines at their rails) | 9.83, 7.40 us | 8.74, 5.98 us | 9.73, 10.07 us | 15 us | met |
 | active_power | power.active_uw | 1.77 uW | | | 3 uW | met |
 | pd_current | power.pd_na (every pin) | 1.20 nA | | 19.5 nA | 50 nA at fast | met |
 | vth_loop_stability | loop.vth_pm_deg | 64.1 deg | 58.0 deg | 72.4 deg | >= 45 deg | met |
-| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 3.42, 3.53 us | 4.71, 4.88 us | 2.25, 2.54 us | 15 us | met |
-| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 3.80, 4.39 us | 3.43, 3.96 us | 5.24, 5.85 us | 15 us | met |
+| ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 3.42, 3.54 us | 4.72, 4.89 us | 2.25, 2.55 us | 15 us | met |
+| vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 3.80, 4.40 us | 3.44, 3.95 us | 5.23, 5.83 us | 15 us | met |
 | core_startup | core_start.idrv_us, signoff/dt_bias.toml (PD release, 1 us ramp) | 7.22, 7.85 us | 4.62, 5.01 us | 9.90, 10.49 us | 15 us | met |
 | trim_gain | trim.gain_err_pct, codes 0, 32, 63 at 1.08, 1.2, 1.32 V | -0.59 .. -0.24% | -0.99 .. -0.46% | +0.22 .. +0.87% | ±1% | met |
 | code_step | codestep.t_settle_us (32 to 16, 16 to 24, within 0.5%) | 2.20 us | 5.46 us | 3.69 us | 15 us | met |
-| model_agreement | model.freq_err_pct, codes 4, 25, 59 at -10, 27, 80 C | -0.00 .. +0.43% | +0.53 .. +0.99% | -1.09 .. +0.08% | ±2% | met |
+| model_agreement | model.freq_err_pct, codes 4, 25, 59 at -10, 27, 80 C | -0.02 .. +0.42% | +0.53 .. +0.98% | -1.09 .. +0.06% | ±2% | met |
 | logic_reset | logic.reset_unknowns (Icarus, CLK held at 0) | 0 | | | 0 | met |
 | logic_bench | logic.failures (18 cases, the model's clock at typ) | 0 | | | 0 | met |
 | flow_violations, flow_setup, flow_hold | flow.* (stock OpenROAD flow, slow and fast libraries, 5% derate) | 0 violations, setup 1560.4 ns, hold 0.114 ns | | | 0, >= 0 ns | met |
@@ -71,9 +71,9 @@ DRC, LVS and PEX; its area is 80,978 um^2 (dt_ptat 8,309, dt_vthref 32,505, dt_t
 against a 0.05 mm^2 target (pending).
 
 Outside CI, on commit d837bcc unless named: at the crossings of the specification's ranges
-(`make crossings`, doc/crossings.md) the core's start-up meets 15 us everywhere (14.27 us at most)
-and wake everywhere but ff, wcs passives, 1.32 V, 80 C at code 4 (16.88 us, pending), and the
-trim's gain misses ±1% at three of seven (pending). The bench stepbias (`signoff sim
+(`make crossings` on 64de7c4, doc/crossings.md) the core's start-up meets 15 us everywhere
+(14.28 us at most) and wake everywhere but ff, wcs passives, 1.32 V, 80 C at code 4 (16.88 us,
+pending after three attempts), and the trim's gain misses ±1% at three of seven (pending). The bench stepbias (`signoff sim
 signoff/drytick.toml stepbias --corner typ,slow,fast`, commit 990dc36) shows that a
 trial read one period after its code step is up to 0.27% off, two periods after it under 0.06%,
 so the forced-code benches leave two periods out. `make tempco-codes` (doc/tempco_codes.md, run on
@@ -85,11 +85,10 @@ of 20.6, 18.5 and 25.3 nJ. `make mc`, `make mc-drift` and `make unit-sigma` (doc
 doc/mc_drift.md) were last run on the ring before its load line. The datasheet
 (doc/datasheet.md) holds the curves.
 
-CI time: that run took 55.0 minutes of wall time and 269.5 core-minutes of user time on 8 cores
-(`time make test`), with other simulations of this project sharing the machine for most of it;
-`python3 -m drytick.benchtime` prints each bench's time at the end of every run. The 200
-core-minutes of a 2-core machine and the specification's 30-minute aim are missed
-(signoff/pending, ci_time).
+CI time: that run took 55.4 minutes of wall time and 266.0 core-minutes of user time on 8 cores
+(`time make test`), the start-up deck 128.1 of them; `python3 -m drytick.benchtime` prints each
+bench's time at the end of every run. The 200 core-minutes of a 2-core machine and the
+specification's 30-minute aim are missed (signoff/pending, ci_time).
 
 ## Set-up and use
 

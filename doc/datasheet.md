@@ -63,19 +63,19 @@ The run of each figure is named in the column "run".
 |---|---|---|---|---|---|---|---|---|
 | calibrated frequency | startup.freq_err_pct | -0.17% (code 29) | +1.09% (code 47) | -0.81% (code 14) | ±5% | met | extracted core, logic in d_cosim | CI |
 | cold start | startup.t_done_us | 1,406.1 us | 1,405.2 us | 1,407.3 us | 1,500 us | met | extracted core | CI |
-| calibrated frequency under mismatch | trim_mc.freq_err_pct, 10 samples | -0.44 .. +0.42% (codes 25-31) | | | ±5% | met | extracted core, search replayed by the model | CI |
-| temperature drift | tempco.drift_pct, -10, 10, 50, 80 C | -0.20 .. -0.03% (code 29) | -0.35 .. -0.07% (code 46) | -0.38 .. +0.13% (code 15) | ±6% (typ), ±1% (slow, fast, project's row) | met | extracted core | CI |
+| calibrated frequency under mismatch | trim_mc.freq_err_pct, 10 samples | -0.42 .. +0.44% (codes 25-31) | | | ±5% | met | extracted core, search replayed by the model | CI |
+| temperature drift | tempco.drift_pct, -10, 10, 50, 80 C | -0.20 .. -0.03% (code 29) | -0.35 .. -0.06% (code 46) | -0.37 .. +0.12% (code 15) | ±6% (typ), ±1% (slow, fast, project's row) | met | extracted core | CI |
 | supply drift | supply.drift_pct | -0.75, +0.74% (code 29) | +1.73% (code 46) | -1.81% (code 14) | ±5% | met | extracted core | CI |
 | wake, codes 4 and 59 | wake.t_settle_us | 9.83, 7.40 us | 8.74, 5.98 us | 9.73, 10.07 us | 15 us | met | extracted core | CI |
 | active power | power.active_uw | 1.77 uW | | | 3 uW | met | extracted core | CI |
 | power-down current | power.pd_na | 1.20 nA | | 19.5 nA | 50 nA (fast) | met | extracted core | CI |
 | loop phase margin | loop.vth_pm_deg | 64.1 deg | 58.0 deg | 72.4 deg | >= 45 deg | met | extracted core | CI |
-| PTAT start-up (PD, ramp) | bias_start.ptat_us | 3.42, 3.53 us | 4.71, 4.88 us | 2.25, 2.54 us | 15 us | met | extracted core | CI |
-| threshold start-up (PD, ramp) | bias_start.vth_us | 3.80, 4.39 us | 3.43, 3.96 us | 5.24, 5.85 us | 15 us | met | extracted core | CI |
+| PTAT start-up (PD, ramp) | bias_start.ptat_us | 3.42, 3.54 us | 4.72, 4.89 us | 2.25, 2.55 us | 15 us | met | extracted core | CI |
+| threshold start-up (PD, ramp) | bias_start.vth_us | 3.80, 4.40 us | 3.44, 3.95 us | 5.23, 5.83 us | 15 us | met | extracted core | CI |
 | bias core start-up (PD, ramp) | core_start.idrv_us | 7.22, 7.85 us | 4.62, 5.01 us | 9.90, 10.49 us | 15 us | met | extracted core | CI (signoff/dt_bias.toml) |
 | trim gain (project's row) | trim.gain_err_pct | -0.59 .. -0.24% | -0.99 .. -0.46% | +0.22 .. +0.87% | ±1% | met | extracted core | CI |
 | code step (project's row) | codestep.t_settle_us | 2.20 us | 5.46 us | 3.69 us | 15 us | met | extracted core | CI |
-| model against transistors | model.freq_err_pct | -0.00 .. +0.43% | +0.53 .. +0.99% | -1.09 .. +0.08% | ±2% | met | model and extracted core | CI |
+| model against transistors | model.freq_err_pct | -0.02 .. +0.42% | +0.53 .. +0.98% | -1.09 .. +0.06% | ±2% | met | model and extracted core | CI |
 | logic bench | logic.failures | 0 | | | 0 | met | Icarus, the model's clock | CI |
 | logic reset | logic.reset_unknowns | 0 | | | 0 | met | Icarus | CI |
 | OpenROAD flow | flow.violations, setup, hold | 0 violations, setup 1560.4 ns, hold 0.114 ns | | | 0, >= 0 ns | met | routed logic, slow and fast libraries | CI |
@@ -83,7 +83,7 @@ The run of each figure is named in the column "run".
 | logic leakage (stretch) | flow.leakage_nw | 47.8 nW | | | none | printed | typical library | CI |
 | calibrated error at 3 sigma | make yield | -1.82 .. +2.02% (codes 19-40) | -1.50 .. +1.95% (codes 34-57) | -2.06 .. +1.93% (codes 7-24) | ±5% | met | model with block mismatch spreads | `make yield` on d837bcc |
 
-CI is `bash .ci/run` on a clean clone of commit d837bcc; a row with several figures in one cell lists its points.
+CI is `bash .ci/run` on a clean clone of commit ebe21e7; a row with several figures in one cell lists its points.
 
 ## Curves
 
