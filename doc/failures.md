@@ -788,6 +788,12 @@ Errors are averages over each clock period against the last four periods.
 - Also tried: 0.3 fF on each internal node of the ring's stage and 1 fF on dout and xout, on the
   first 200 us of the start-up deck at typ: 48,240 time points against 48,415, and 333 s against
   319 s of analysis. The ring's time points are set by its transitions, not by its nodes' speed.
+- Seen, on the ring and buffer alone (the model bench's ring deck at typ, code 25's current,
+  reltol 2e-4, 30 us): 865 time points a period, 516 of them steps under 1 ns, in eleven bursts,
+  about 60 steps where a stage trips and 28 some 45 ns later. Without the start-up NOR the run took
+  0.6% fewer points, without the power-down clamps 0.4%, with XMP shorted 2.8% and with XMLS
+  shorted 1.7%; without MN's self-cascode 11% more. No part of the stage sets the cost alone; the
+  ten transitions a period do.
 
 ## The ring bench too short at wcs passives (crossings)
 - Seen: `make crossings` could not measure the ring at ff_wcs and ff_wcs_hot: its seventh rising
