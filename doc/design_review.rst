@@ -127,7 +127,8 @@ README. A result marked pending is on signoff/pending with its reason.
      - Share re-sized by the no-share residual at codes 10, 30, 50 (forced-code runs by hand,
        doc/failures.md): I_ptat/2 added; tempco -0.16% and +0.02% (CI). The bench tempco_codes
        prints codes 10, 30, 50 at five temperatures outside CI (``make tempco-codes``,
-       doc/tempco_codes.md): spans 3.21%, 0.19%, 2.16%. Pending: in CI's tempco.
+       doc/tempco_codes.md): spans 3.21%, 0.19%, 2.16% then; 0.63%, 0.21%, 0.60% on e34440d
+       with the ring's load line (review D1). Pending: in CI's tempco.
    * - L3
      - Power-down current counted at vdd only; pd-gated NMOS tunnel from the pd pin.
      - high
@@ -146,10 +147,10 @@ README. A result marked pending is on signoff/pending with its reason.
      - trim_mc prints step_31_32_lsb: 0.52 to 0.96 LSB over its ten samples at typ (CI); the
        model, with the ring's period against current from its block runs, expects 0.77, 0.81
        and 0.73 at typ, slow and fast, since f grows slower than the drive current.
-       ``make mc`` (doc/mc.md): -0.15 .. +0.78% at slow, -0.85 .. +0.76% at fast, steps 0.69 and
-       0.60 LSB on average. Unit sigma 2.85% (``make unit-sigma``). ``make mc-drift``
-       (doc/mc_drift.md): each sample's held-code drift -0.53 to +0.38% at -10 and 80 C, outside
-       CI. Pending: the drifts in CI's trim_mc.
+       ``make mc`` on e34440d (doc/mc.md): -0.25 .. +0.76% at slow, -0.86 .. +0.66% at fast.
+       Unit sigma 2.85% (``make unit-sigma``). ``make mc-drift`` on e34440d (doc/mc_drift.md):
+       each sample's held-code drift -0.75 to +0.33% at -10, 10, 50 and 80 C, outside CI.
+       Pending: the drifts in CI's trim_mc.
    * - L6
      - No wire loads in the schematics.
      - medium
@@ -232,8 +233,9 @@ README. A result marked pending is on signoff/pending with its reason.
      - Mismatch of 1:1 NMOS pairs drifts with temperature.
      - high
      - Each device of both pairs 100 um^2; PMOS steering switches.
-     - ``make mc-drift`` (doc/mc_drift.md): the held-code drift of each of trim_mc's ten samples
-       at -10 and 80 C lies within -0.53 to +0.38%, outside CI (pending in CI, mismatch_drift).
+     - ``make mc-drift`` on e34440d (doc/mc_drift.md): the held-code drift of each of trim_mc's
+       ten samples at -10, 10, 50 and 80 C lies within -0.75 to +0.33%, outside CI (pending in
+       CI, mismatch_drift).
    * - W1
      - Wake and the core's start-up miss 15 us at ff, wcs passives, 1.32 V, 80 C (18.28 and
        17.49 us on the extracted core).

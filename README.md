@@ -70,19 +70,20 @@ trim_gate_strap (a trim unit without its gate strap) by the LVS of dt_trim. The 
 DRC, LVS and PEX; its area is 80,978 um^2 (dt_ptat 8,309, dt_vthref 32,505, dt_trim 40,164)
 against a 0.05 mm^2 target (pending).
 
-Outside CI, on commit d837bcc unless named: at the crossings of the specification's ranges
-(`make crossings` on 64de7c4, doc/crossings.md) the core's start-up meets 15 us everywhere
-(14.28 us at most) and wake everywhere but ff, wcs passives, 1.32 V, 80 C at code 4 (16.88 us,
-pending after three attempts), and the trim's gain misses ±1% at three of seven (pending). The bench stepbias (`signoff sim
-signoff/drytick.toml stepbias --corner typ,slow,fast`, commit 990dc36) shows that a
-trial read one period after its code step is up to 0.27% off, two periods after it under 0.06%,
-so the forced-code benches leave two periods out. `make tempco-codes` (doc/tempco_codes.md, run on
-the ring's load line before the threshold loop's change, cf55c6d) holds codes 10, 30 and 50 within
-spans of 0.47%, 0.30% and 0.75% over -10 to 80 C. `make yield` (doc/yield.md) gives a calibrated
-error within -1.82/+2.02% (typ), -1.50/+1.95% (slow) and -2.06/+1.93% (fast) at 3 sigma over 1,000
-draws a corner with no miss, codes 7 to 57, and a read sequence of one power-up and nine wake-ups
-of 20.6, 18.5 and 25.3 nJ. `make mc`, `make mc-drift` and `make unit-sigma` (doc/mc.md,
-doc/mc_drift.md) were last run on the ring before its load line. The datasheet
+Outside CI, on commit d837bcc unless named: at the crossings of the specification's ranges (`make
+crossings` on 64de7c4, doc/crossings.md) the core's start-up meets 15 us everywhere (14.28 us at
+most) and wake everywhere but ff, wcs passives, 1.32 V, 80 C at code 4 (16.88 us, pending after
+three attempts), and the trim's gain misses ±1% at three of seven (pending). The bench stepbias
+(`signoff sim signoff/drytick.toml stepbias --corner typ,slow,fast`, commit 990dc36) shows that a
+trial read one period after its code step is up to 0.27% off, two periods after it under 0.06%, so
+the forced-code benches leave two periods out. `make tempco-codes` (doc/tempco_codes.md, on e34440d)
+holds codes 10, 30 and 50 within spans of 0.63%, 0.21% and 0.60% over -10 to 80 C. `make yield`
+(doc/yield.md) gives a calibrated error within -1.82/+2.02% (typ), -1.50/+1.95% (slow) and
+-2.06/+1.93% (fast) at 3 sigma over 1,000 draws a corner with no miss, codes 7 to 57, and a read
+sequence of one power-up and nine wake-ups of 20.6, 18.5 and 25.3 nJ. On e34440d, `make mc`
+(doc/mc.md) gives -0.25 to +0.76% at slow (codes 41-49) and -0.86 to +0.66% at fast (codes 12-16),
+and `make mc-drift` (doc/mc_drift.md) holds each of trim_mc's samples within -0.75 to +0.33% over
+-10 to 80 C. `make unit-sigma` was last run on the ring before its load line. The datasheet
 (doc/datasheet.md) holds the curves.
 
 CI time: that run took 55.4 minutes of wall time and 266.0 core-minutes of user time on 8 cores
