@@ -259,10 +259,10 @@ README. A result marked pending is on signoff/pending with its reason.
        (dt_ring_load, one copy on vbp_vth and a pair on vbp_ptat), so V_trip no longer depends on
        the code.
      - tempco at every corner, search at 27 C, code held at -10, 10, 50 and 80 C; the project's
-       row clk_drift_corners (within 1%) at slow and fast: -0.19 to -0.03% (typ, code 29), -0.35
-       to -0.07% (slow, code 46), -0.38 to +0.13% (fast, code 15) on d837bcc (``signoff sim
-       signoff/drytick.toml tempco --corner typ,slow,fast``). tempco_codes at typ: spans 0.47,
-       0.30 and 0.75% at codes 10, 30, 50 (doc/tempco_codes.md, was 3.21, 0.19, 2.16%).
+       row clk_drift_corners (within 1%) at slow and fast: -0.20 to -0.04% (typ, code 29), -0.35
+       to -0.06% (slow, code 46), -0.37 to +0.12% (fast, code 15) in the CI of ebe21e7.
+       tempco_codes at typ on e34440d: spans 0.63, 0.21 and 0.60% at codes 10, 30, 50
+       (doc/tempco_codes.md, was 3.21, 0.19, 2.16%).
    * - J1
      - The jitter estimate took N times the line's noise at one frequency and left the trip
        sensor out.
@@ -271,25 +271,24 @@ README. A result marked pending is on signoff/pending with its reason.
        sin^2(pi f P)/(pi f)^2, each stage's own source over its slot, the sensor's input noise on
        V_trip over its aperture.
      - tests/test_jitter.py (white noise, a one-pole line, garbled spectra); jitter (stretch,
-       0.2%): 0.203, 0.181 and 0.241% at typ, slow, fast on d837bcc (``signoff sim
-       signoff/drytick.toml jitter --corner typ,slow,fast``), missed at typ and fast (pending).
+       0.2%): 0.203, 0.181 and 0.241% at typ, slow, fast in the CI of ebe21e7, missed at typ
+       and fast (pending).
    * - T1
      - Two goals (trim gain, code step) were never judged, since signoff runs only the benches
        that feed a row.
      - medium
      - Both are the project's own rows in signoff/drytick.toml: trim_gain (within 1%) and
        code_step (15 us).
-     - Both run in CI at every corner. On d837bcc: trim gain -0.99 to +0.85%, code step 2.20,
-       5.46 and 3.69 us at most at typ, slow, fast (``signoff sim signoff/drytick.toml trim
-       codestep --corner typ,slow,fast``).
+     - Both run in CI at every corner. In the CI of ebe21e7: trim gain -0.99 to +0.87%, code
+       step 2.19, 5.46 and 3.68 us at most at typ, slow, fast.
    * - E1
      - Energy per wake-up assumed a calibration at one wake-up in ten.
      - low
      - A stated read sequence: one power-up with calibration and nine wake-ups with the code held
        in 100 ms, each event's energy and the sequence's.
      - ``make yield`` on d837bcc (doc/yield.md): a sequence of 20.62, 18.49 and 25.28 nJ at typ,
-       slow and fast, 4.33 nJ for the power-up at typ and 1.80 nJ for each wake-up. tests/test_yieldrun.py checks the sequence's
-       arithmetic.
+       slow and fast, 4.33 nJ for the power-up at typ and 1.80 nJ for each wake-up.
+       tests/test_yieldrun.py checks the sequence's arithmetic.
    * - F1
      - Forced codes were measured over the first whole period after a code step, while a step
        takes up to 4.4 us to settle within 0.5%.
