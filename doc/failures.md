@@ -800,3 +800,28 @@ Errors are averages over each clock period against the last four periods.
   edge came after the 26 us run. The ring on its ideal drive ran at 251 and 247 kHz there in an
   earlier run (42d772a), so seven periods take about 28 us.
 - Fix: the ring bench runs 40 us at each point.
+
+## Forced-code runs from an operating point (CI time)
+Hand runs and `signoff sim signoff/drytick.toml tempco supply codestep --corner typ,slow,fast`,
+`... trim_mc --corner typ`, on caaf5c3's tree with forced.py changed; each change was dropped.
+- Aim: the 25 us that every forced-code session spends settling from its 1 us supply ramp, about
+  a third of a search and three quarters of a held-code run.
+- The macro's operating point at a held code holds every ring stage part-way, with no clock for
+  30 us (typ, 80 C). With .ic on the ring's power-down state (d0 high, d1 and d3 low, x1 and x3
+  high, r0 low) the ring starts with a whole period from a settled bias core: periods 3.13733 to
+  3.13747 us against 3.13728 us at 25 us from the ramp, and a held-code run of 8 us instead of
+  31 us. tempco at typ gave the same drifts (-0.20..-0.03%) in 0.53x its analysis time.
+- Seen: with that .ic a run stopped with "timestep too small" at the first step after a code was
+  altered and the run resumed (trim_mc 3 and 4 of 10 samples; supply at slow), at nr and, with
+  the code pins behind 10 ns RC edges, at the pin d0, whose source had not changed. The same run
+  without the .ic passed. The held runs at slow, -10 C also stopped at nr 0.64 us from the start.
+- Without .ic, 0.2 pC drawn from r0 for 20 ns starts the ring, and trim_mc's ten samples ran
+  through with CI's figures (-0.42..+0.44%), but the operating point failed at fast, 27 C (gmin
+  and source stepping), and the first periods were 0.22% (slow) and 0.45% (fast) off the third:
+  the drive line resettles once the stuck stages let go, as in a wake.
+- Also tried: xtrtol 14 for the start-up deck (the only deck with XSPICE devices): 0.83x the time
+  on its first 150 us at typ, but the clock's period -0.2% and the whole deck stopped at 150, 57
+  and 33 us at typ, slow and fast. trapezoidal integration at reltol 2e-4 stopped at 22 to 50 us.
+- Left as it was: ramp starts and T_SETTLE 25 us. The 2 MOhm R_p as an ideal resistor ran every
+  one of 36 held-code decks (three corners, four temperatures, abstol 1e-12 to 1e-14) where the
+  rppd stopped one; the stops follow the rppd model at nr, not the circuit.
