@@ -205,8 +205,10 @@ README. A result marked pending is on signoff/pending with its reason.
      - 55.4 minutes and 266.0 core-minutes (CI of ebe21e7, 8 cores), the start-up deck 128.1 of
        ngspice's 277.3. The forced-code decks run at reltol 2e-4 with abstol 1e-13 (0.70 to 0.85x
        their analysis time at 1e-4); looser tolerances stop at dt_ptat's node nr, in the rppd
-       model (doc/failures.md). The 200 core-minutes and the 30-minute aim are missed, ci_time
-       pending with these figures.
+       model (doc/failures.md). Starting the forced-code runs from the operating point would
+       save about half of tempco's time, but the runs then stopped after a code step, and the
+       start-up deck stopped at xtrtol 14 and with trapezoidal integration (hand runs, not kept).
+       The 200 core-minutes and the 30-minute aim are missed, ci_time pending with these figures.
    * - M5
      - The planted model fault was too small to be caught.
      - medium
