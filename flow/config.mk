@@ -1,11 +1,14 @@
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-export DESIGN_NAME = dt_cal
-export DESIGN_NICKNAME = dt_cal
+# the logic block, dt_cal or dt_temp (flow/run.sh sets it)
+FLOW_BLOCK ?= dt_cal
+
+export DESIGN_NAME = $(FLOW_BLOCK)
+export DESIGN_NICKNAME = $(FLOW_BLOCK)
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/dt_cal.sv
-export SDC_FILE = $(FLOW_DIR)/dt_cal.sdc
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/$(FLOW_BLOCK).sv
+export SDC_FILE = $(FLOW_DIR)/$(FLOW_BLOCK).sdc
 
 # floorplan
 export CORE_UTILIZATION = 30
@@ -20,6 +23,12 @@ export HOLD_SLACK_MARGIN = 0.1
 # the library's fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+ifeq ($(FLOW_BLOCK),dt_temp)
+# dt_temp's 71 flops give an H-tree of 16 leaf buffers, all on the root buffer unless its first
+# levels are buffered
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -num_static_layers 2
+endif
 
 # tracks on the cells' grid
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl

@@ -1,4 +1,5 @@
 #!/usr/bin/env bash
+# Usage: flow/run.sh [dt_cal|dt_temp], dt_cal by default.
 # LVS is left out because the flow's `make lvs` fails as installed for ihp-sg13g2.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -6,28 +7,35 @@ root=$PWD
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 
-work=$root/build/flow
+fail() { echo "flow: $*" >&2; exit 1; }
+
+block=${1:-dt_cal}
+case $block in
+  dt_cal|dt_temp) ;;
+  *) fail "no such logic block: $block" ;;
+esac
+
+work=$root/build/flow/$block
 rm -rf "$work"
 mkdir -p "$work"
 
-fail() { echo "flow: $*" >&2; exit 1; }
-
 # synthesis to routing
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 route \
-  > "$work/make.log" 2>&1 || { tail -n 40 "$work/make.log" >&2; fail "the flow stopped, see $work/make.log"; }
-results=$work/results/ihp-sg13g2/dt_cal/base
-logs=$work/logs/ihp-sg13g2/dt_cal/base
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" FLOW_BLOCK="$block" WORK_HOME="$work" \
+  NUM_CORES=2 route > "$work/make.log" 2>&1 \
+  || { tail -n 40 "$work/make.log" >&2; fail "the flow stopped, see $work/make.log"; }
+results=$work/results/ihp-sg13g2/$block/base
+logs=$work/logs/ihp-sg13g2/$block/base
 odb=$results/5_route.odb
 [[ -f $odb ]] || fail "no routed database"
 
 # parasitics
-export ODB=$odb SPEF=$work/dt_cal.spef RCX_RULES=$platform/rcx_patterns.rules
+export ODB=$odb SPEF=$work/$block.spef RCX_RULES=$platform/rcx_patterns.rules
 openroad -exit -no_init -threads 2 "$root/flow/extract.tcl" > "$work/extract.log" 2>&1 \
   || { cat "$work/extract.log" >&2; fail "extraction failed"; }
 [[ -s $SPEF ]] || fail "no parasitics written"
 
 # timing, one library corner a session
-export SDC=$root/flow/dt_cal.sdc
+export SDC=$root/flow/$block.sdc
 for corner in slow fast typ; do
   case $corner in
     slow) LIB=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
