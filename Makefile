@@ -8,7 +8,7 @@
 #   make layout-png       the picture of the drawn bias core in doc/
 #   make test             build, pytest, then `signoff run` on each configuration in signoff/
 #   make crossings        each block's shortest bench once at the crossings (not run by CI)
-#   make flow             the calibration logic through the stock OpenROAD flow, routed and timed
+#   make flow             the calibration and converter logic through the stock OpenROAD flow, routed and timed
 #   make yield            calibrated error over 1,000 mismatch draws a corner and energy per wake-up
 #   make plots            the datasheet's curves in doc/, from make model's runs and startup at typ
 #   make mc               trim_mc's ten mismatch samples at slow and fast, recorded in doc/mc.md
@@ -123,6 +123,7 @@ model: layout-extract
 
 flow:
 	bash flow/run.sh
+	bash flow/run.sh dt_temp
 
 signoff: layout-extract
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \

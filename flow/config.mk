@@ -24,10 +24,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 ifeq ($(FLOW_BLOCK),dt_temp)
-# dt_temp's 71 flops give an H-tree of 16 leaf buffers, all on the root buffer unless its first
-# levels are buffered
+# dt_temp's 71 flops give an H-tree of 16 leaf buffers, which hang on the root buffer alone unless
+# every segment is buffered. Small buffers do at 320 kHz, and keep the tree's leakage down.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-  -distance_between_buffers 100 -num_static_layers 2
+  -distance_between_buffers 10 -buf_list {sg13g2_buf_2 sg13g2_buf_4} -root_buf sg13g2_buf_4
 endif
 
 # tracks on the cells' grid

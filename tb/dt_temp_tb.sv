@@ -1,7 +1,6 @@
-// dt_temp_tb: the converter's logic against a behavioural dt_tsense. Each ramp lasts the length of
-// its block (sel at the ramp's start), a ramp during which sel changed lasts a length of its own, and
-// the first ramp after power-up is a cold one. Each case computes the counts that the logic must
-// give from the CLK edges and tosc rises that the bench itself made.
+// dt_temp_tb: the converter logic against a behavioural dt_tsense. A ramp lasts its block's length,
+// except the first after power-up (cold) and one during which SEL changed (the dummy), which have
+// lengths of their own. Expected counts come from the bench's own CLK edges and tosc rises.
 `timescale 1ns/1ps
 module dt_temp_tb;
     localparam int    M = 64;
@@ -339,6 +338,12 @@ module dt_temp_tb;
         align_trips = 1'b1;
         conversion(got_a, got_b);
         align_trips = 1'b0;
+        begin
+            int on_edges;
+            on_edges = 0;
+            for (int k = 0; k < rises && k < MAX_RISES; k++) on_edges += rise_on_edge[k];
+            check(on_edges == rises, $sformatf("%0d of %0d rises on a CLK edge (bench timing)", on_edges, rises));
+        end
         len_a = 90000.0;
         len_b = 42000.0;
         end_case();

@@ -825,3 +825,26 @@ Hand runs and `signoff sim signoff/drytick.toml tempco supply codestep --corner 
 - Left as it was: ramp starts and T_SETTLE 25 us. The 2 MOhm R_p as an ideal resistor ran every
   one of 36 held-code decks (three corners, four temperatures, abstol 1e-12 to 1e-14) where the
   rppd stopped one; the stops follow the rppd model at nr, not the circuit.
+
+## Block B started on a rise that came before SEL changed (dt_temp)
+- Seen: `bash tb/temp_logic.sh`, case saturation_4095 (ramps of 110.4 us in block A, so A reaches
+  4095 and ends without its last rise). A tosc rise came 4.9 us before SEL changed, and the logic
+  took it as block B's first rise: B then counted the ramp that had started on block A's current.
+- Cause: a rise needs three CLK edges to pass the synchroniser and reach the state machine. After
+  a normal block end SEL changes on a rise, so none is on its way, but a block that ends on
+  saturation changes SEL at any time.
+- Fix: block B's first rise is taken only from the third CLK edge after SEL changed, and the case
+  stays in with the same lengths, which put a rise in the synchroniser at that moment.
+
+## The flow's clock tree for dt_temp (flow/run.sh dt_temp)
+- Seen: the first routed dt_temp had one fanout violation, clkbuf_0_clk driving 16 leaf buffers
+  against the limit of 8, and -0.14 ns of setup slack at fast on tosc into its falling-edge
+  synchroniser.
+- Cause: CTS built an H-tree of 16 leaves for 71 flops and buffered none of its upper levels,
+  whose segments are shorter than the 100 um between buffers. `-num_static_layers 2` changed
+  nothing. tosc had dt_cal's input delay of half a period, which leaves no time for a flop on the
+  falling edge.
+- Fix: for dt_temp every segment is buffered (10 um between buffers), with buf_2 and buf_4 in
+  place of buf_8 and buf_16, and tosc has a quarter period of input delay. The tree's 31 buffers
+  with buf_8 and buf_16 had raised the leakage from 83.3 to 114.1 nW; with the small ones it is
+  82.3 nW (typical library).
