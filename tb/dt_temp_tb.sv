@@ -235,18 +235,19 @@ module dt_temp_tb;
     // 2·M·P/T_CLK, SEL's change inside the ramp after block A's last rise
     task automatic check_counts(input real t_begin, input bit saturate_a = 1'b0);
         int     first, first_b;
+        bit     b_known;
         longint low, high;
         real    ideal_a, ideal_b, error_a, error_b, ratio_error, bound;
         first = 0;
         while (first < rises && rise_at[first] <= t_begin) first++;
         first_b = first;
         while (first_b < rises && rise_at[first_b] <= sel_rise_at) first_b++;
-        if (first_b + M >= rises || rises > MAX_RISES || sel_rise_at < t_begin) begin
-            fail($sformatf("the conversion ended after %0d tosc rises from block B's first, not %0d (block A from rise %0d)",
-                           rises - first_b, M + 1, first));
-            return;
-        end
+        b_known = first_b + M < rises && rises <= MAX_RISES && sel_rise_at > t_begin;
+        check(b_known, $sformatf("the conversion ended after %0d tosc rises from block B's first, not %0d",
+                                 rises - first_b, M + 1));
         check(dummies == 1, $sformatf("%0d ramps saw SEL rise, expected 1", dummies));
+
+        // against the bench's own CLK edges
         if (saturate_a) begin
             check(t_a == FULL, $sformatf("T_A %0d, expected saturation at 4095", t_a));
             check(first_b <= first + M, "SEL changed after block A's last rise, though A saturated");
@@ -254,28 +255,34 @@ module dt_temp_tb;
             check(first_b == first + M + 1,
                   $sformatf("SEL changed after rise %0d of block A, not inside the ramp after rise %0d",
                             first_b - 1 - first, M));
-            block_range(first, low, high);
-            check(t_a >= low && t_a <= high,
-                  $sformatf("T_A %0d, the bench's edges give %0d..%0d", t_a, low, high));
+            if (first + M < rises && rises <= MAX_RISES) begin
+                block_range(first, low, high);
+                check(t_a >= low && t_a <= high,
+                      $sformatf("T_A %0d, the bench's edges give %0d..%0d", t_a, low, high));
+            end
         end
-        block_range(first_b, low, high);
-        check(t_b >= low && t_b <= high,
-              $sformatf("T_B %0d, the bench's edges give %0d..%0d", t_b, low, high));
+        if (b_known) begin
+            block_range(first_b, low, high);
+            check(t_b >= low && t_b <= high,
+                  $sformatf("T_B %0d, the bench's edges give %0d..%0d", t_b, low, high));
+        end
+
+        // quantization: one count a block, and the ratio within both
         ideal_a = 2.0 * M * (len_a + T_RESET) / T_CLK;
         ideal_b = 2.0 * M * (len_b + T_RESET) / T_CLK;
         error_a = t_a - ideal_a;
         error_b = t_b - ideal_b;
+        check(error_b <= 1.0 && error_b >= -1.0,
+              $sformatf("T_B %0d is %.3f counts from 2·M·P_B/T, %.3f", t_b, error_b, ideal_b));
+        if (magnitude(error_b) > worst_b) worst_b = magnitude(error_b);
         if (!saturate_a) begin
             ratio_error = (real'(t_a) / real'(t_b)) / (ideal_a / ideal_b) - 1.0;
             bound = 1.0 / ideal_a + 1.0 / ideal_b;
             check(error_a <= 1.0 && error_a >= -1.0,
                   $sformatf("T_A %0d is %.3f counts from 2·M·P_A/T, %.3f", t_a, error_a, ideal_a));
-            check(error_b <= 1.0 && error_b >= -1.0,
-                  $sformatf("T_B %0d is %.3f counts from 2·M·P_B/T, %.3f", t_b, error_b, ideal_b));
             check(ratio_error <= bound && ratio_error >= -bound,
                   $sformatf("ratio off by %.2e, bound %.2e", ratio_error, bound));
             if (magnitude(error_a) > worst_a) worst_a = magnitude(error_a);
-            if (magnitude(error_b) > worst_b) worst_b = magnitude(error_b);
             if (magnitude(ratio_error / bound) > worst_ratio) worst_ratio = magnitude(ratio_error / bound);
         end
         $display("  P_A %.3f us, P_B %.3f us: T_A %0d (%.3f), T_B %0d (%.3f)",
