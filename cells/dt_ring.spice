@@ -20,8 +20,6 @@ XMR r xin vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * load capacitor, ~0.19 pF: the typical calibrated code near 30
 XC r vss cap_cmim w=11.2u l=11.2u
-* wire estimate, ~20 um inside the stage
-Cw_r r vss 2f
 
 * trip sensor
 * MN carries I_ref at every code, at I_ref/I_vth times Mr's current density (Mr's size), so V_trip
