@@ -3,8 +3,8 @@
 #   make sim CORNER=typ   the whole macro from supply ramp to calibrated clock at one corner
 #   make sim CORNER=all   every corner, then the fixed-seed mismatch run
 #   make sim-randinit     the whole macro once more with the logic's flops at seeded random values
-#   make layout           the bias core's leaves drawn (layout/dt_bias.py), drc, lvs, pex, then startup
-#                         at typ on the extracted core
+#   make layout           the bias core's leaves, the ring and the buffer drawn (layout/dt_bias.py,
+#                         layout/dt_osc.py), drc, lvs, pex, then startup at typ on the extracted core
 #   make layout-png       the picture of the drawn bias core in doc/
 #   make test             build, pytest, then `signoff run` on each configuration in signoff/
 #   make crossings        each block's shortest bench once at the crossings (not run by CI)
@@ -70,18 +70,23 @@ sim-randinit: build
 
 layout-gds:
 	$(PYTHON_EXE) layout/dt_bias.py
+	$(PYTHON_EXE) layout/dt_osc.py
 
 # Magic's netlists with each array's parallel units merged: the benches simulate these
+# The ring and the buffer have no unit arrays and no resistor bodies, so theirs are Magic's own.
 LEAVES := dt_ptat dt_vthref dt_trim
+OSC_LEAVES := dt_ring dt_buf
 layout-extract: layout-gds
 	signoff extract -D merged= signoff/dt_bias.toml $(LEAVES)
 	mkdir -p $(BUILD)/extracted/merged
 	for c in $(LEAVES); do \
 	  $(PY) layout/merge_parallel.py $(BUILD)/extracted/$$c.spice $(BUILD)/extracted/merged/$$c.spice || exit 1; \
 	done
+	signoff extract signoff/dt_osc.toml $(OSC_LEAVES)
 
 layout: layout-extract
 	signoff run signoff/dt_bias.toml --only drc,lvs,pex
+	signoff run signoff/dt_osc.toml --only drc,lvs,pex
 	signoff sim signoff/drytick.toml startup --corner typ
 
 layout-png:

@@ -1,6 +1,6 @@
 """Figures from the traces that Drytick's decks write, measured with drytick.measure.
 
-    python3 -m drytick.post startup|wake|power
+    python3 -m drytick.post startup|wake|osc_start|power
 
 runs after a deck (the sign-off tool's `post`), in the project's root, with SIGNOFF_DIR set to
 the deck's run folder and SIGNOFF_VDD to the corner's supply. It prints "name = number" lines.
@@ -85,14 +85,14 @@ def startup() -> list[str]:
     ]
 
 
-def wake() -> list[str]:
-    """Traces wake_c4.txt and wake_c59.txt, columns t, clk, pd. The settle time runs from PD's
+def wake(deck: str = "wake") -> list[str]:
+    """Traces DECK_c4.txt and DECK_c59.txt, columns t, clk, pd. The settle time runs from PD's
     fall to the start of the first period from which every period lies within 5% of the settled
     frequency (the last periods). Both codes print under the same names."""
     vdd = _vdd()
     lines = []
     for code in WAKE_CODES:
-        tr = measure.read_wrdata(_run_dir() / f"wake_c{code}.txt")
+        tr = measure.read_wrdata(_run_dir() / f"{deck}_c{code}.txt")
         t, clk, pd = tr[:, 0], tr[:, 1], tr[:, 2]
         t_rel = measure.first_crossing(t, pd, vdd / 2, "fall")
         edges = measure.crossings(t, clk, vdd / 2, "rise", t_rel, t[-1])
@@ -146,7 +146,12 @@ def _integral(y: np.ndarray, x: np.ndarray) -> float:
     return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
 
 
-BENCHES = {"startup": startup, "wake": wake, "power": power}
+def osc_start() -> list[str]:
+    """The wake deck's figures for the drawn ring and buffer (benches/osc_start.sp)."""
+    return wake("osc_start")
+
+
+BENCHES = {"startup": startup, "wake": wake, "osc_start": osc_start, "power": power}
 
 
 def main(argv: list[str]) -> int:
