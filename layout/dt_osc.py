@@ -5,36 +5,40 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 # the bias core's script sets up the kit's PCells and holds the parts, vias and wires
 import dt_bias as bias
-from dt_bias import BUILD, BUS_PITCH, DEVICE_GAP, ROOT, ROW_MARGIN, TRUNK_PITCH, Part, box, db, place, via, wire
+from dt_bias import BUILD, DEVICE_GAP, ROOT, ROW_MARGIN, TRUNK_PITCH, Part, box, db, place, via, wire
 
 # one stage, drawn once and placed five times
-# the ramp path in the order of its stack, so that a, b and c stay short; the MIM in a row above
+# The MIM lies under the NMOS row, and the PMOS row is drawn mirrored, so that both rows' drains
+# face one channel: r, dout and xout each take one short lane there, and r reaches the MIM across
+# the NMOS row alone. Every femtofarad on r, dout and xout slows the ring (20% with the first
+# channel-per-row drawing at typ).
 STAGE_PLACEMENT = {
-    "XMS": (0, 1), "XMP": (0, 2), "XMW": (0, 3), "XMT": (0, 4),
-    "XMIS": (0, 5), "XMIP": (0, 6), "XMU": (0, 7), "XMLS": (0, 8), "XML": (0, 9),
-    "XMR": (1, 1), "XMN": (1, 2), "XMNC": (1, 3), "XME": (1, 4), "XMIN": (1, 5),
-    "XC": (2, 1),
+    "XC": (0, 1, 0.0),
+    "XMN": (1, 1), "XMNC": (1, 2), "XMR": (1, 3, 12.6), "XME": (1, 4, 15.2), "XMIN": (1, 5, 32.0),
+    "XMS": (2, 1), "XMP": (2, 2), "XMW": (2, 3), "XMT": (2, 4),
+    "XMU": (2, 5), "XMLS": (2, 6), "XML": (2, 7), "XMIS": (2, 8), "XMIP": (2, 9),
 }
+STAGE_MIRRORED = {2}
 
-# stage ports on the stage's left and right edges, each a column down to its bottom
+# stage ports on the stage's left and right edges, each a column up to its top edge
 # outputs at the right and inputs at the left, so that a stage's outputs meet the next stage's
 # inputs across the gap between them
 STAGE_LEFT = ["vdd", "vss", "pd", "idrv", "vbl", "r", "xin", "din"]
 STAGE_RIGHT = ["dout", "xout"]
 
-# the ring's own devices, under the stages: rows 0 (NMOS) and 1 (PMOS), row 2 the stages
+# the ring's own devices, over the stages: rows 1 (PMOS) and 2 (NMOS, mirrored), row 0 the stages
 # A placed "near" names the stage whose outputs the device takes: it goes under the gap after that
 # stage, so that clamps and NOR inputs on x and d stay short. "r0" puts a device under stage 0's
 # ramp port. Devices of dt_ring outside the stage that are not named here go at the end of the
 # row of their kind.
 RING_PLACEMENT = {
-    "XMK5": (0, 1, "r0"), "XMQR": (0, 2, "r0"), "XMPDN": (0, 3, "r0"),
-    "XMQN0": (0, 4, 0),
-    "XMK1": (0, 5, 1), "XMQN1": (0, 6, 1),
-    "XMQN2": (0, 7, 2),
-    "XMK3": (0, 8, 3), "XMQN3": (0, 9, 3),
-    "XMQN4": (0, 10, 4),
-    "Xload.XLN": (0, 11, 4), "Xload.XLM": (0, 12, 4),
+    "XMK5": (2, 1, "r0"), "XMQR": (2, 2, "r0"), "XMPDN": (2, 3, "r0"),
+    "XMQN0": (2, 4, 0),
+    "XMK1": (2, 5, 1), "XMQN1": (2, 6, 1),
+    "XMQN2": (2, 7, 2),
+    "XMK3": (2, 8, 3), "XMQN3": (2, 9, 3),
+    "XMQN4": (2, 10, 4),
+    "Xload.XLN": (2, 11, 4), "Xload.XLM": (2, 12, 4),
     "XMPDP": (1, 1, "r0"),
     "XMK0": (1, 2, 0), "XMQ0": (1, 3, 0),
     "XMK2": (1, 4, 1), "XMQ1": (1, 5, 1),
@@ -44,10 +48,14 @@ RING_PLACEMENT = {
     "Xload.XLV": (1, 10, 4), "Xload.XLP1": (1, 11, 4), "Xload.XLP2": (1, 12, 4),
     "Xload.XLS": (1, 13, 4), "Xload.XLD": (1, 14, 4),
 }
+RING_MIRRORED = {2}
 STAGES = 5
-STAGE_ROW = 2
+STAGE_ROW = 0
+
+BUS_PITCH = 0.65
 STAGE_GAP = 2.0
 
+BUF_MIRRORED = {1}
 BUF_PLACEMENT = {
     "XN1a": (0, 1), "XN1b": (0, 2), "XN2": (0, 3), "XN3": (0, 4),
     "XP1a": (1, 1), "XP1b": (1, 2), "XP2": (1, 3), "XP3": (1, 4),
@@ -109,11 +117,46 @@ def make_part(drawing, cell_name, name, device):
     raise SystemExit(f"{cell_name}: {name} is a {device['model']}, which this script does not draw")
 
 
+def mirrored(drawing, part, name):
+    # the part turned over about its x axis: its terminals face the other way
+    cell = drawing.layout.create_cell(name + "_m")
+    flip = db.DCplxTrans(1, 0, True, 0, 0)
+    cell.insert(db.DCellInstArray(part.cell.cell_index(), flip))
+    terminals = [(net, x, -y, "down" if side == "up" else "up") for net, x, y, side in part.terminals]
+    return Part(cell, part.footprint.transformed(flip), terminals)
+
+
+def lane_order(below, above, merged, stubs_below, stubs_above):
+    # Tracks of one channel, bottom up: the row below's own nets, nets that both rows reach (one
+    # lane each), the row above's own nets. A merged net whose stubs would pass another merged
+    # lane's via or stub too closely is split back into two lanes.
+    while True:
+        lower = [n for n in below if n not in merged]
+        upper = [n for n in above if n not in merged]
+        middle = sorted(merged)
+        level = {net: k for k, net in enumerate(middle)}
+        clash = set()
+        for net_a in middle:
+            for x_a in stubs_below.get(net_a, []):
+                for net_b in middle:
+                    if net_b == net_a or level[net_b] >= level[net_a]:
+                        continue
+                    for x_b in stubs_above.get(net_b, []):
+                        if abs(x_a - x_b) < 0.6:
+                            clash.add(net_a)
+        if not clash:
+            break
+        merged = merged - {sorted(clash)[0]}
+
+    return lower + middle + list(reversed(sorted(upper)))
+
+
 def is_mos(device):
     return isinstance(device, dict) and "_lv_" in device["model"]
 
 
-def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expose=None, floor=0.0):
+def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expose=None, floor=0.0,
+               flipped=(), label_at_stub=()):
     # Rows of parts with a channel of Metal3 lanes under each row and Metal4 trunks inside, as the
     # bias core's leaves are drawn. devices maps a name to a device or to a Part already drawn
     # (a stage). A placement (row, slot, x) puts the part no further left than x. With expose, the
@@ -126,6 +169,9 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
     gap = DEVICE_GAP
     parts = {name: device if isinstance(device, Part) else make_part(drawing, cell_name, name, device)
              for name, device in devices.items()}
+    for name in parts:
+        if placement[name][0] in flipped and not isinstance(devices[name], Part):
+            parts[name] = mirrored(drawing, parts[name], f"{cell_name}_{name.replace('.', '_')}")
 
     rows = {}
     for name, (row, slot, *_) in placement.items():
@@ -151,13 +197,38 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
         parts[name] = bias.tap_part(drawing, f"{cell_name}_{name}", row in pmos_rows, row_right[row] + 1.5 - gap)
         rows[row].append((None, name))
 
-    # channel heights: a lower half for the row below (up terminals), an upper half for the row above
+    # terminals that no other terminal, port or column shares get no wire
+    count = {}
+    for row in rows:
+        for _, n in rows[row]:
+            for t in parts[n].terminals:
+                count[t[0]] = count.get(t[0], 0) + 1
+    keep = {net for net, k in count.items() if k > 1} | set(ports)
+    if expose:
+        keep |= set(expose["left"]) | set(expose["right"])
+
+    # channels: channel i lies under row i and holds the lanes of the row below (up terminals) and
+    # of row i (down terminals)
     order = sorted(rows)
-    up_nets = {row: sorted({t[0] for _, n in rows[row] for t in parts[n].terminals if t[3] == "up"}) for row in order}
-    down_nets = {row: sorted({t[0] for _, n in rows[row] for t in parts[n].terminals if t[3] == "down"}) for row in order}
-    channels = [[], *([up_nets[r] for r in order])]
-    uppers = [*([down_nets[r] for r in order]), []]
-    channel_height = [(len(a) + len(b)) * BUS_PITCH + 2 * ROW_MARGIN for a, b in zip(channels, uppers)]
+    def side_nets(row, side):
+        return sorted({t[0] for _, n in rows[row] for t in parts[n].terminals if t[3] == side and t[0] in keep})
+    def side_xs(row, side):
+        xs_of = {}
+        for _, n in rows[row]:
+            for net, tx, _, tside in parts[n].terminals:
+                if tside == side:
+                    xs_of.setdefault(net, []).append(tx + xs.get(n, -1.5) - parts[n].footprint.left)
+        return xs_of
+    channel_lanes = []
+    for index in range(len(order) + 1):
+        below = side_nets(order[index - 1], "up") if index > 0 else []
+        above = side_nets(order[index], "down") if index < len(order) else []
+        merged = set(below) & set(above)
+        channel_lanes.append(lane_order(
+            below, above, merged,
+            side_xs(order[index - 1], "up") if index > 0 else {},
+            side_xs(order[index], "down") if index < len(order) else {}))
+    channel_height = [len(lanes_here) * BUS_PITCH + 2 * ROW_MARGIN for lanes_here in channel_lanes]
     channel_height[0] = max(channel_height[0], floor)
 
     # rows
@@ -186,42 +257,48 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
         y += height
     right = max(row_right.values())
 
-    # lanes: channel i lies under row i, its lower lanes for the row below, its upper lanes for row i
+    # lanes, each reached by the stubs of the row below (up) and of the row above (down)
     lanes = []
-    for index in range(len(order) + 1):
+    for index, names in enumerate(channel_lanes):
         below = order[index - 1] if index > 0 else None
         above = order[index] if index < len(order) else None
         bottom = row_top[below] if below is not None else row_bottom[above] - channel_height[index]
-        lane = bottom + ROW_MARGIN
-        for net in up_nets.get(below, []):
-            lanes.append((net, lane, below, "up"))
-            lane += BUS_PITCH
-        lane = bottom + channel_height[index] - ROW_MARGIN
-        for net in reversed(down_nets.get(above, [])):
-            lanes.append((net, lane, above, "down"))
-            lane -= BUS_PITCH
+        for k, net in enumerate(names):
+            lane = bottom + channel_height[index] - ROW_MARGIN - (len(names) - 1 - k) * BUS_PITCH
+            if below is not None and net in side_nets(below, "up"):
+                lanes.append((net, lane, below, "up"))
+            if above is not None and net in side_nets(above, "down"):
+                lanes.append((net, lane, above, "down"))
 
-    stubs = []
+    stubs = {}
     for net, lane, row, side in lanes:
-        points = []
+        points = stubs.setdefault((net, lane), [])
         for _, name in rows[row]:
             origin = placed[name]
             for tnet, tx, ty, tside in parts[name].terminals:
                 if tnet == net and tside == side:
                     points.append((tx + origin.x, ty + origin.y))
-        stubs.append((net, lane, points))
+    stubs = [(net, lane, points) for (net, lane), points in stubs.items()]
 
     # trunks inside, away from the MIMs' via stacks
-    trunk_nets = sorted({net for net, *_ in lanes if sum(1 for n, *_ in lanes if n == net) > 1})
+    trunk_nets = sorted({net for net, *_ in stubs if sum(1 for n, *_ in stubs if n == net) > 1})
     stacks = [placed[name].x + x for name in placed if isinstance(devices.get(name), dict)
               and devices[name]["model"] == "cap_cmim" for _, x, _, _ in parts[name].terminals]
     trunk_x = bias.inner_trunks(trunk_nets, stubs, right, stacks)
 
     buses = {}
     for net, lane, points in stubs:
-        for x, ty in points:
+        vias = []
+        for x, ty in sorted(points):
             wire(top, drawing, "Metal2", x, ty, x, lane)
+            # a stub that lands next to a via of its own net joins it on Metal2: two cuts a few
+            # nm apart leave notches
+            near = [v for v in vias if abs(v - x) < 0.6]
+            if near:
+                box(top, drawing, "Metal2", min(x, near[0]) - 0.15, lane - 0.45, max(x, near[0]) + 0.15, lane + 0.45)
+                continue
             via(top, drawing, x, lane, "Metal2", "Metal3")
+            vias.append(x)
         low, high = min(x for x, _ in points), max(x for x, _ in points)
         if net in trunk_x:
             low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
@@ -231,19 +308,20 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
         lanes_of_net = [lane for lane, *_ in buses[net]]
         wire(top, drawing, "Metal4", x, min(lanes_of_net), x, max(lanes_of_net))
 
-    # port columns: the port's lowest lane out to a column, the column down to the bottom edge
+    # port columns: the port's highest lane out to a column, the column up to the top edge
     terminals = []
+    top_edge = y + channel_height[-1]
     if expose:
         columns = {net: -2.0 - TRUNK_PITCH * k for k, net in enumerate(expose["left"])}
         columns.update({net: right + 1.0 + TRUNK_PITCH * k for k, net in enumerate(expose["right"])})
         for net, x in columns.items():
             if net not in buses:
                 raise SystemExit(f"{cell_name}: port {net} has no wire")
-            lane, low, high = min(buses[net])
+            lane, low, high = max(buses[net])
             buses[net] = [(lane, min(low, x), max(high, x))] + [b for b in buses[net] if b[0] != lane]
             via(top, drawing, x, lane, "Metal2", "Metal3")
-            wire(top, drawing, "Metal2", x, lane, x, 0.0)
-            terminals.append((net, x, 0.0, "down"))
+            wire(top, drawing, "Metal2", x, lane, x, top_edge)
+            terminals.append((net, x, top_edge, "up"))
 
     # port labels on Metal1, at the left end of each port's lowest bus
     # Labels on lanes closer than a via's pitch take turns between two columns.
@@ -259,7 +337,10 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
                 raise SystemExit(f"{cell_name}: port {net} has no wire")
             lane, low, high = min(buses[net])
             x = left - TRUNK_PITCH * column[net]
-            buses[net] = [(lane, x, high)] + [b for b in buses[net] if b[0] != lane]
+            if net in label_at_stub:
+                # over the lane's left end, not stretched out to the cell's edge
+                x = low
+            buses[net] = [(lane, min(x, low), high)] + [b for b in buses[net] if b[0] != lane]
             via(top, drawing, x, lane, "Metal1", "Metal3")
             box(top, drawing, "Metal1", x - 0.25, lane - 0.2, x + 0.25, lane + 0.2)
             top.shapes(drawing.layers["Metal1.text"]).insert(db.DText(net, db.DTrans(db.DVector(x, lane))))
@@ -269,7 +350,7 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
             wire(top, drawing, "Metal3", low, lane, high, lane)
 
     extent = top.dbbox()
-    footprint = db.DBox(extent.left, 0.0, extent.right, extent.top)
+    footprint = db.DBox(extent.left, 0.0, extent.right, max(extent.top, top_edge))
     return top, Part(top, footprint, terminals), placed, row_bottom
 
 
@@ -283,7 +364,7 @@ def draw_ring(drawing, subckts):
     # the stage, once
     stage_cell, stage, stage_placed, stage_rows = draw_block(
         drawing, "dt_ring_stage", stage_devices, STAGE_PLACEMENT, stage_ports, labels=False,
-        expose={"left": STAGE_LEFT, "right": STAGE_RIGHT})
+        expose={"left": STAGE_LEFT, "right": STAGE_RIGHT}, flipped=STAGE_MIRRORED)
 
     # the drive diode in a block of its own, its row level with the stages' sources
     # Its channel is as tall as the stage's, so XMD lies in one row with the five XMS, in their
@@ -292,7 +373,7 @@ def draw_ring(drawing, subckts):
     diode = {"XMD": devices.pop("XMD")}
     _, diode_part, diode_placed, _ = draw_block(
         drawing, "dt_ring_drive", diode, {"XMD": (0, 1)}, ["idrv", "vdd"], labels=False,
-        expose={"left": [], "right": ["vdd", "idrv"]}, floor=stage_rows[0])
+        expose={"left": [], "right": ["vdd", "idrv"]}, floor=stage_rows[2], flipped={0})
     if abs(diode_placed["XMD"].y - stage_placed["XMS"].y) > 1e-6:
         raise SystemExit(f"dt_ring: XMD at y {diode_placed['XMD'].y:.3f}, the stages' XMS at {stage_placed['XMS'].y:.3f}")
 
@@ -311,13 +392,13 @@ def draw_ring(drawing, subckts):
     # the ring's own devices under the stages
     ramp0 = stage_x[0] - stage.footprint.left + dict((n, x) for n, x, _, _ in stage.terminals)["r"]
     ends = {kind: max([slot for name, (row, slot, *_) in RING_PLACEMENT.items() if row == kind_row] + [0])
-            for kind, kind_row in (("nmos", 0), ("pmos", 1))}
+            for kind, kind_row in (("nmos", 2), ("pmos", 1))}
     for name, device in devices.items():
         entry = RING_PLACEMENT.get(name)
         if entry is None:
             kind = "pmos" if "pmos" in device["model"] else "nmos"
             ends[kind] += 1
-            entry = (0 if kind == "nmos" else 1, ends[kind], None)
+            entry = (2 if kind == "nmos" else 1, ends[kind], None)
         row, slot, near = entry
         if near == "r0":
             x = ramp0 - 1.0
@@ -328,13 +409,14 @@ def draw_ring(drawing, subckts):
             x = stage_x[near] + stage.footprint.width() - 4.0
         placement[name] = (row, slot, x)
         parts[name] = device
-    cell, *_ = draw_block(drawing, "dt_ring", parts, placement, ring_ports)
+    cell, *_ = draw_block(drawing, "dt_ring", parts, placement, ring_ports, flipped=RING_MIRRORED,
+                          label_at_stub={"osc"})
     return cell
 
 
 def draw_buf(drawing, subckts):
     ports, devices = subckts["dt_buf"]
-    cell, *_ = draw_block(drawing, "dt_buf", devices, BUF_PLACEMENT, ports)
+    cell, *_ = draw_block(drawing, "dt_buf", devices, BUF_PLACEMENT, ports, flipped=BUF_MIRRORED)
     return cell
 
 
