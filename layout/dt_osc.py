@@ -53,6 +53,14 @@ STAGES = 5
 STAGE_ROW = 0
 
 BUS_PITCH = 0.65
+
+# the ring's way back from stage 4 to stage 0 on TopMetal1: its Metal3 lanes across four stages
+# loaded x4 and d4 with ~35 fF each
+RING_BRIDGED = {"x4", "d4"}
+BRIDGE_GAP = 60.0
+TOP_PITCH = 3.4
+# x4 swings against d4, so their bridges keep well apart: at TopMetal1's own pitch they coupled 20 fF
+BRIDGE_SPACING = 12.0
 STAGE_GAP = 2.0
 
 BUF_MIRRORED = {1}
@@ -156,7 +164,7 @@ def is_mos(device):
 
 
 def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expose=None, floor=0.0,
-               flipped=(), label_at_stub=()):
+               flipped=(), label_at_stub=(), bridged=()):
     # Rows of parts with a channel of Metal3 lanes under each row and Metal4 trunks inside, as the
     # bias core's leaves are drawn. devices maps a name to a device or to a Part already drawn
     # (a stage). A placement (row, slot, x) puts the part no further left than x. With expose, the
@@ -308,6 +316,44 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
         lanes_of_net = [lane for lane, *_ in buses[net]]
         wire(top, drawing, "Metal4", x, min(lanes_of_net), x, max(lanes_of_net))
 
+    # bridges: a lane whose stubs lie in two groups far apart is cut between them, and the groups
+    # are joined on TopMetal1, which adds far less capacitance over that distance than a Metal3 lane
+    # among the others. The outer bridge runs higher, so two never cross.
+    bridges = []
+    for net in sorted(bridged):
+        for lane, low, high in buses.get(net, []):
+            xs_here = sorted([x for n, l, points in stubs if n == net and l == lane for x, _ in points]
+                             + ([trunk_x[net]] if net in trunk_x else []))
+            gaps = [(b - a, a, b) for a, b in zip(xs_here, xs_here[1:])]
+            if gaps and max(gaps)[0] > BRIDGE_GAP:
+                bridges.append((net, lane, low, high, max(gaps)[1], max(gaps)[2]))
+    if bridges:
+        def clear(x, net):
+            return all(abs(x - tx) >= 0.8 for other, tx in trunk_x.items() if other != net)
+
+        def landings(ends, step):
+            # outermost bridge first, each at least TOP_PITCH further in than the one before
+            spots, x = [], None
+            for net, end in ends:
+                x = end + step * 1.2 if x is None else max(x + step * TOP_PITCH, end + step * 1.2) if step > 0 \
+                    else min(x + step * TOP_PITCH, end + step * 1.2)
+                while not clear(x, net):
+                    x += step * 0.4
+                spots.append(x)
+            return spots
+
+        outer_first = list(reversed(bridges))
+        lefts = landings([(b[0], b[4]) for b in outer_first], 1)
+        rights = landings([(b[0], b[5]) for b in outer_first], -1)
+        base = max(lane for _, lane, *_ in bridges) + 2 * TOP_PITCH
+        for k, ((net, lane, low, high, _, _), xa, xb) in enumerate(zip(outer_first, lefts, rights)):
+            height = base + BRIDGE_SPACING * (len(bridges) - 1 - k)
+            for x in (xa, xb):
+                via(top, drawing, x, lane, "Metal3", "TopMetal1")
+                box(top, drawing, "TopMetal1", x - 0.82, lane - 0.82, x + 0.82, height + 0.82)
+            box(top, drawing, "TopMetal1", xa - 0.82, height - 0.82, xb + 0.82, height + 0.82)
+            buses[net] = [(l, lo, hi) for l, lo, hi in buses[net] if l != lane] + [(lane, low, xa), (lane, xb, high)]
+
     # port columns: the port's highest lane out to a column, the column up to the top edge
     terminals = []
     top_edge = y + channel_height[-1]
@@ -410,7 +456,7 @@ def draw_ring(drawing, subckts):
         placement[name] = (row, slot, x)
         parts[name] = device
     cell, *_ = draw_block(drawing, "dt_ring", parts, placement, ring_ports, flipped=RING_MIRRORED,
-                          label_at_stub={"osc"})
+                          label_at_stub={"osc"}, bridged=RING_BRIDGED)
     return cell
 
 
