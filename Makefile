@@ -5,7 +5,7 @@
 #   make sim-randinit     the whole macro once more with the logic's flops at seeded random values
 #   make layout           the bias core's leaves, the ring and the buffer drawn (layout/dt_bias.py,
 #                         layout/dt_osc.py), drc, lvs, pex, then startup at typ on the extracted core
-#   make layout-png       the picture of the drawn bias core in doc/
+#   make layout-png       the pictures of the drawn bias core and ring in doc/
 #   make test             build, pytest, then `signoff run` on each configuration in signoff/
 #   make crossings        each block's shortest bench once at the crossings (not run by CI)
 #   make flow             the calibration logic through the stock OpenROAD flow, routed and timed
@@ -91,6 +91,7 @@ layout: layout-extract
 
 layout-png:
 	$(PYTHON_EXE) layout/dt_bias.py --png doc/dt_bias_layout.png
+	$(PYTHON_EXE) layout/dt_osc.py --png doc/dt_osc_layout.png
 
 pytest:
 	$(PY) -m pytest -q tests

@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 # the bias core's script sets up the kit's PCells and holds the parts, vias and wires
 import dt_bias as bias
-from dt_bias import BUILD, DEVICE_GAP, ROOT, ROW_MARGIN, TRUNK_PITCH, Part, box, db, place, via, wire
+from dt_bias import BUILD, BUS_PITCH, DEVICE_GAP, ROOT, ROW_MARGIN, TRUNK_PITCH, Part, box, db, place, via, wire
 
 # one stage, drawn once and placed five times
 # The MIM lies under the NMOS row, and the PMOS row is drawn mirrored, so that both rows' drains
@@ -27,10 +27,10 @@ STAGE_LEFT = ["vdd", "vss", "pd", "idrv", "vbl", "r", "xin", "din"]
 STAGE_RIGHT = ["dout", "xout"]
 
 # the ring's own devices, over the stages: rows 1 (PMOS) and 2 (NMOS, mirrored), row 0 the stages
-# A placed "near" names the stage whose outputs the device takes: it goes under the gap after that
-# stage, so that clamps and NOR inputs on x and d stay short. "r0" puts a device under stage 0's
-# ramp port. Devices of dt_ring outside the stage that are not named here go at the end of the
-# row of their kind.
+# A placed "near" names the stage whose outputs the device takes: it goes over the gap after that
+# stage, so that clamps and NOR inputs on x and d stay short. "r0" puts a device over stage 0's
+# ramp port. MOS devices of dt_ring outside the stage that are not named here go at the end of
+# the row of their kind.
 RING_PLACEMENT = {
     "XMK5": (2, 1, "r0"), "XMQR": (2, 2, "r0"), "XMPDN": (2, 3, "r0"),
     "XMQN0": (2, 4, 0),
@@ -51,8 +51,7 @@ RING_PLACEMENT = {
 RING_MIRRORED = {2}
 STAGES = 5
 STAGE_ROW = 0
-
-BUS_PITCH = 0.65
+STAGE_GAP = 2.0
 
 # the ring's way back from stage 4 to stage 0 on TopMetal1: its Metal3 lanes across four stages
 # loaded x4 and d4 with ~35 fF each
@@ -61,7 +60,6 @@ BRIDGE_GAP = 60.0
 TOP_PITCH = 3.4
 # x4 swings against d4, so their bridges keep well apart: at TopMetal1's own pitch they coupled 20 fF
 BRIDGE_SPACING = 12.0
-STAGE_GAP = 2.0
 
 BUF_MIRRORED = {1}
 BUF_PLACEMENT = {
@@ -122,6 +120,8 @@ def make_part(drawing, cell_name, name, device):
         return bias.mos_part(drawing, label, device)
     if device["model"] == "cap_cmim":
         return bias.cap_part(drawing, label, device)
+    if device["model"] == "rppd":
+        return bias.resistor_part(drawing, label, device)
     raise SystemExit(f"{cell_name}: {name} is a {device['model']}, which this script does not draw")
 
 
@@ -475,6 +475,18 @@ def main():
         bias.write(drawing, cell, os.path.join(BUILD, cell.name + ".gds"))
         extent = cell.dbbox()
         print(f"{cell.name}: {extent.width():.1f} x {extent.height():.1f} um = {extent.width() * extent.height():.0f} um2")
+    if len(sys.argv) == 3 and sys.argv[1] == "--png":
+        picture(sys.argv[2])
+
+
+def picture(path):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(os.path.join(BUILD, "dt_ring.gds"), True)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 1400, 450)
 
 
 if __name__ == "__main__":

@@ -720,3 +720,30 @@ dt_vthref with its devices edited, at the ten corners and crossings.
 - Fix: `rshunt=1e12` in the [spice] options of every configuration, because it changes no device
   and passes ~1 pA a node. wake then ran at every corner (9.83, 8.74 and 10.07 us at most). The
   node itself is not mended; the same stop had come and gone with earlier changes of tolerance.
+
+## The drawn ring ran 14 to 21% slower than its schematic (dt_ring layout)
+- Seen: the first drawing of dt_ring, in the bias core's manner (a channel of Metal3 lanes under
+  each row, the stage's MIM in a row of its own above the MOS rows, its ports taken down to the
+  stage's bottom edge), settled at 170.7 kHz (code 4) and 355.9 kHz (code 59) at typ, against
+  209.4 and 451.0 kHz for the schematic ring on the same drawn bias core (`signoff sim
+  signoff/dt_osc.toml osc_start --corner typ`, with and without `--schematic`, layout of 32bb7e3).
+  The schematic ring had already lost its 2 fF ramp-node estimate, which lvs refuses, so the gap
+  is the drawn wiring alone.
+- Cause: Magic's extraction put ~20 fF of wiring on each ramp node r, 20 to 26 fF on each sense
+  node d, 23 to 40 fF on each output x, and ~50 fF on d4 and x4, whose lanes ran back from stage 4
+  to stage 0. The sense nodes and the outputs are moved by the sensor's and the starved
+  inverter's nA currents, so their wiring lengthens the period as the ramp's does. With the
+  wiring capacitors of d, r or x taken out of that netlist, the ring on benches/ring.sp's ideal
+  drive ran 12.6, 10.3 and 5.5% faster at typ.
+- Fix, in part: the MIM under the NMOS row and the PMOS row drawn mirrored, so that both rows'
+  drains share one channel and r reaches the MIM across the NMOS row alone; ports taken up to
+  the stage's top edge; one lane for a net that both rows of a channel reach; no lane for a lone
+  terminal; the way back from stage 4 to stage 0 on TopMetal1, its two bridges 12 um apart (at
+  TopMetal1's own spacing d4 and x4 coupled 20 fF). r then carries 13.4 fF (2.7 fF of it the MIM's
+  own plate edges), d 16.5 to 21.6 fF (d4 43.3), x 21.7 to 26.1 fF (x4 50.2), and the ring
+  settles at 180.1 and 376.4 kHz at typ, 14.0 and 16.5% below the schematic (`signoff run
+  signoff/dt_osc.toml`, 817aebf). Not kept: lanes at twice the pitch (every node gained 2 to
+  7 fF through the longer stubs and trunks) and short lanes sharing a track (d gained 2 to 3 fF).
+- Open: the schematic ring calibrates to code 47 at slow; 14 to 17% less frequency needs a code
+  near 61 to 64 of 63, so the drawn ring may run out of trim range at slow. Next: a narrower
+  stage (its PMOS row in two) to shorten the x and d lanes, or C_L re-centred on the drawn wiring.
