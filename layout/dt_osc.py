@@ -167,9 +167,10 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
                flipped=(), label_at_stub=(), bridged=()):
     # Rows of parts with a channel of Metal3 lanes under each row and Metal4 trunks inside, as the
     # bias core's leaves are drawn. devices maps a name to a device or to a Part already drawn
-    # (a stage). A placement (row, slot, x) puts the part no further left than x. With expose, the
-    # named ports end in Metal2 columns down to the block's bottom edge, left or right of the
-    # rows, and the block is returned as a Part with those columns as its terminals.
+    # (a stage). A placement (row, slot, x) puts the part no further left than x; rows in flipped
+    # are drawn mirrored. With expose, the named ports end in Metal2 columns up to the block's top
+    # edge, left or right of the rows, and the block is returned as a Part with those columns as
+    # its terminals.
     missing = set(devices) - set(placement)
     if missing:
         raise SystemExit(f"{cell_name}: no place for {sorted(missing)}")
@@ -419,12 +420,12 @@ def draw_ring(drawing, subckts):
     diode = {"XMD": devices.pop("XMD")}
     _, diode_part, diode_placed, _ = draw_block(
         drawing, "dt_ring_drive", diode, {"XMD": (0, 1)}, ["idrv", "vdd"], labels=False,
-        expose={"left": [], "right": ["vdd", "idrv"]}, floor=stage_rows[2], flipped={0})
+        expose={"left": [], "right": ["vdd", "idrv"]}, floor=stage_rows[STAGE_PLACEMENT["XMS"][0]], flipped={0})
     if abs(diode_placed["XMD"].y - stage_placed["XMS"].y) > 1e-6:
         raise SystemExit(f"dt_ring: XMD at y {diode_placed['XMD'].y:.3f}, the stages' XMS at {stage_placed['XMS'].y:.3f}")
 
     # stage k's parts with the ring's nets
-    parts = {"XMD": Part(diode_part.cell, diode_part.footprint, diode_part.terminals)}
+    parts = {"XMD": diode_part}
     placement = {"XMD": (STAGE_ROW, 0)}
     pitch = stage.footprint.width() + STAGE_GAP
     first = diode_part.footprint.width() + STAGE_GAP
@@ -435,7 +436,7 @@ def draw_ring(drawing, subckts):
         stage_x[index] = first + index * pitch
         placement[name] = (STAGE_ROW, index + 1, stage_x[index])
 
-    # the ring's own devices under the stages
+    # the ring's own devices over the stages
     ramp0 = stage_x[0] - stage.footprint.left + dict((n, x) for n, x, _, _ in stage.terminals)["r"]
     ends = {kind: max([slot for name, (row, slot, *_) in RING_PLACEMENT.items() if row == kind_row] + [0])
             for kind, kind_row in (("nmos", 2), ("pmos", 1))}
@@ -451,7 +452,7 @@ def draw_ring(drawing, subckts):
         elif near is None:
             x = 0.0
         else:
-            # under the gap after stage `near`, where its outputs meet the next stage's inputs
+            # over the gap after stage `near`, where its outputs meet the next stage's inputs
             x = stage_x[near] + stage.footprint.width() - 4.0
         placement[name] = (row, slot, x)
         parts[name] = device
