@@ -744,6 +744,8 @@ dt_vthref with its devices edited, at the ten corners and crossings.
   settles at 180.1 and 376.4 kHz at typ, 14.0 and 16.5% below the schematic (`signoff run
   signoff/dt_osc.toml`, 817aebf). Not kept: lanes at twice the pitch (every node gained 2 to
   7 fF through the longer stubs and trunks) and short lanes sharing a track (d gained 2 to 3 fF).
-- Open: the schematic ring calibrates to code 47 at slow; 14 to 17% less frequency needs a code
-  near 61 to 64 of 63, so the drawn ring may run out of trim range at slow. Next: a narrower
-  stage (its PMOS row in two) to shorten the x and d lanes, or C_L re-centred on the drawn wiring.
+- Open: at slow the drawn ring settles at 147.2 and 314.4 kHz, 12.5 and 14.7% below the
+  schematic's 168.2 and 368.7 kHz (the same runs at slow). The schematic ring calibrates to code
+  47 there, so the drawn one would need a code near 61 of 63, with little room left for
+  mismatch. Next: a narrower stage (its PMOS row in two) to shorten the x and d lanes, or C_L
+  re-centred on the drawn wiring.
