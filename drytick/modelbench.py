@@ -36,7 +36,7 @@ Xvth vdd 0 pd vbp_vth dt_vthref
 
 def _header(title: str, temp: float) -> str:
     return (f"{title}\n.include {_env('SIGNOFF_HEADER')}\n.include {_env('SIGNOFF_NETLIST')}\n"
-            f".temp {temp}\n* reltol 1e-4, as the forced-code decks it is compared with\n"
+            f".temp {temp}\n* reltol 1e-4: the ring alone stops at idrv at 3e-4\n"
             ".option method=gear reltol=1e-4 chgtol=1e-16\n")
 
 

@@ -701,14 +701,43 @@ dt_vthref with its devices edited, at the ten corners and crossings.
 - Seen: with the load line of I_ref, wake at typ took 16.04 us at code 4 and 12.92 us at code 59
   (`signoff sim signoff/drytick.toml wake --corner typ,slow,fast`, limit 15 us); slow took 9.49
   and 12.35 us, fast 10.28 and 8.59 us. The first period at typ, code 4 ran 64% fast.
-- Cause, not yet shown by a run: the deck starts every gate line at its rail, and the load line
-  now follows vbp_vth and vbp_ptat as they recover, while the trim's wake boost presets idrv only.
-  Until the generators' lines settle the loads are weak, V_trip is low and the ring runs fast.
+- Cause, first read: the deck starts every gate line at its rail, and the load line follows
+  vbp_vth and vbp_ptat as they recover. A later run at ff_wcs_hot (next note) found idrv's tail
+  to be most of the error and the line near its final level.
 - Fix: the threshold loop's faster tail (its closing diode at the full I_vth, 2.8 pF; review W1)
   brings vbp_vth back sooner, and wake at typ then took 9.83 and 7.40 us (CI of d837bcc, with
   rshunt, next note). The same start from the rails still sets wake at ff, wcs passives, 1.32 V,
-  80 C, code 4 (16.88 us, signoff/pending crossing_wake). Open there: a preset of the load line
-  bounded by a replica, or the line fed from the trim's own summed input.
+  80 C, code 4 (16.88 us, signoff/pending crossing_wake). The next note shows that the cause
+  there is idrv's own tail, not the load line.
+
+## Load line preset at wake, not kept (dt_ring, review W1)
+Runs: the wake deck of `signoff sim crossings/drytick_crossings.toml wake --corner ff_wcs_hot`
+(extracted core) run by hand with more nodes saved and the ring edited, code 4 unless named.
+Errors are averages over each clock period against the last four periods.
+- Seen: wake at ff_wcs_hot took 16.88 us at code 4 and 12.29 us at code 59, at ff_hot_low 13.44
+  and 11.40 us (`signoff sim crossings/drytick_crossings.toml wake --corner ff_wcs_hot,ff_hot_low`).
+  At code 4 the period from 11.67 us ran +5.04% fast while idrv was +5.45% high and the load line
+  +0.48% high. From 7.28 us it ran +24.85% fast, idrv +27.81%, the line +3.50%.
+- Cause: the ring's error is idrv's, less about 0.7 times the load line's. The line is never
+  weak after release. The threshold loop's kick leaves vbp_vth low, so the line runs high and
+  already takes a little off idrv's error. idrv's tail is the trim's lag behind I_in, which the
+  wake boost's overshoot adds to. With the boost's gates tied off, idrv was still +7.36% high
+  from 9.21 us and wake took 14.35 us. The per-period error falls through 5% near 11.7 us at
+  code 4 and 12.3 us at code 59. The next period at code 4 starts 5.2 us later, so the figure
+  lands anywhere from about 11.7 to 17 us, depending on where the periods fall.
+- Tried: a 1:1 copy of idrv switched into the line's NMOS diode in place of the generators'
+  copies, for 3 or 6 us after release, from an ideal one-shot. Wake took 12.85 and 13.57 us
+  (code 59, 3 us: 12.32 us, +4.79% in its first counted period). The ring's error still followed
+  idrv's (+3.34% against +3.61% from 12.85 us), so only the period boundaries moved, because the
+  stronger loads slowed the first periods. The off switch also leaked into the line (settled
+  clock -0.04%). Settled, the copy carries 0.60 of the line's current at code 4 and 1.39 at code
+  59, so the preset's level follows the code. Not kept, because the pass comes from where the
+  periods fall.
+- Seen as well: the line fed from idrv's copy after the one-shot (the loads before review D1)
+  removed about 30% of idrv's error (+3.39% against +4.84%), but its V_trip follows the code.
+- Open: the ring cannot follow idrv's error without the code. The fix is in the drawn core: idrv
+  within 5% by about 9.5 us at ff_wcs_hot, from less gate area on vg per unit of I_in or a boost
+  that does not overshoot.
 
 ## Wake at typ stopped at dt_ptat's node nr (all decks)
 - Seen: with the ring's load line and the faster threshold loop together, wake at typ stopped at
@@ -720,6 +749,51 @@ dt_vthref with its devices edited, at the ten corners and crossings.
 - Fix: `rshunt=1e12` in the [spice] options of every configuration, because it changes no device
   and passes ~1 pA a node. wake then ran at every corner (9.83, 8.74 and 10.07 us at most). The
   node itself is not mended; the same stop had come and gone with earlier changes of tolerance.
+
+## The resistors' floating thermal node (all decks)
+- Seen: the forced-code search at slow stopped with "timestep too small" at dt_ptat's node nr at
+  3.76 us at reltol 2e-4 (`signoff sim signoff/drytick.toml tempco --corner slow` with the decks'
+  reltol raised), and the start-up deck at slow stopped there at 61.1 us at reltol 3e-4, both with
+  rshunt=1e12 in place.
+- Cause: the kit's rppd and rhigh leave their model's self-heating off (sw_et=0), and the model's
+  thermal node is then a node of the circuit with no conductance of its own. rshunt=1e11 moved the
+  start-up deck's stop to 107 us; a 1 MOhm resistor from each resistor's thermal node to ground, on
+  a copy of each deck, ran both through (12 us and 120 us).
+- Fix: every resistor carries sw_et=1, in the schematics and in the merged extraction
+  (layout/merge_parallel.py adds it). The thermal network is then the model's own, and the
+  self-heating it computes is below 0.1 K at the nanoamps these resistors carry. The 12 us deck
+  ran through at reltol 2e-4; LVS is unchanged (`signoff run signoff/dt_bias.toml --only
+  drc,lvs,pex`).
+
+## Looser tolerances once more (CI time)
+- Tried: with the resistors' thermal node tied (previous note), reltol 3e-4 on the forced-code
+  decks still stopped at dt_ptat's node nr (tempco at slow, the 50 C hold, 3.38 us). On that
+  deck's first 6 us, abstol 1e-13 or 1e-14 and vntol 1e-7 ran through, and so did a plain 2 MOhm
+  resistor in place of the rppd; abstol 1e-11 and vntol 1e-5 stopped. reltol 5e-4 with abstol
+  1e-14 stopped there at 4.46 us (the -10 C hold).
+- Not kept: the forced-code decks at reltol 3e-4 with abstol 1e-13. tempco at slow took 330 s of
+  analysis against 444 s in the CI of d837bcc, every trial's clock 0.04 to 0.05% above that
+  run's, with the same code and drift (`signoff sim signoff/drytick.toml tempco --corner slow`),
+  but trim_mc's sample 1, supply at fast and tempco's 50 C hold at typ then stopped at nr.
+- Kept: the forced-code decks at reltol 2e-4 with abstol 1e-13. trim_mc, supply and tempco at
+  every corner ran through with the codes of the CI of d837bcc and its figures within 0.03%, in
+  0.74x, 0.85x and 0.70x of its analysis time (`signoff sim signoff/drytick.toml trim_mc
+  --corner typ`, `... supply --corner typ,slow,fast`, `... tempco --corner typ,slow,fast`, on a
+  loaded machine).
+- Not kept: the model's block decks at 3e-4 with abstol 1e-13, where the ring alone stopped at
+  idrv at typ and slow; they stay at 1e-4. The start-up deck at 3e-4: without abstol it stopped at
+  nr at slow (356 us), with abstol 1e-14 it ran 400 us at slow in 0.95x the time of 2e-4, and
+  with abstol 1e-13 it stopped at 34.6 us at fast. vntol 1e-7 stopped it at 55 us at slow. It
+  stays at 2e-4.
+- Also tried: 0.3 fF on each internal node of the ring's stage and 1 fF on dout and xout, on the
+  first 200 us of the start-up deck at typ: 48,240 time points against 48,415, and 333 s against
+  319 s of analysis. The ring's time points are set by its transitions, not by its nodes' speed.
+
+## The ring bench too short at wcs passives (crossings)
+- Seen: `make crossings` could not measure the ring at ff_wcs and ff_wcs_hot: its seventh rising
+  edge came after the 26 us run. The ring on its ideal drive ran at 251 and 247 kHz there in an
+  earlier run (42d772a), so seven periods take about 28 us.
+- Fix: the ring bench runs 40 us at each point.
 
 ## The drawn ring ran 14 to 21% slower than its schematic (dt_ring layout)
 - Seen: the first drawing of dt_ring, in the bias core's manner (a channel of Metal3 lanes under
