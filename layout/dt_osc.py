@@ -18,7 +18,7 @@ STAGE_PLACEMENT = {
     "XMS": (2, 1), "XMP": (2, 2), "XMW": (2, 3), "XMT": (2, 4),
     "XMU": (2, 5), "XMLS": (2, 6), "XML": (2, 7), "XMIS": (2, 8), "XMIP": (2, 9),
 }
-STAGE_MIRRORED = {2}
+STAGE_MIRRORED = {1, 2}
 
 # stage ports on the stage's left and right edges, each a column up to its top edge
 # outputs at the right and inputs at the left, so that a stage's outputs meet the next stage's
@@ -32,34 +32,38 @@ STAGE_RIGHT = ["dout", "xout"]
 # ramp port. MOS devices of dt_ring outside the stage that are not named here go at the end of
 # the row of their kind.
 RING_PLACEMENT = {
-    "XMK5": (2, 1, "r0"), "XMQR": (2, 2, "r0"), "XMPDN": (2, 3, "r0"),
-    "XMQN0": (2, 4, 0),
-    "XMK1": (2, 5, 1), "XMQN1": (2, 6, 1),
-    "XMQN2": (2, 7, 2),
-    "XMK3": (2, 8, 3), "XMQN3": (2, 9, 3),
-    "XMQN4": (2, 10, 4),
-    "Xload.XLN": (2, 11, 4), "Xload.XLM": (2, 12, 4),
-    "XMPDP": (1, 1, "r0"),
-    "XMK0": (1, 2, 0), "XMQ0": (1, 3, 0),
-    "XMK2": (1, 4, 1), "XMQ1": (1, 5, 1),
-    "XMQ2": (1, 6, 2),
-    "XMK4": (1, 7, 3), "XMQ3": (1, 8, 3),
-    "XMQ4": (1, 9, 4),
-    "Xload.XLV": (1, 10, 4), "Xload.XLP1": (1, 11, 4), "Xload.XLP2": (1, 12, 4),
-    "Xload.XLS": (1, 13, 4), "Xload.XLD": (1, 14, 4),
+    "XMK5": (1, 1, "r0"), "XMQR": (1, 2, "r0"), "XMPDN": (1, 3, "r0"),
+    "XMQN0": (1, 4, 0),
+    "XMK1": (1, 5, 1), "XMQN1": (1, 6, 1),
+    "XMQN2": (1, 7, 2),
+    "XMK3": (1, 8, 3), "XMQN3": (1, 9, 3),
+    "XMQN4": (1, 10, 4),
+    "Xload.XLN": (1, 11, 4), "Xload.XLM": (1, 12, 4),
+    "XMPDP": (2, 1, "r0"),
+    "XMK0": (2, 2, 0), "XMQ0": (2, 3, 0),
+    "XMK2": (2, 4, 1), "XMQ1": (2, 5, 1),
+    "XMQ2": (2, 6, 2),
+    "XMK4": (2, 7, 3), "XMQ3": (2, 8, 3),
+    "XMQ4": (2, 9, 4),
+    "Xload.XLV": (2, 10, 4), "Xload.XLP1": (2, 11, 4), "Xload.XLP2": (2, 12, 4),
+    "Xload.XLS": (2, 13, 4), "Xload.XLD": (2, 14, 4),
 }
-RING_MIRRORED = {2}
+RING_MIRRORED = set()
 STAGES = 5
 STAGE_ROW = 0
 STAGE_GAP = 2.0
 
-# the ring's way back from stage 4 to stage 0 on TopMetal1: its Metal3 lanes across four stages
-# loaded x4 and d4 with ~35 fF each
+# the ring's way back from stage 4 to stage 0 on Metal5, one wire wide
+# Metal3 lanes across four stages loaded x4 and d4 with ~35 fF each, TopMetal1 bridges (1.64 um
+# wide) with 43 and 50 fF; on Metal5 just above their lanes they carry 32 and 35 fF.
 RING_BRIDGED = {"x4", "d4"}
 BRIDGE_GAP = 60.0
+BRIDGE_LAYER = "Metal5"
+BRIDGE_HALF = 0.15
+BRIDGE_RISE = 1.5
+# x4 swings against d4: 4 um apart they couple ~1 fF
+BRIDGE_SPACING = 4.0
 TOP_PITCH = 3.4
-# x4 swings against d4, so their bridges keep well apart: at TopMetal1's own pitch they coupled 20 fF
-BRIDGE_SPACING = 12.0
 
 BUF_MIRRORED = {1}
 BUF_PLACEMENT = {
@@ -318,7 +322,7 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
         wire(top, drawing, "Metal4", x, min(lanes_of_net), x, max(lanes_of_net))
 
     # bridges: a lane whose stubs lie in two groups far apart is cut between them, and the groups
-    # are joined on TopMetal1, which adds far less capacitance over that distance than a Metal3 lane
+    # are joined on Metal5, which adds far less capacitance over that distance than a Metal3 lane
     # among the others. The outer bridge runs higher, so two never cross.
     bridges = []
     for net in sorted(bridged):
@@ -346,13 +350,13 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
         outer_first = list(reversed(bridges))
         lefts = landings([(b[0], b[4]) for b in outer_first], 1)
         rights = landings([(b[0], b[5]) for b in outer_first], -1)
-        base = max(lane for _, lane, *_ in bridges) + 2 * TOP_PITCH
+        base = max(lane for _, lane, *_ in bridges) + BRIDGE_RISE
         for k, ((net, lane, low, high, _, _), xa, xb) in enumerate(zip(outer_first, lefts, rights)):
             height = base + BRIDGE_SPACING * (len(bridges) - 1 - k)
             for x in (xa, xb):
-                via(top, drawing, x, lane, "Metal3", "TopMetal1")
-                box(top, drawing, "TopMetal1", x - 0.82, lane - 0.82, x + 0.82, height + 0.82)
-            box(top, drawing, "TopMetal1", xa - 0.82, height - 0.82, xb + 0.82, height + 0.82)
+                via(top, drawing, x, lane, "Metal3", BRIDGE_LAYER)
+                box(top, drawing, BRIDGE_LAYER, x - BRIDGE_HALF, lane - BRIDGE_HALF, x + BRIDGE_HALF, height + BRIDGE_HALF)
+            box(top, drawing, BRIDGE_LAYER, xa - BRIDGE_HALF, height - BRIDGE_HALF, xb + BRIDGE_HALF, height + BRIDGE_HALF)
             buses[net] = [(l, lo, hi) for l, lo, hi in buses[net] if l != lane] + [(lane, low, xa), (lane, xb, high)]
 
     # port columns: the port's highest lane out to a column, the column up to the top edge
@@ -439,16 +443,16 @@ def draw_ring(drawing, subckts):
     # the ring's own devices over the stages
     ramp0 = stage_x[0] - stage.footprint.left + dict((n, x) for n, x, _, _ in stage.terminals)["r"]
     ends = {kind: max([slot for name, (row, slot, *_) in RING_PLACEMENT.items() if row == kind_row] + [0])
-            for kind, kind_row in (("nmos", 2), ("pmos", 1))}
+            for kind, kind_row in (("nmos", 1), ("pmos", 2))}
     for name, device in devices.items():
         entry = RING_PLACEMENT.get(name)
         if entry is None:
             kind = "pmos" if "pmos" in device["model"] else "nmos"
             ends[kind] += 1
-            entry = (2 if kind == "nmos" else 1, ends[kind], None)
+            entry = (1 if kind == "nmos" else 2, ends[kind], None)
         row, slot, near = entry
         if near == "r0":
-            x = ramp0 - 1.0
+            x = ramp0
         elif near is None:
             x = 0.0
         else:
