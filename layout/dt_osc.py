@@ -18,7 +18,7 @@ STAGE_PLACEMENT = {
     "XMS": (2, 1), "XMP": (2, 2), "XMW": (2, 3), "XMT": (2, 4),
     "XMU": (2, 5), "XMLS": (2, 6), "XML": (2, 7), "XMIS": (2, 8), "XMIP": (2, 9),
 }
-STAGE_MIRRORED = {1, 2}
+STAGE_MIRRORED = {2}
 
 # stage ports on the stage's left and right edges, each a column up to its top edge
 # outputs at the right and inputs at the left, so that a stage's outputs meet the next stage's
@@ -26,7 +26,10 @@ STAGE_MIRRORED = {1, 2}
 STAGE_LEFT = ["vdd", "vss", "pd", "idrv", "vbl", "r", "xin", "din"]
 STAGE_RIGHT = ["dout", "xout"]
 
-# the ring's own devices, over the stages: rows 1 (PMOS) and 2 (NMOS, mirrored), row 0 the stages
+# the ring's own devices, over the stages: rows 1 (NMOS) and 2 (PMOS), row 0 the stages
+# Both rows keep their gates below, so the NOR's NMOS inputs share the channel of the stages'
+# outputs and its PMOS inputs sit one row up. With the NMOS row mirrored at the top, every x
+# carried a trunk across both rows.
 # A placed "near" names the stage whose outputs the device takes: it goes over the gap after that
 # stage, so that clamps and NOR inputs on x and d stay short. "r0" puts a device over stage 0's
 # ramp port. MOS devices of dt_ring outside the stage that are not named here go at the end of
