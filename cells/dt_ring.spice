@@ -18,8 +18,9 @@ XMT r xout c vdd sg13_lv_pmos w=0.3u l=0.13u
 * effect), so the off reset steals least from the ramp
 XMR r xin vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* load capacitor, ~0.19 pF: the typical calibrated code near 30
-XC r vss cap_cmim w=11.2u l=11.2u
+* load capacitor, ~0.16 pF: with the drawn stage's ~15 fF of wiring on r and its wiring on the
+* sense node and the output, the drawn ring runs at the frequency of the schematic ring of 11.2 um
+XC r vss cap_cmim w=10.25u l=10.25u
 
 * trip sensor
 * MN carries I_ref at every code, at I_ref/I_vth times Mr's current density (Mr's size), so V_trip

@@ -11,12 +11,13 @@ from dt_bias import BUILD, BUS_PITCH, DEVICE_GAP, ROOT, ROW_MARGIN, TRUNK_PITCH,
 # The MIM lies under the NMOS row, and the PMOS row is drawn mirrored, so that both rows' drains
 # face one channel: r, dout and xout each take one short lane there, and r reaches the MIM across
 # the NMOS row alone. Every femtofarad on r, dout and xout slows the ring (20% with the first
-# channel-per-row drawing at typ).
+# channel-per-row drawing at typ). XMIN and XMIS sit where the sense node's lanes come out
+# shortest.
 STAGE_PLACEMENT = {
     "XC": (0, 1, 0.0),
-    "XMN": (1, 1), "XMNC": (1, 2), "XMR": (1, 3, 12.6), "XME": (1, 4, 15.2), "XMIN": (1, 5, 32.0),
+    "XMN": (1, 1), "XMNC": (1, 2), "XMR": (1, 3, 12.6), "XME": (1, 4, 15.2), "XMIN": (1, 5, 26.4),
     "XMS": (2, 1), "XMP": (2, 2), "XMW": (2, 3), "XMT": (2, 4),
-    "XMU": (2, 5), "XMLS": (2, 6), "XML": (2, 7), "XMIS": (2, 8), "XMIP": (2, 9),
+    "XMU": (2, 5), "XMLS": (2, 6), "XMIS": (2, 7), "XML": (2, 8), "XMIP": (2, 9),
 }
 STAGE_MIRRORED = {2}
 
@@ -52,6 +53,8 @@ RING_PLACEMENT = {
     "Xload.XLS": (2, 13, 4), "Xload.XLD": (2, 14, 4),
 }
 RING_MIRRORED = set()
+# the power-down clamps on d and x turned over, so their drains meet those lanes without a trunk
+RING_FLIPPED = {"XMK0", "XMK1", "XMK2", "XMK3", "XMK4"}
 STAGES = 5
 STAGE_ROW = 0
 STAGE_GAP = 2.0
@@ -171,11 +174,12 @@ def is_mos(device):
 
 
 def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expose=None, floor=0.0,
-               flipped=(), label_at_stub=(), bridged=()):
+               flipped=(), flipped_parts=(), label_at_stub=(), bridged=()):
     # Rows of parts with a channel of Metal3 lanes under each row and Metal4 trunks inside, as the
     # bias core's leaves are drawn. devices maps a name to a device or to a Part already drawn
-    # (a stage). A placement (row, slot, x) puts the part no further left than x; rows in flipped
-    # are drawn mirrored. With expose, the named ports end in Metal2 columns up to the block's top
+    # (a stage). A placement (row, slot, x) puts the part no further left than x; the rows in
+    # flipped are drawn mirrored, and so are the parts in flipped_parts (turned back in a row that
+    # is mirrored already). With expose, the named ports end in Metal2 columns up to the block's top
     # edge, left or right of the rows, and the block is returned as a Part with those columns as
     # its terminals.
     missing = set(devices) - set(placement)
@@ -186,7 +190,7 @@ def draw_block(drawing, cell_name, devices, placement, ports, labels=True, expos
     parts = {name: device if isinstance(device, Part) else make_part(drawing, cell_name, name, device)
              for name, device in devices.items()}
     for name in parts:
-        if placement[name][0] in flipped and not isinstance(devices[name], Part):
+        if (placement[name][0] in flipped) != (name in flipped_parts) and not isinstance(devices[name], Part):
             parts[name] = mirrored(drawing, parts[name], f"{cell_name}_{name.replace('.', '_')}")
 
     rows = {}
@@ -427,7 +431,8 @@ def draw_ring(drawing, subckts):
     diode = {"XMD": devices.pop("XMD")}
     _, diode_part, diode_placed, _ = draw_block(
         drawing, "dt_ring_drive", diode, {"XMD": (0, 1)}, ["idrv", "vdd"], labels=False,
-        expose={"left": [], "right": ["vdd", "idrv"]}, floor=stage_rows[STAGE_PLACEMENT["XMS"][0]], flipped={0})
+        expose={"left": [], "right": ["vdd", "idrv"]}, floor=stage_rows[STAGE_PLACEMENT["XMS"][0]],
+        flipped={0} if STAGE_PLACEMENT["XMS"][0] in STAGE_MIRRORED else set())
     if abs(diode_placed["XMD"].y - stage_placed["XMS"].y) > 1e-6:
         raise SystemExit(f"dt_ring: XMD at y {diode_placed['XMD'].y:.3f}, the stages' XMS at {stage_placed['XMS'].y:.3f}")
 
@@ -464,6 +469,7 @@ def draw_ring(drawing, subckts):
         placement[name] = (row, slot, x)
         parts[name] = device
     cell, *_ = draw_block(drawing, "dt_ring", parts, placement, ring_ports, flipped=RING_MIRRORED,
+                          flipped_parts=RING_FLIPPED,
                           label_at_stub={"osc"}, bridged=RING_BRIDGED)
     return cell
 
