@@ -192,10 +192,22 @@ Ir 0 gr dc {i_vth + i_share:.6g}
     return list(zip(per, vgs))
 
 
+RING_CELL = forced.ROOT / "cells" / "dt_ring.spice"
+
+
+def stage_mim() -> str:
+    """The stage's load capacitor's size as the ring's schematic gives it ("w=... l=...")."""
+    for ln in RING_CELL.read_text().splitlines():
+        words = ln.split()
+        if words[:1] == ["XC"] and "cap_cmim" in words:
+            return " ".join(w for w in words if w.startswith(("w=", "l=")))
+    raise SimError(f"{RING_CELL.name}: no cap_cmim XC in the stage")
+
+
 def c_load(temp: float) -> float:
     """C_L of one stage: a replica of its MIM charged by 50 nA for 2 us."""
     name = f"cload_t{temp:g}"
-    text = _header(f"model block: load capacitor ({name})", temp) + """XCr cr 0 cap_cmim w=11.2u l=11.2u
+    text = _header(f"model block: load capacitor ({name})", temp) + f"""XCr cr 0 cap_cmim {stage_mim()}
 Icr 0 cr pwl(0 0 1u 0 1.001u 50n 3u 50n 3.001u 0)
 Rcr cr 0 1e13
 .control
@@ -207,14 +219,39 @@ echo "cl = $&cl"
 rusage time > {name}.usage
 .endc
 .end
-""".replace("{name}", name)
+"""
     return one(run_deck(name, text), "cl", name)
+
+
+# The noise decks take the stage and the load line from the ring's schematic, renamed, because
+# the ring's extraction is flat and holds neither. Their .noise is an estimate of one stage anyway,
+# without the drawn wiring.
+SCHEMATIC_BLOCKS = ("dt_ring_stage", "dt_ring_load")
+
+
+def schematic_blocks() -> str:
+    """The schematic's stage and load line subcircuits, each as NAME_schematic."""
+    text, keep = [], False
+    for ln in RING_CELL.read_text().splitlines():
+        words = ln.split()
+        if words[:1] == [".subckt"] and words[1] in SCHEMATIC_BLOCKS:
+            keep = True
+            ln = ln.replace(words[1], words[1] + "_schematic", 1)
+        if keep:
+            text.append(ln)
+        if keep and words[:1] and words[0].lower().startswith(".ends"):
+            keep = False
+            text[-1] = ".ends"
+    found = [w.split()[1] for w in text if w.startswith(".subckt")]
+    if len(found) != len(SCHEMATIC_BLOCKS):
+        raise SimError(f"{RING_CELL.name}: found {found}, want each of {SCHEMATIC_BLOCKS}")
+    return "\n".join(text) + "\n"
 
 
 def stage(name: str, line: str, load: str, xin: str, din: str, r: str, dout: str, xout: str) -> str:
     """One ring stage on a drive line and a sensor load line; every deck that holds a bare stage
     instantiates it here."""
-    return f"X{name} vdd 0 0 {line} {load} {xin} {din} {r} {dout} {xout} dt_ring_stage\n"
+    return f"X{name} vdd 0 0 {line} {load} {xin} {din} {r} {dout} {xout} dt_ring_stage_schematic\n"
 
 
 NOISE_TOP = 1e9           # Hz, the sweeps' highest frequency
@@ -263,11 +300,11 @@ def noise(temp: float, vsup: float) -> dict:
     sweep = f"dec {NOISE_POINTS} {model.F_LOW:g} {NOISE_TOP:g}"
     half = vsup / 2
     files = {k: f"{name}_{k}.txt" for k in ("line", "own", "sensor")}
-    circuit = _bias_core(vsup, BIAS_CODE) + f"""
+    circuit = schematic_blocks() + _bias_core(vsup, BIAS_CODE) + f"""
 * wire estimate of the drive line
 Cw_idrv idrv 0 10f
 * the ring's sensor load line
-Xload vdd 0 0 vbp_vth vbp_ptat vbl dt_ring_load
+Xload vdd 0 0 vbp_vth vbp_ptat vbl dt_ring_load_schematic
 * the ramping stage: r held near its trip, the stop switch and sensor load on
 {stage("ramp", "gramp", "vbl", "0", "vdd", "rramp", "dramp", "xramp")}Vgramp gramp idrv 0
 Vrramp rramp 0 0.3
