@@ -823,3 +823,32 @@ Errors are averages over each clock period against the last four periods.
   47 there, so the drawn one would need a code near 61 of 63, with little room left for
   mismatch. Next: a narrower stage (its PMOS row in two) to shorten the x and d lanes, or C_L
   re-centred on the drawn wiring.
+
+## The drawn ring against the schematic ring: within 2.8%, not 2% (dt_ring layout)
+- Seen: after the changes below, with the stage's MIM cut from 11.2 to 10.25 um, the drawn ring
+  settles at 208.41 and 434.52 kHz (codes 4 and 59) at typ and 170.78 and 364.02 kHz at slow,
+  against 207.47, 446.95, 166.73 and 365.61 kHz for the schematic ring of main at e34440d (MIM
+  11.2 um, 2 fF on r): +0.45, -2.78, +2.43 and -0.43% (`signoff sim signoff/dt_osc.toml osc_start
+  --corner typ,slow -j 2`, drawn and with `--schematic` on main's cells/dt_ring.spice). On the
+  wiring of the earlier steps below, 10.3 um gave -0.82, -4.08, +1.19 and -1.73% and 10.2 um
+  +0.88, -2.46, +2.94 and -0.02%, so no single MIM brings all four within 2%; about ±2.6% is the
+  best. The schematic of 10.25 um, without wiring, settles at 244.1, 523.4, 196.5 and 429.4 kHz.
+- Cause: the sense nodes' wiring (15 to 19 fF, d4 31 fF) is discharged by the sensor's current,
+  which does not follow the code, so it adds a nearly fixed delay: the drawn ring's ratio of code
+  59 to code 4 is 2.085 at typ against 2.154 for the schematic. And the ramp node's 13.5 fF of
+  wiring does not follow the MIM's wcs corner (+10%), while d and x weigh less at slow, so the
+  drawn ring runs about 2% faster against the schematic at slow than at typ.
+- Kept: the way back from stage 4 on Metal5 (0.3 um) 1.5 um above its lanes, the two wires 4 um
+  apart: d4 43.3 to 31.2 fF, x4 50.2 to 35.0 fF (TopMetal1 is 1.64 um wide and thick). The ring's
+  NMOS row next to the stages with both rows' gates facing down, so that the NOR's inputs need no
+  trunk across both rows (x 1 to 2 fF less). The power-down clamps on d and x turned over
+  (d0, d1, d3 and x1, x3 2 to 3 fF less). XMIS before XML and XMIN at 26.4 um (d 1 fF less each).
+  At XMIN 26.0 um two stubs landed 0.15 um apart and drc failed (M2.b, M3.b); the lanes' own
+  check only looks at stubs of one net.
+- Not kept: the stage in three rows (the current sources in a PMOS row of their own, 22 um wide
+  instead of 37): r gained 1.6, d 6 and x 9 fF each through the longer trunks and port columns,
+  though d4 and x4 shrank. Every other combination of mirrored stage rows, the inputs' port
+  columns innermost, and XMU first or XML and XMIS first moved d by at most 1 fF or made it worse.
+- Open: the sense node's wiring is the main remainder. The channel-per-row drawing leaves d on
+  three channels joined by a trunk; a stage whose gates and drains meet in one channel (a part with
+  its gate contact beside the channel) would be the next step.
