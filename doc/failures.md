@@ -829,7 +829,7 @@ Errors are averages over each clock period against the last four periods.
   settles at 208.41 and 434.52 kHz (codes 4 and 59) at typ and 170.78 and 364.02 kHz at slow,
   against 207.47, 446.95, 166.73 and 365.61 kHz for the schematic ring of main at e34440d (MIM
   11.2 um, 2 fF on r): +0.45, -2.78, +2.43 and -0.43% (`signoff sim signoff/dt_osc.toml osc_start
-  --corner typ,slow -j 2`, drawn and with `--schematic` on main's cells/dt_ring.spice). On the
+  --corner typ,slow -j 2` on bb44995, drawn and with `--schematic` on main's cells/dt_ring.spice). On the
   wiring of the earlier steps below, 10.3 um gave -0.82, -4.08, +1.19 and -1.73% and 10.2 um
   +0.88, -2.46, +2.94 and -0.02%, so no single MIM brings all four within 2%; about ±2.6% is the
   best. The schematic of 10.25 um, without wiring, settles at 244.1, 523.4, 196.5 and 429.4 kHz.
@@ -852,3 +852,22 @@ Errors are averages over each clock period against the last four periods.
 - Open: the sense node's wiring is the main remainder. The channel-per-row drawing leaves d on
   three channels joined by a trunk; a stage whose gates and drains meet in one channel (a part with
   its gate contact beside the channel) would be the next step.
+
+## The drawn ring's held-code drift (dt_ring layout, tempco)
+- Seen: with dt_ring and dt_buf from their extraction in signoff/drytick.toml, tempco at typ holds
+  code 30 with a drift of -1.54 to +0.54% (321.17, 320.39, 317.72 and 314.54 kHz at -10, 10, 50
+  and 80 C, 319.46 kHz at 27 C), against -0.20 to -0.03% (code 29) on the schematic ring
+  (`signoff sim signoff/drytick.toml tempco --corner typ` on 5f1c8af). temp_drift and its
+  stretch are met. That run also judged clk_drift_corners, a row of slow and fast, at typ and
+  missed it there.
+- Cause: the sense nodes' wiring. On the ring bench's ideal drive the drawn ring falls 5.4% from
+  -10 to 80 C and main's schematic ring 3.5% (`signoff sim signoff/drytick.toml ring --corner
+  typ`, and with `--schematic` on main's cells/dt_ring.spice and benches/ring.sp). With the
+  extracted capacitors on d taken out of that deck's netlist it falls 3.6%, with those on x
+  taken out 4.9% (ngspice on copies of the deck). d is discharged by the sensor's current, whose
+  temperature law is not the ramp's, so its wiring adds a delay that grows with temperature.
+- Also seen: the drawn ring draws 870 nA on that bench against 642 nA for the schematic ring; the
+  wiring on x accounts for 170 nA of it and that on d for 73 nA.
+- Open: clk_drift_corners (±1% at slow and fast) was not run and may well miss. Less wiring on d
+  is the fix. Turning XMIN and XMIP over on their own puts dout on one channel: 1.6 fF less on
+  each d and 2 fF more on each r, from the extraction alone (not simulated).
