@@ -20,8 +20,8 @@ holds its frequency over temperature and supply.
 
 The bias core (dt_ptat, dt_vthref, dt_trim) is drawn by layout/dt_bias.py and simulated from its
 extracted netlist in every bench. The ring and the buffer are drawn by layout/dt_osc.py and
-simulated from Magic's extraction. The figures and curves below were made on their schematics with estimated
-wire loads and a 190 fF MIM, which the drawn ring matches within 2.8% at codes 4 and 59
+simulated from Magic's extraction. The figures and curves below were made on their schematics with
+estimated wire loads and a 190 fF MIM, which the drawn ring matches within 2.8% at codes 4 and 59
 (`signoff sim signoff/dt_osc.toml osc_start --corner typ,slow`, against that schematic).
 
 ## Ports
