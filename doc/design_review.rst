@@ -93,11 +93,8 @@ README. A result marked pending is on signoff/pending with its reason.
      - medium
      - Only startup runs real windows; forced searches; short benches for faults.
      - ``python3 -m drytick.benchtime`` after every CI run (wall and CPU time of every run
-       folder): 52.7 minutes and 236.1 core-minutes (CI of 0cabca5, 8 cores; 52.9 and 218.2 for
-       42d772a, 47.8 and 199.4 for 7636e73), the start-up deck 122.8 of ngspice's 245.0; the
-       host's speed varied by up to 1.6x over the day (a reference deck, the ring and buffer for
-       13.3 us, took 8.3 s before the runs and 13.4 s after the last); ci_time pending for the
-       30-minute aim.
+       folder): 55.4 minutes and 266.0 core-minutes (CI of ebe21e7, 8 cores), the start-up deck
+       128.1 of ngspice's 277.3; ci_time pending for the 200 core-minutes and the 30-minute aim.
    * - S1
      - EN held high through PD restarts a search.
      - medium
@@ -130,7 +127,8 @@ README. A result marked pending is on signoff/pending with its reason.
      - Share re-sized by the no-share residual at codes 10, 30, 50 (forced-code runs by hand,
        doc/failures.md): I_ptat/2 added; tempco -0.16% and +0.02% (CI). The bench tempco_codes
        prints codes 10, 30, 50 at five temperatures outside CI (``make tempco-codes``,
-       doc/tempco_codes.md): spans 3.21%, 0.19%, 2.16%. Pending: in CI's tempco.
+       doc/tempco_codes.md): spans 3.21%, 0.19%, 2.16% then; 0.63%, 0.21%, 0.60% on e34440d
+       with the ring's load line (review D1). Pending: in CI's tempco.
    * - L3
      - Power-down current counted at vdd only; pd-gated NMOS tunnel from the pd pin.
      - high
@@ -149,10 +147,10 @@ README. A result marked pending is on signoff/pending with its reason.
      - trim_mc prints step_31_32_lsb: 0.52 to 0.96 LSB over its ten samples at typ (CI); the
        model, with the ring's period against current from its block runs, expects 0.77, 0.81
        and 0.73 at typ, slow and fast, since f grows slower than the drive current.
-       ``make mc`` (doc/mc.md): -0.15 .. +0.78% at slow, -0.85 .. +0.76% at fast, steps 0.69 and
-       0.60 LSB on average. Unit sigma 2.85% (``make unit-sigma``). ``make mc-drift``
-       (doc/mc_drift.md): each sample's held-code drift -0.53 to +0.38% at -10 and 80 C, outside
-       CI. Pending: the drifts in CI's trim_mc.
+       ``make mc`` on e34440d (doc/mc.md): -0.25 .. +0.76% at slow, -0.86 .. +0.66% at fast.
+       Unit sigma 2.85% (``make unit-sigma``). ``make mc-drift`` on e34440d (doc/mc_drift.md):
+       each sample's held-code drift -0.75 to +0.33% at -10, 10, 50 and 80 C, outside CI.
+       Pending: the drifts in CI's trim_mc.
    * - L6
      - No wire loads in the schematics.
      - medium
@@ -204,10 +202,10 @@ README. A result marked pending is on signoff/pending with its reason.
      - CI within 30 minutes is out of reach with the locked rows.
      - high
      - At most 60 minutes on 8 cores and 200 core-minutes, each bench's times recorded.
-     - 52.7 minutes and 236.1 core-minutes (CI of 0cabca5, 8 cores; 52.9 and 218.2 for 42d772a,
-       47.8 and 199.4 for 7636e73), the start-up deck 122.8 of ngspice's 245.0; the host's speed
-       varied by up to 1.6x over the day (a reference deck, the ring and buffer for 13.3 us, took
-       8.3 s before the runs and 13.4 s after the last); the 30-minute aim is missed, ci_time
+     - 55.4 minutes and 266.0 core-minutes (CI of ebe21e7, 8 cores), the start-up deck 128.1 of
+       ngspice's 277.3. The forced-code decks run at reltol 2e-4 with abstol 1e-13 (0.70 to 0.85x
+       their analysis time at 1e-4); looser tolerances stop at dt_ptat's node nr, in the rppd
+       model (doc/failures.md). The 200 core-minutes and the 30-minute aim are missed, ci_time
        pending with these figures.
    * - M5
      - The planted model fault was too small to be caught.
@@ -235,8 +233,9 @@ README. A result marked pending is on signoff/pending with its reason.
      - Mismatch of 1:1 NMOS pairs drifts with temperature.
      - high
      - Each device of both pairs 100 um^2; PMOS steering switches.
-     - ``make mc-drift`` (doc/mc_drift.md): the held-code drift of each of trim_mc's ten samples
-       at -10 and 80 C lies within -0.53 to +0.38%, outside CI (pending in CI, mismatch_drift).
+     - ``make mc-drift`` on e34440d (doc/mc_drift.md): the held-code drift of each of trim_mc's
+       ten samples at -10, 10, 50 and 80 C lies within -0.75 to +0.33%, outside CI (pending in
+       CI, mismatch_drift).
    * - W1
      - Wake and the core's start-up miss 15 us at ff, wcs passives, 1.32 V, 80 C (18.28 and
        17.49 us on the extracted core).
@@ -260,10 +259,10 @@ README. A result marked pending is on signoff/pending with its reason.
        (dt_ring_load, one copy on vbp_vth and a pair on vbp_ptat), so V_trip no longer depends on
        the code.
      - tempco at every corner, search at 27 C, code held at -10, 10, 50 and 80 C; the project's
-       row clk_drift_corners (within 1%) at slow and fast: -0.19 to -0.03% (typ, code 29), -0.35
-       to -0.07% (slow, code 46), -0.38 to +0.13% (fast, code 15) on d837bcc (``signoff sim
-       signoff/drytick.toml tempco --corner typ,slow,fast``). tempco_codes at typ: spans 0.47,
-       0.30 and 0.75% at codes 10, 30, 50 (doc/tempco_codes.md, was 3.21, 0.19, 2.16%).
+       row clk_drift_corners (within 1%) at slow and fast: -0.20 to -0.04% (typ, code 29), -0.35
+       to -0.06% (slow, code 46), -0.37 to +0.12% (fast, code 15) in the CI of ebe21e7.
+       tempco_codes at typ on e34440d: spans 0.63, 0.21 and 0.60% at codes 10, 30, 50
+       (doc/tempco_codes.md, was 3.21, 0.19, 2.16%).
    * - J1
      - The jitter estimate took N times the line's noise at one frequency and left the trip
        sensor out.
@@ -272,25 +271,24 @@ README. A result marked pending is on signoff/pending with its reason.
        sin^2(pi f P)/(pi f)^2, each stage's own source over its slot, the sensor's input noise on
        V_trip over its aperture.
      - tests/test_jitter.py (white noise, a one-pole line, garbled spectra); jitter (stretch,
-       0.2%): 0.203, 0.181 and 0.241% at typ, slow, fast on d837bcc (``signoff sim
-       signoff/drytick.toml jitter --corner typ,slow,fast``), missed at typ and fast (pending).
+       0.2%): 0.203, 0.181 and 0.241% at typ, slow, fast in the CI of ebe21e7, missed at typ
+       and fast (pending).
    * - T1
      - Two goals (trim gain, code step) were never judged, since signoff runs only the benches
        that feed a row.
      - medium
      - Both are the project's own rows in signoff/drytick.toml: trim_gain (within 1%) and
        code_step (15 us).
-     - Both run in CI at every corner. On d837bcc: trim gain -0.99 to +0.85%, code step 2.20,
-       5.46 and 3.69 us at most at typ, slow, fast (``signoff sim signoff/drytick.toml trim
-       codestep --corner typ,slow,fast``).
+     - Both run in CI at every corner. In the CI of ebe21e7: trim gain -0.99 to +0.87%, code
+       step 2.19, 5.46 and 3.68 us at most at typ, slow, fast.
    * - E1
      - Energy per wake-up assumed a calibration at one wake-up in ten.
      - low
      - A stated read sequence: one power-up with calibration and nine wake-ups with the code held
        in 100 ms, each event's energy and the sequence's.
      - ``make yield`` on d837bcc (doc/yield.md): a sequence of 20.62, 18.49 and 25.28 nJ at typ,
-       slow and fast, 4.33 nJ for the power-up at typ and 1.80 nJ for each wake-up. tests/test_yieldrun.py checks the sequence's
-       arithmetic.
+       slow and fast, 4.33 nJ for the power-up at typ and 1.80 nJ for each wake-up.
+       tests/test_yieldrun.py checks the sequence's arithmetic.
    * - F1
      - Forced codes were measured over the first whole period after a code step, while a step
        takes up to 4.4 us to settle within 0.5%.
