@@ -20,6 +20,9 @@ STAGE_PLACEMENT = {
     "XMU": (2, 5), "XMLS": (2, 6), "XMIS": (2, 7), "XML": (2, 8), "XMIP": (2, 9),
 }
 STAGE_MIRRORED = {2}
+# the output inverter turned over on its own, so that both its gates meet dout's other terminals
+# in the drains' channel and the sense node takes a single lane
+STAGE_FLIPPED = {"XMIN", "XMIP"}
 
 # stage ports on the stage's left and right edges, each a column up to its top edge
 # outputs at the right and inputs at the left, so that a stage's outputs meet the next stage's
@@ -422,7 +425,8 @@ def draw_ring(drawing, subckts):
     # the stage, once
     stage_cell, stage, stage_placed, stage_rows = draw_block(
         drawing, "dt_ring_stage", stage_devices, STAGE_PLACEMENT, stage_ports, labels=False,
-        expose={"left": STAGE_LEFT, "right": STAGE_RIGHT}, flipped=STAGE_MIRRORED)
+        expose={"left": STAGE_LEFT, "right": STAGE_RIGHT}, flipped=STAGE_MIRRORED,
+        flipped_parts=STAGE_FLIPPED)
 
     # the drive diode in a block of its own, its row level with the stages' sources
     # Its channel is as tall as the stage's, so XMD lies in one row with the five XMS, in their
