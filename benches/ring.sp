@@ -39,7 +39,7 @@ Xring vdd 0 pd idrv vbp_vth vdd osc dt_ring
 * load of the output buffer's input, roughly
 Cosc osc 0 5f
 * C_L replica: 100 nA from 1 us to 3 us
-XCr cr 0 cap_cmim w=10.25u l=10.25u
+XCr cr 0 cap_cmim w=10.45u l=10.45u
 Icr 0 cr pwl(0 0 1u 0 1.001u 100n 3u 100n 3.001u 0)
 Rcr cr 0 1e13
 

@@ -19,17 +19,20 @@ XMT r xout c vdd sg13_lv_pmos w=0.3u l=0.13u
 XMR r xin vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * load capacitor, ~0.16 pF: with the drawn stage's ~15 fF of wiring on r and its wiring on the
-* sense node and the output, the drawn ring runs at the frequency of the schematic ring of 11.2 um
-XC r vss cap_cmim w=10.25u l=10.25u
+* sense node and the output, the drawn ring runs at the frequency of the schematic ring of 11.2 um.
+* 10.45 um rather than 10.25 um since MN went to 1.4 times Mr's width, which lowered V_trip.
+XC r vss cap_cmim w=10.45u l=10.45u
 
 * trip sensor
-* MN carries I_ref at every code, at I_ref/I_vth times Mr's current density (Mr's size), so V_trip
-* is V_GS(Mr) plus n*UT*ln(1 + I_ptat/(2*I_vth)). That term grows with the PTAT share, which keeps
-* the PTAT share's over- and under-compensation at fast and slow small. MNC is a self-cascode 27x
-* wider in W/L that holds MN's drain near 3 UT, so V_trip does not follow vdd through
-* drain-induced barrier lowering.
-XMN h r vss vss sg13_lv_nmos w=0.5u l=8u
-XMNC f r h vss sg13_lv_nmos w=0.5u l=0.3u
+* MN carries I_ref at every code, at Mr's length and 1.4 times its width, so V_trip is V_GS(Mr)
+* plus n*UT*ln((1 + I_ptat/(2*I_vth))/1.4). That term grows with the PTAT share, which keeps the
+* PTAT share's over- and under-compensation at fast and slow small.
+* MN is wider than Mr because the drawn sense node's wiring adds a delay that grows with UT, and
+* -n*UT*ln(1.4) offsets it: at Mr's size the drawn ring's held code drifted -2.2 to +0.8% at fast.
+* MNC is a self-cascode 27x wider in W/L that holds MN's drain near 3 UT, so V_trip does not
+* follow vdd through drain-induced barrier lowering.
+XMN h r vss vss sg13_lv_nmos w=0.7u l=8u
+XMNC f r h vss sg13_lv_nmos w=0.7u l=0.3u
 
 * sensor enable, off while the previous stage has tripped
 * Its gate tunnels ~1.4 nA from din in power-down at fast, 80 C, but a smaller one shifts f by

@@ -176,7 +176,7 @@ Xbuf vdd 0 pd osc clk dt_buf
 * the logic's clock input, roughly
 Cclk clk 0 5f
 * trip point: a replica of the stages' sensor MN at I_in
-XMn gr gr 0 0 sg13_lv_nmos w=0.5u l=8u
+XMn gr gr 0 0 sg13_lv_nmos {stage_size("XMN")}
 Ir 0 gr dc {i_vth + i_share:.6g}
 .nodeset v(gr)=0.3
 .save v(osc) v(gr)
@@ -195,13 +195,18 @@ Ir 0 gr dc {i_vth + i_share:.6g}
 RING_CELL = forced.ROOT / "cells" / "dt_ring.spice"
 
 
-def stage_mim() -> str:
-    """The stage's load capacitor's size as the ring's schematic gives it ("w=... l=...")."""
+def stage_size(device: str) -> str:
+    """A stage device's size as the ring's schematic gives it ("w=... l=...")."""
     for ln in RING_CELL.read_text().splitlines():
         words = ln.split()
-        if words[:1] == ["XC"] and "cap_cmim" in words:
+        if words[:1] == [device]:
             return " ".join(w for w in words if w.startswith(("w=", "l=")))
-    raise SimError(f"{RING_CELL.name}: no cap_cmim XC in the stage")
+    raise SimError(f"{RING_CELL.name}: no {device} in the stage")
+
+
+def stage_mim() -> str:
+    """The stage's load capacitor's size ("w=... l=...")."""
+    return stage_size("XC")
 
 
 def c_load(temp: float) -> float:
