@@ -14,14 +14,14 @@ holds its frequency over temperature and supply.
 | PTAT generator | dt_ptat | self-biased beta multiplier (1:8 pair, R_p of rppd) with a start-up kick |
 | threshold reference | dt_vthref | I_vth = V_GS(Mr) / R_v, loop closed through a PMOS mirror, start-up kick, start-up timer |
 | trim mirror | dt_trim | idrv = (I_vth + I_ptat / 2) x (38 + code) / 63, 63-unit PMOS summing diode, cascoded legs, wake boost |
-| ring | dt_ring | five current-starved stages, each a 160 fF MIM load tripping an NMOS of the reference's size that carries I_ref = I_vth + I_ptat / 2 from the ring's own load line |
+| ring | dt_ring | five current-starved stages, each a 165 fF MIM load tripping an NMOS of the reference's length and 1.4 times its width that carries I_ref = I_vth + I_ptat / 2 from the ring's own load line |
 | output buffer | dt_buf | restores the ring's slow edges to a rail-to-rail CLK |
 | calibration logic | dt_cal | synchronisers, 8-bit window counter, six-trial search, held code |
 
 The bias core (dt_ptat, dt_vthref, dt_trim) is drawn by layout/dt_bias.py and simulated from its
 extracted netlist in every bench. The ring and the buffer are drawn by layout/dt_osc.py and
 simulated from Magic's extraction. The figures and curves below were made on their schematics with
-estimated wire loads and a 190 fF MIM, which the drawn ring matches within 2.8% at codes 4 and 59
+estimated wire loads and a 190 fF MIM, which the drawn ring matches within 2.6% at codes 4 and 59
 (`signoff sim signoff/dt_osc.toml osc_start --corner typ,slow`, against that schematic).
 
 ## Ports

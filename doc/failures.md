@@ -877,6 +877,46 @@ Errors are averages over each clock period against the last four periods.
 - Open: clk_drift_corners (±1% at slow and fast) was not run and may well miss. Less wiring on d
   is the fix. Turning XMIN and XMIP over on their own puts dout on one channel: 1.6 fF less on
   each d and 2 fF more on each r, from the extraction alone (not simulated).
+- Measured at slow and fast (`signoff sim signoff/drytick.toml tempco --corner slow,fast -j 2` on
+  afb517b): code 47 at slow with a drift of -1.58 to +0.49%, code 16 at fast with -2.24 to +0.83%,
+  so clk_drift_corners missed. Main's schematic ring holds -0.35 to -0.06% and -0.37 to +0.12%
+  there. The same run at typ repeated -1.54 to +0.54% (code 30).
+- Kept, drawing: XMIN and XMIP turned over on their own, so that dout takes one lane in the
+  drains' channel. d0 to d3 went from 18.7, 19.0, 15.4 and 18.6 fF to 17.1, 17.4, 13.8 and 17.0
+  fF, d4 from 31.2 to 29.7 fF, and r1 to r4 from 13.5 to 15.5 fF. drc, lvs and pex pass. On the
+  ring bench the ring then falls 5.1% from -10 to 80 C instead of 5.4% (`signoff sim
+  signoff/drytick.toml ring --corner typ`), so the drawing alone leaves most of the drift.
+- Kept, sizing: MN at Mr's length and 1.4 times its width (w=0.7u l=8u), MNC at w=0.7u to keep
+  its 27x W/L, and the MIM at 10.45 um for the lower V_trip. The sense node's delay grows with
+  UT, and the wider MN takes n*UT*ln(1.4) off V_trip, which offsets it at every corner. Fall of
+  the ring bench from -10 to 80 C, ngspice on copies of that bench's deck with the flipped
+  inverter and the stage's devices edited (-10 and 80 C only):
+
+| MN | MNC | MIM | Fall (%) | f at -10 C (kHz) |
+|---|---|---|---|---|
+| w=0.5u l=8u | w=0.5u | 10.25 um | 5.06 | 269.2 |
+| w=0.6u l=7.5u | w=0.5u | 10.25 um | 3.75 | 275.3 |
+| w=0.5u l=8u | w=1u | 10.25 um | 4.80 | 277.9 |
+| w=0.7u l=8u | w=0.7u | 10.25 um | 3.07 | 278.2 |
+| w=0.7u l=8u | w=0.7u | 10.45 um | 2.99 | 270.4 |
+| w=0.75u l=8u | w=0.75u | 10.25 um | 2.62 | 279.9 |
+| w=0.85u l=8u | w=0.85u | 10.25 um | 1.78 | 282.7 |
+| w=0.7u l=5.6u | w=1u | 10.25 um | 0.68 | 304.9 |
+
+  Main's schematic ring falls 3.5% on that bench. The fast corner needed about 1.5 times the
+  correction of slow and typ, so the kept size sits a little past typ's need.
+- Results, drawn ring and buffer from their extraction:
+
+| Figure | typ | slow | fast | Command |
+|---|---|---|---|---|
+| Held code | 29 | 45 | 15 | `signoff sim signoff/drytick.toml tempco --corner slow,fast,typ -j 2` |
+| tempco.drift_pct (%) | -0.32 .. +0.05 | -0.30 .. -0.04 | -0.53 .. -0.03 | same |
+| osc_start t_settle, code 4 / 59 (us) | 9.96 / 7.89 | 9.07 / 6.31 | 10.46 / 9.66 | `signoff sim signoff/dt_osc.toml osc_start --corner typ,slow,fast -j 3` |
+| Settled f, code 4 / 59 (kHz) | 210.69 / 440.29 | 171.00 / 365.68 | 258.56 / 523.68 | same |
+| Ring bench fall, -10 to 80 C (%) | 2.99 | | | `signoff sim signoff/drytick.toml ring --corner typ` |
+
+  clk_drift_corners, temp_drift and its stretch are met. Against main's schematic ring at
+  e34440d the settled frequencies are +1.55 and -1.49% at typ and +2.56 and +0.02% at slow.
 
 ## Forced-code runs from an operating point (CI time)
 Hand runs and `signoff sim signoff/drytick.toml tempco supply codestep --corner typ,slow,fast`,
