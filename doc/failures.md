@@ -889,7 +889,8 @@ Errors are averages over each clock period against the last four periods.
 - Not kept, drawing (extraction alone): XMIS and XML ahead of XMU and XMLS in the PMOS row (d 1.1
   fF more), XMIP ahead of XMIS and XML (d 0.1 fF less, x 0.4 fF more), and the ring's clamps and
   NOR inputs 8 um further left over each stage (d 0.4 to 1.3 fF more). Over the gap itself their
-  wiring shorted nets (lvs mismatch). The clamps' wiring puts 3.4 fF more on d0, d1 and d3 than on d2.
+  wiring shorted nets (lvs mismatch). The clamps' wiring puts 3.4 fF more on d0, d1 and d3 than
+  on d2.
 - Kept, sizing: MN at Mr's length and 1.4 times its width (w=0.7u l=8u), MNC at w=0.7u to keep
   its 27x W/L, and the MIM at 10.45 um for the lower V_trip. The sense node's delay grows with
   UT, and the wider MN takes n*UT*ln(1.4) off V_trip, which offsets it at every corner. Fall of
