@@ -919,8 +919,10 @@ Errors are averages over each clock period against the last four periods.
 | osc_start t_settle, code 4 / 59 (us) | 9.96 / 7.89 | 9.07 / 6.31 | 10.46 / 9.66 | `signoff sim signoff/dt_osc.toml osc_start --corner typ,slow,fast -j 3` |
 | Settled f, code 4 / 59 (kHz) | 210.69 / 440.29 | 171.00 / 365.68 | 258.56 / 523.68 | same |
 | Ring bench fall, -10 to 80 C (%) | 2.99 | | | `signoff sim signoff/drytick.toml ring --corner typ` |
+| supply.drift_pct (%) | -1.07, +0.94 (code 29) | +2.08 (code 46) | -1.20 (code 16) | `signoff sim signoff/drytick.toml supply --corner slow,fast,typ -j 2` |
 
-  clk_drift_corners, temp_drift and its stretch are met. Against main's schematic ring at
+  clk_drift_corners, temp_drift and its stretch are met, and supply_drift too (main's schematic
+  ring: -0.75, +0.74, +1.73 and -1.81%). Against main's schematic ring at
   e34440d the settled frequencies are +1.55 and -1.49% at typ and +2.56 and +0.02% at slow.
 
 ## Forced-code runs from an operating point (CI time)
