@@ -18,7 +18,7 @@ XMT r xout c vdd sg13_lv_pmos w=0.3u l=0.13u
 * effect), so the off reset steals least from the ramp
 XMR r xin vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* load capacitor, ~0.16 pF: with the drawn stage's ~15 fF of wiring on r and its wiring on the
+* load capacitor, ~0.165 pF: with the drawn stage's ~15 fF of wiring on r and its wiring on the
 * sense node and the output, the drawn ring runs at the frequency of the schematic ring of 11.2 um.
 * 10.45 um rather than 10.25 um since MN went to 1.4 times Mr's width, which lowered V_trip.
 XC r vss cap_cmim w=10.45u l=10.45u
