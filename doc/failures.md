@@ -801,6 +801,130 @@ Errors are averages over each clock period against the last four periods.
   earlier run (42d772a), so seven periods take about 28 us.
 - Fix: the ring bench runs 40 us at each point.
 
+## The drawn ring ran 14 to 21% slower than its schematic (dt_ring layout)
+- Seen: the first drawing of dt_ring, in the bias core's manner (a channel of Metal3 lanes under
+  each row, the stage's MIM in a row of its own above the MOS rows, its ports taken down to the
+  stage's bottom edge), settled at 170.7 kHz (code 4) and 355.9 kHz (code 59) at typ, against
+  209.4 and 451.0 kHz for the schematic ring on the same drawn bias core (`signoff sim
+  signoff/dt_osc.toml osc_start --corner typ`, with and without `--schematic`, layout of 32bb7e3).
+  The schematic ring had already lost its 2 fF ramp-node estimate, which lvs refuses, so the gap
+  is the drawn wiring alone.
+- Cause: Magic's extraction put ~20 fF of wiring on each ramp node r, 20 to 26 fF on each sense
+  node d, 23 to 40 fF on each output x, and ~50 fF on d4 and x4, whose lanes ran back from stage 4
+  to stage 0. The sense nodes and the outputs are moved by the sensor's and the starved
+  inverter's nA currents, so their wiring lengthens the period as the ramp's does. With the
+  wiring capacitors of d, r or x taken out of that netlist, the ring on benches/ring.sp's ideal
+  drive ran 12.6, 10.3 and 5.5% faster at typ.
+- Fix, in part: the MIM under the NMOS row and the PMOS row drawn mirrored, so that both rows'
+  drains share one channel and r reaches the MIM across the NMOS row alone; ports taken up to
+  the stage's top edge; one lane for a net that both rows of a channel reach; no lane for a lone
+  terminal; the way back from stage 4 to stage 0 on TopMetal1, its two bridges 12 um apart (at
+  TopMetal1's own spacing d4 and x4 coupled 20 fF). r then carries 13.4 fF (2.7 fF of it the MIM's
+  own plate edges), d 16.5 to 21.6 fF (d4 43.3), x 21.7 to 26.1 fF (x4 50.2), and the ring
+  settles at 180.1 and 376.4 kHz at typ, 14.0 and 16.5% below the schematic (`signoff run
+  signoff/dt_osc.toml`, 817aebf). Not kept: lanes at twice the pitch (every node gained 2 to
+  7 fF through the longer stubs and trunks) and short lanes sharing a track (d gained 2 to 3 fF).
+- Open: at slow the drawn ring settles at 147.2 and 314.4 kHz, 12.5 and 14.7% below the
+  schematic's 168.2 and 368.7 kHz (the same runs at slow). The schematic ring calibrates to code
+  47 there, so the drawn one would need a code near 61 of 63, with little room left for
+  mismatch. Next: a narrower stage (its PMOS row in two) to shorten the x and d lanes, or C_L
+  re-centred on the drawn wiring.
+
+## The drawn ring against the schematic ring: within 2.8%, not 2% (dt_ring layout)
+- Seen: after the changes below, with the stage's MIM cut from 11.2 to 10.25 um, the drawn ring
+  settles at 208.41 and 434.52 kHz (codes 4 and 59) at typ and 170.78 and 364.02 kHz at slow,
+  against 207.47, 446.95, 166.73 and 365.61 kHz for the schematic ring of main at e34440d (MIM
+  11.2 um, 2 fF on r): +0.45, -2.78, +2.43 and -0.43% (`signoff sim signoff/dt_osc.toml osc_start
+  --corner typ,slow -j 2` on bb44995, drawn and with `--schematic` on main's cells/dt_ring.spice). On the
+  wiring of the earlier steps below, 10.3 um gave -0.82, -4.08, +1.19 and -1.73% and 10.2 um
+  +0.88, -2.46, +2.94 and -0.02%, so no single MIM brings all four within 2%; about ±2.6% is the
+  best. The schematic of 10.25 um, without wiring, settles at 244.1, 523.4, 196.5 and 429.4 kHz.
+- Cause: the sense nodes' wiring (15 to 19 fF, d4 31 fF) is discharged by the sensor's current,
+  which does not follow the code, so it adds a nearly fixed delay: the drawn ring's ratio of code
+  59 to code 4 is 2.085 at typ against 2.154 for the schematic. And the ramp node's 13.5 fF of
+  wiring does not follow the MIM's wcs corner (+10%), while d and x weigh less at slow, so the
+  drawn ring runs about 2% faster against the schematic at slow than at typ.
+- Kept: the way back from stage 4 on Metal5 (0.3 um) 1.5 um above its lanes, the two wires 4 um
+  apart: d4 43.3 to 31.2 fF, x4 50.2 to 35.0 fF (TopMetal1 is 1.64 um wide and thick). The ring's
+  NMOS row next to the stages with both rows' gates facing down, so that the NOR's inputs need no
+  trunk across both rows (x 1 to 2 fF less). The power-down clamps on d and x turned over
+  (d0, d1, d3 and x1, x3 2 to 3 fF less). XMIS before XML and XMIN at 26.4 um (d 1 fF less each).
+  At XMIN 26.0 um two stubs landed 0.15 um apart and drc failed (M2.b, M3.b); the lanes' own
+  check only looks at stubs of one net.
+- Not kept: the stage in three rows (the current sources in a PMOS row of their own, 22 um wide
+  instead of 37): r gained 1.6, d 6 and x 9 fF each through the longer trunks and port columns,
+  though d4 and x4 shrank. Every other combination of mirrored stage rows, the inputs' port
+  columns innermost, and XMU first or XML and XMIS first moved d by at most 1 fF or made it worse.
+- Open: the sense node's wiring is the main remainder. The channel-per-row drawing leaves d on
+  three channels joined by a trunk; a stage whose gates and drains meet in one channel (a part with
+  its gate contact beside the channel) would be the next step.
+
+## The drawn ring's held-code drift (dt_ring layout, tempco)
+- Seen: with dt_ring and dt_buf from their extraction in signoff/drytick.toml, tempco at typ holds
+  code 30 with a drift of -1.54 to +0.54% (321.17, 320.39, 317.72 and 314.54 kHz at -10, 10, 50
+  and 80 C, 319.46 kHz at 27 C), against -0.20 to -0.03% (code 29) on the schematic ring
+  (`signoff sim signoff/drytick.toml tempco --corner typ` on 5f1c8af). temp_drift and its
+  stretch are met. That run also judged clk_drift_corners, a row of slow and fast, at typ and
+  missed it there.
+- Cause: the sense nodes' wiring. On the ring bench's ideal drive the drawn ring falls 5.4% from
+  -10 to 80 C and main's schematic ring 3.5% (`signoff sim signoff/drytick.toml ring --corner
+  typ`, and with `--schematic` on main's cells/dt_ring.spice and benches/ring.sp). With the
+  extracted capacitors on d taken out of that deck's netlist it falls 3.6%, with those on x
+  taken out 4.9% (ngspice on copies of the deck). d is discharged by the sensor's current, whose
+  temperature law is not the ramp's, so its wiring adds a delay that grows with temperature.
+- Also seen: the drawn ring draws 870 nA on that bench against 642 nA for the schematic ring; the
+  wiring on x accounts for 170 nA of it and that on d for 73 nA.
+- Open: clk_drift_corners (±1% at slow and fast) was not run and may well miss. Less wiring on d
+  is the fix. Turning XMIN and XMIP over on their own puts dout on one channel: 1.6 fF less on
+  each d and 2 fF more on each r, from the extraction alone (not simulated).
+- Measured at slow and fast (`signoff sim signoff/drytick.toml tempco --corner slow,fast -j 2` on
+  afb517b): code 47 at slow with a drift of -1.58 to +0.49%, code 16 at fast with -2.24 to +0.83%,
+  so clk_drift_corners missed. Main's schematic ring holds -0.35 to -0.06% and -0.37 to +0.12%
+  there. The same run at typ repeated -1.54 to +0.54% (code 30).
+- Kept, drawing: XMIN and XMIP turned over on their own, so that dout takes one lane in the
+  drains' channel. d0 to d3 went from 18.7, 19.0, 15.4 and 18.6 fF to 17.1, 17.4, 13.8 and 17.0
+  fF, d4 from 31.2 to 29.7 fF, and r1 to r4 from 13.5 to 15.5 fF. drc, lvs and pex pass. On the
+  ring bench the ring then falls 5.1% from -10 to 80 C instead of 5.4% (`signoff sim
+  signoff/drytick.toml ring --corner typ`), so the drawing alone leaves most of the drift.
+- Not kept, drawing (extraction alone): XMIS and XML ahead of XMU and XMLS in the PMOS row (d 1.1
+  fF more), XMIP ahead of XMIS and XML (d 0.1 fF less, x 0.4 fF more), and the ring's clamps and
+  NOR inputs 8 um further left over each stage (d 0.4 to 1.3 fF more). Over the gap itself their
+  wiring shorted nets (lvs mismatch). The clamps' wiring puts 3.4 fF more on d0, d1 and d3 than
+  on d2.
+- Kept, sizing: MN at Mr's length and 1.4 times its width (w=0.7u l=8u), MNC at w=0.7u to keep
+  its 27x W/L, and the MIM at 10.45 um for the lower V_trip. The sense node's delay grows with
+  UT, and the wider MN takes n*UT*ln(1.4) off V_trip, which offsets it at every corner. Fall of
+  the ring bench from -10 to 80 C, ngspice on copies of that bench's deck with the flipped
+  inverter and the stage's devices edited (-10 and 80 C only):
+
+| MN | MNC | MIM | Fall (%) | f at -10 C (kHz) |
+|---|---|---|---|---|
+| w=0.5u l=8u | w=0.5u | 10.25 um | 5.06 | 269.2 |
+| w=0.6u l=7.5u | w=0.5u | 10.25 um | 3.75 | 275.3 |
+| w=0.5u l=8u | w=1u | 10.25 um | 4.80 | 277.9 |
+| w=0.7u l=8u | w=0.7u | 10.25 um | 3.07 | 278.2 |
+| w=0.7u l=8u | w=0.7u | 10.45 um | 2.99 | 270.4 |
+| w=0.75u l=8u | w=0.75u | 10.25 um | 2.62 | 279.9 |
+| w=0.85u l=8u | w=0.85u | 10.25 um | 1.78 | 282.7 |
+| w=0.7u l=5.6u | w=1u | 10.25 um | 0.68 | 304.9 |
+
+  Main's schematic ring falls 3.5% on that bench. The fast corner needed about 1.5 times the
+  correction of slow and typ, so the kept size sits a little past typ's need.
+- Results, drawn ring and buffer from their extraction:
+
+| Figure | typ | slow | fast | Command |
+|---|---|---|---|---|
+| Held code | 29 | 45 | 15 | `signoff sim signoff/drytick.toml tempco --corner slow,fast,typ -j 2` |
+| tempco.drift_pct (%) | -0.32 .. +0.05 | -0.30 .. -0.04 | -0.53 .. -0.03 | same |
+| osc_start t_settle, code 4 / 59 (us) | 9.96 / 7.89 | 9.07 / 6.31 | 10.46 / 9.66 | `signoff sim signoff/dt_osc.toml osc_start --corner typ,slow,fast -j 3` |
+| Settled f, code 4 / 59 (kHz) | 210.69 / 440.29 | 171.00 / 365.68 | 258.56 / 523.68 | same |
+| Ring bench fall, -10 to 80 C (%) | 2.99 | | | `signoff sim signoff/drytick.toml ring --corner typ` |
+| supply.drift_pct (%) | -1.07, +0.94 (code 29) | +2.08 (code 46) | -1.20 (code 16) | `signoff sim signoff/drytick.toml supply --corner slow,fast,typ -j 2` |
+
+  clk_drift_corners, temp_drift and its stretch are met, and supply_drift too (main's schematic
+  ring: -0.75, +0.74, +1.73 and -1.81%). Against main's schematic ring at
+  e34440d the settled frequencies are +1.55 and -1.49% at typ and +2.56 and +0.02% at slow.
+
 ## Forced-code runs from an operating point (CI time)
 Hand runs and `signoff sim signoff/drytick.toml tempco supply codestep --corner typ,slow,fast`,
 `... trim_mc --corner typ`, on caaf5c3's tree with forced.py changed; each change was dropped.
