@@ -4,8 +4,11 @@
 #   make sim CORNER=all   every corner, then the fixed-seed mismatch run
 #   make sim-randinit     the whole macro once more with the logic's flops at seeded random values
 #   make layout           the bias core's leaves, the ring and the buffer drawn (layout/dt_bias.py,
-#                         layout/dt_osc.py), drc, lvs, pex, then startup at typ on the extracted core
-#   make layout-png       the pictures of the drawn bias core and ring in doc/
+#                         layout/dt_osc.py), drc, lvs, pex, the macro's top level (make layout-top),
+#                         then startup at typ on the extracted core
+#   make layout-top       the five leaves in one outline (layout/dt_top.py) with Magic's LEF abstract,
+#                         the top cell's drc, lvs, pex and lef, and each inter-leaf net's wiring
+#   make layout-png       the pictures of the drawn bias core, ring and whole macro in doc/
 #   make test             build, pytest, then `signoff run` on each configuration in signoff/
 #   make crossings        each block's shortest bench once at the crossings (not run by CI)
 #   make flow             the calibration logic through the stock OpenROAD flow, routed and timed
@@ -27,7 +30,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_EXE ?= python3
 
-.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-png crossings flow model yield plots mc mc-drift tempco-codes unit-sigma
+.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-top layout-top-gds layout-png crossings flow model yield plots mc mc-drift tempco-codes unit-sigma
 
 build: $(SO) $(SO_RAND)
 
@@ -84,7 +87,21 @@ layout-extract: layout-gds
 	done
 	signoff extract signoff/dt_osc.toml $(OSC_LEAVES)
 
-layout: layout-extract
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout-top-gds: layout-gds
+	$(PYTHON_EXE) layout/dt_top.py
+	mkdir -p $(BUILD)/lef
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/top_lef.tcl > $(BUILD)/lef/drytick.log 2>&1 \
+	  || { cat $(BUILD)/lef/drytick.log; exit 1; }
+
+# the wiring that the top level adds to each inter-leaf net: the top cell's extraction less the
+# leaves' own (the figures behind the wire capacitors in cells/dt_bias.spice and cells/dt_analog.spice)
+layout-top: layout-top-gds
+	signoff run signoff/drytick_top.toml --only drc,lvs,pex,lef
+	signoff extract signoff/drytick_top.toml drytick
+	$(PY) layout/top_wiring.py
+
+layout: layout-extract layout-top
 	signoff run signoff/dt_bias.toml --only drc,lvs,pex
 	signoff run signoff/dt_osc.toml --only drc,lvs,pex
 	signoff sim signoff/drytick.toml startup --corner typ
@@ -92,6 +109,7 @@ layout: layout-extract
 layout-png:
 	$(PYTHON_EXE) layout/dt_bias.py --png doc/dt_bias_layout.png
 	$(PYTHON_EXE) layout/dt_osc.py --png doc/dt_osc_layout.png
+	$(PYTHON_EXE) layout/dt_top.py --png doc/drytick_layout.png
 
 pytest:
 	$(PY) -m pytest -q tests
@@ -130,7 +148,7 @@ model: layout-extract
 flow:
 	bash flow/run.sh
 
-signoff: layout-extract
+signoff: layout-extract layout-top-gds
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	  echo "== wall and CPU time of every run"; $(PY) -m drytick.benchtime $(BUILD)/signoff; exit $$rc
 

@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -12,11 +13,11 @@ from dt_bias import BUILD, ROOT, box, db, place, via, wire
 # through a column free of the ring's trunks. The PTAT generator sits left of the trim mirror,
 # above the trim's port labels, so that the trim's runs to the channel pass under it.
 PLACEMENT = {
-    "dt_buf": (59.0, 1.7),
-    "dt_ring": (0.0, 22.83),
-    "dt_trim": (93.0, 112.96),
-    "dt_ptat": (0.0, 212.96),
-    "dt_vthref": (0.0, 320.58),
+    "dt_buf": (82.7, 1.7),
+    "dt_ring": (23.7, 22.83),
+    "dt_trim": (116.7, 112.96),
+    "dt_ptat": (23.7, 212.96),
+    "dt_vthref": (23.7, 320.58),
 }
 
 # macro pins, at the outline's bottom edge in this order from the left
@@ -24,8 +25,11 @@ PINS = ["vdd", "vss", "pd", "clk", "d0", "d1", "d2", "d3", "d4", "d5"]
 # inter-leaf nets with no pin, their columns nearest the leaves
 INNER = ["vbp_vth", "vbp_ptat", "vbn_ptat", "idrv"]
 
-CHANNEL_RIGHT = -6.5
+CHANNEL_RIGHT = 17.2
 COLUMN_PITCH = 0.8
+# the bias lines' columns stand further apart: at the pins' pitch vbp_vth and vbp_ptat coupled
+# more than either took to ground
+INNER_PITCH = 2.0
 PIN_DEPTH = 0.6
 # the Metal4 drop from the ring's osc lane, clear of the ring's Metal4 and Metal5 at this x
 OSC_DROP = "osc"
@@ -80,7 +84,10 @@ def draw_top(drawing, leaves):
     wire(top, drawing, "Metal3", ring_osc[0], buf_osc[1], buf_osc[0], buf_osc[1])
 
     # channel left of the leaves: one Metal4 column a net, Metal3 runs from each label
-    columns = {net: CHANNEL_RIGHT - COLUMN_PITCH * k for k, net in enumerate(INNER + PINS)}
+    runs = {}
+    columns = {net: CHANNEL_RIGHT - INNER_PITCH * k for k, net in enumerate(INNER)}
+    first_pin = CHANNEL_RIGHT - INNER_PITCH * len(INNER)
+    columns.update({net: first_pin - COLUMN_PITCH * k for k, net in enumerate(PINS)})
     unknown = set(ports) - set(columns)
     if unknown:
         raise SystemExit(f"drytick: no column for {sorted(unknown)}")
@@ -96,6 +103,8 @@ def draw_top(drawing, leaves):
         ys = [y for _, _, y in points]
         low = bias.WIRE / 2 if net in PINS else min(ys)
         wire(top, drawing, "Metal4", x, low, x, max(ys))
+        runs[net] = run_lengths(points, x, low)
+    runs["osc"] = {"um": abs(ring_osc[1] - buf_osc[1]) + abs(buf_osc[0] - ring_osc[0]), "ring_um": 0.0}
 
     # pins: the column's foot at the bottom edge, drawn and labelled on Metal4
     for net in PINS:
@@ -104,9 +113,26 @@ def draw_top(drawing, leaves):
         top.shapes(drawing.layers["Metal4.text"]).insert(db.DText(net, db.DTrans(db.DVector(x, PIN_DEPTH / 2))))
 
     extent = top.dbbox()
-    outline = db.DBox(min(columns.values()) - 2.0, 0.0, extent.right + 2.0, extent.top + 2.0)
+    outline = db.DBox(0.0, 0.0, extent.right + 2.0, extent.top + 2.0)
+    if min(columns.values()) < 1.99:
+        raise SystemExit("drytick: the channel's last column is past the outline's left edge")
     box(top, drawing, "prBoundary", outline.left, outline.bottom, outline.right, outline.top)
-    return top, outline, columns
+    return top, outline, runs
+
+
+def run_lengths(points, column, low):
+    # a net's drawn length, and the part of it that only the ring's connection needs: the ring's
+    # own run and the column from the ring's run to the next leaf's, when the ring is at its end
+    ys = sorted(y for _, _, y in points)
+    total = sum(abs(x - column) for _, x, _ in points) + ys[-1] - min(ys[0], low)
+    ring = [(x, y) for leaf, x, y in points if leaf == "dt_ring"]
+    others = [y for leaf, _, y in points if leaf != "dt_ring"]
+    ring_part = 0.0
+    if ring and others:
+        x, y = ring[0]
+        if y <= min(others) or y >= max(others):
+            ring_part = abs(x - column) + min(abs(y - other) for other in others)
+    return {"um": round(total, 2), "ring_um": round(ring_part, 2)}
 
 
 def port_labels_at(drawing, leaves, leaf, net):
@@ -131,8 +157,10 @@ def main():
     for name, spec in EXTRA_LAYERS.items():
         drawing.layers[name] = drawing.layout.layer(*spec)
     leaves = read_leaves(drawing)
-    top, outline, _ = draw_top(drawing, leaves)
+    top, outline, runs = draw_top(drawing, leaves)
     bias.write(drawing, top, os.path.join(BUILD, "drytick.gds"))
+    with open(os.path.join(BUILD, "drytick_runs.json"), "w") as out:
+        json.dump(runs, out, indent=1)
     for name, cell in leaves.items():
         extent = cell.dbbox()
         print(f"{name}: {extent.width():.1f} x {extent.height():.1f} um = {extent.width() * extent.height():.0f} um2")
