@@ -147,8 +147,16 @@ def picture(path):
     view = lay.LayoutView()
     view.load_layout(os.path.join(BUILD, "drytick.gds"), True)
     view.max_hier()
+    # the outline hollow, so that it does not veil the leaves
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current().dup()
+        if properties.source_layer == EXTRA_LAYERS["prBoundary"][0]:
+            properties.dither_pattern = 1
+            view.set_layer_properties(layers, properties)
+        layers.next()
     view.zoom_fit()
-    view.save_image(path, 900, 1100)
+    view.save_image(path, 640, 900)
 
 
 def main():
