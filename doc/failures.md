@@ -902,3 +902,22 @@ Hand runs and `signoff sim signoff/drytick.toml tempco supply codestep --corner 
 - Left as it was: ramp starts and T_SETTLE 25 us. The 2 MOhm R_p as an ideal resistor ran every
   one of 36 held-code decks (three corners, four temperatures, abstol 1e-12 to 1e-14) where the
   rppd stopped one; the stops follow the rppd model at nr, not the circuit.
+
+## The bias lines coupled in the top level's channel (drytick layout)
+`make layout-top` on the first cut (ac44b82's tree), figures from layout/top_wiring.py.
+- Seen: with every channel column at 0.8 um pitch, the top level added 50.5 fF to vbp_vth and
+  56.0 fF to vbp_ptat, where the estimates had been 25 fF each. Of the 63.9 fF between the two
+  lines in the top cell's extraction, the ring's own lanes held 30.4 fF. The rest was the two
+  columns side by side over 300 um.
+- Fix: the four bias-line columns (vbp_vth, vbp_ptat, vbn_ptat, idrv) at 2 um pitch. The wiring
+  fell to 37.0 and 31.8 fF (idrv 30.1 to 16.4 fF, vbn_ptat 35.1 to 18.1 fF) for 4.8 um more width.
+  The threshold loop keeps 54.6 deg of phase margin at slow with 91 fF on vbp_vth (the loop bench's
+  ring-wire capacitor set to 37 and 91 fF by hand, `signoff sim signoff/drytick.toml loop --corner
+  typ,slow,fast`; 56.9 and 54.6 deg at slow, not kept in the bench).
+
+## Pin shapes outside their metal (drytick layout)
+- Seen: the kit's deck reported Pin.f_M4 at each of the ten pins (`signoff run
+  signoff/drytick_top.toml --only drc`).
+- Cause: the pin's column started at half its width above the edge, so the Metal4.pin box below
+  it had no Metal4 under it.
+- Fix: each pin's column runs down to the outline's bottom edge.
