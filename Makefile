@@ -26,7 +26,11 @@ BUILD := build
 SO := $(BUILD)/rtl/dt_cal_cosim.so
 SO_RAND := $(BUILD)/rtl/dt_cal_cosim_rand.so
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# The top level has no row of its own, and a whole run fails a configuration with none, so its
+# drawn checks are run alone.
+TOP_CONFIG := signoff/drytick_top.toml
+TOP_CHECKS := drc,lvs,pex,lef
+CONFIGS := $(filter-out %.limits.toml $(TOP_CONFIG),$(CONFIGS))
 
 PYTHON_EXE ?= python3
 
@@ -97,8 +101,8 @@ layout-top-gds: layout-gds
 # the wiring that the top level adds to each inter-leaf net: the top cell's extraction less the
 # leaves' own (the figures behind the wire capacitors in cells/dt_bias.spice and cells/dt_analog.spice)
 layout-top: layout-top-gds
-	signoff run signoff/drytick_top.toml --only drc,lvs,pex,lef
-	signoff extract signoff/drytick_top.toml drytick
+	signoff run $(TOP_CONFIG) --only $(TOP_CHECKS)
+	signoff extract $(TOP_CONFIG) drytick
 	$(PY) layout/top_wiring.py
 
 layout: layout-extract layout-top
@@ -150,6 +154,7 @@ flow:
 
 signoff: layout-extract layout-top-gds
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	  echo "== signoff run $(TOP_CONFIG) --only $(TOP_CHECKS)"; signoff run $(TOP_CONFIG) --only $(TOP_CHECKS) || rc=1; \
 	  echo "== wall and CPU time of every run"; $(PY) -m drytick.benchtime $(BUILD)/signoff; exit $$rc
 
 test: build pytest
