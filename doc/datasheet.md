@@ -167,7 +167,9 @@ proportion to their drawn length.
 | clk | 84 um | 13.98 fF | | 13.98 fF |
 
 The clk figure ends at the pin, since the wire on to the calibration logic belongs to the logic's
-floorplan.
+floorplan. The results above were simulated with the earlier estimates (15 fF on each of the bias
+core's three lines, 10 fF on idrv and on the bias lines to the ring, 3 fF on osc), not yet with
+these.
 
 ## Model
 
