@@ -8,7 +8,7 @@ Xbuf vdd vss pd osc clk dt_buf
 * (make layout-top, layout/top_wiring.py), coupling lumped to vss
 * the trim to the ring, 239 um
 Cw_idrv idrv vss 16.39f
-* the bias core's runs on to the ring, 92 um each, their share by length of 36.96 and 31.77 fF
+* the bias core's runs on to the ring, 92 um each, their share by length of 36.95 and 31.75 fF
 Cw_vbp_vth vbp_vth vss 8.13f
 Cw_vbp_ptat vbp_ptat vss 9.28f
 * the ring's lane down to the buffer, 75 um

@@ -6,33 +6,35 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 # the bias core's script sets up the kit's PCells and holds the vias and wires
 import dt_bias as bias
-from dt_bias import BUILD, ROOT, box, db, place, via, wire
+from dt_bias import BUILD, box, db, place, via, wire
 
-# leaf -> (x, y) of its own origin in the macro, bottom up
-# The buffer sits under the ring's osc port, which is inside the ring: osc drops to it on Metal4
-# through a column free of the ring's trunks. The PTAT generator sits left of the trim mirror,
-# above the trim's port labels, so that the trim's runs to the channel pass under it.
-PLACEMENT = {
-    "dt_buf": (82.7, 1.7),
-    "dt_ring": (23.7, 22.83),
-    "dt_trim": (116.7, 112.96),
-    "dt_ptat": (23.7, 212.96),
-    "dt_vthref": (23.7, 320.58),
-}
+# leaves bottom up: the buffer, the ring, the PTAT generator beside the trim mirror, the threshold
+# reference
+# The buffer sits under the ring's osc port, which is inside the ring: osc drops to it on Metal4.
+# The PTAT generator sits left of the trim mirror, above the trim's port labels, so that the trim's
+# runs to the channel pass under it.
+LEAVES = ["dt_buf", "dt_ring", "dt_trim", "dt_ptat", "dt_vthref"]
+LEAF_LEFT = 23.7
+ROW_GAP = 4.0
+SIDE_GAP = 3.3
+# the buffer's osc label this far right of the ring's
+BUF_SHIFT = 1.65
+# the PTAT generator's bottom edge this far above the trim's highest label
+LABEL_CLEARANCE = 8.0
+# the ring's own Metal4 keeps this far from the osc drop
+DROP_CLEARANCE = 0.75
 
 # macro pins, at the outline's bottom edge in this order from the left
 PINS = ["vdd", "vss", "pd", "clk", "d0", "d1", "d2", "d3", "d4", "d5"]
 # inter-leaf nets with no pin, their columns nearest the leaves
 INNER = ["vbp_vth", "vbp_ptat", "vbn_ptat", "idrv"]
 
-CHANNEL_RIGHT = 17.2
+CHANNEL_RIGHT = LEAF_LEFT - 6.5
 COLUMN_PITCH = 0.8
 # the bias lines' columns stand further apart: at the pins' pitch vbp_vth and vbp_ptat coupled
 # more than either took to ground
 INNER_PITCH = 2.0
 PIN_DEPTH = 0.6
-# the Metal4 drop from the ring's osc lane, clear of the ring's Metal4 and Metal5 at this x
-OSC_DROP = "osc"
 
 EXTRA_LAYERS = {"Metal4.pin": (50, 2), "Metal4.text": (50, 25), "prBoundary": (189, 0)}
 
@@ -43,7 +45,7 @@ def read_leaves(drawing):
     options = db.LoadLayoutOptions()
     options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
     leaves = {}
-    for name in PLACEMENT:
+    for name in LEAVES:
         drawing.layout.read(os.path.join(BUILD, name + ".gds"), options)
         leaves[name] = drawing.layout.cell(name)
         if leaves[name] is None:
@@ -59,25 +61,66 @@ def port_labels(drawing, cell):
     return labels
 
 
+def floorplan(drawing, leaves):
+    # each leaf's origin in the macro, from the leaves' extents and labels as drawn
+    extent = {name: cell.dbbox() for name, cell in leaves.items()}
+    labels = {name: port_labels(drawing, cell) for name, cell in leaves.items()}
+    origin = {}
+
+    def bottom_at(name, y):
+        return y - extent[name].bottom
+
+    def top_of(name):
+        return origin[name][1] + extent[name].top
+
+    ring_osc = LEAF_LEFT + labels["dt_ring"]["osc"][0]
+    origin["dt_buf"] = (ring_osc + BUF_SHIFT - labels["dt_buf"]["osc"][0], bottom_at("dt_buf", 3.0))
+    origin["dt_ring"] = (LEAF_LEFT, bottom_at("dt_ring", top_of("dt_buf") + ROW_GAP))
+    trim_y = bottom_at("dt_trim", top_of("dt_ring") + ROW_GAP)
+    highest = trim_y + max(y for _, y in labels["dt_trim"].values())
+    origin["dt_ptat"] = (LEAF_LEFT, bottom_at("dt_ptat", highest + LABEL_CLEARANCE))
+    origin["dt_trim"] = (LEAF_LEFT + extent["dt_ptat"].right + SIDE_GAP - extent["dt_trim"].left, trim_y)
+    origin["dt_vthref"] = (LEAF_LEFT, bottom_at("dt_vthref", max(top_of("dt_trim"), top_of("dt_ptat")) + ROW_GAP))
+
+    # on the kit's 5 nm grid
+    origin = {name: tuple(round(v / 0.005) * 0.005 for v in xy) for name, xy in origin.items()}
+    placed = {name: extent[name].moved(db.DVector(*origin[name])) for name in LEAVES}
+    for first in LEAVES:
+        for second in LEAVES[LEAVES.index(first) + 1:]:
+            if placed[first].overlaps(placed[second]):
+                raise SystemExit(f"drytick: {first} and {second} overlap")
+    return origin
+
+
+def clear_drop(drawing, ring, x, y):
+    # the osc drop crosses the ring from its label down: no Metal4 of the ring may lie near it
+    metal = db.Region(ring.begin_shapes_rec(drawing.layers["Metal4"]))
+    corridor = db.DBox(x - DROP_CLEARANCE, ring.dbbox().bottom - 1.0, x + DROP_CLEARANCE, y)
+    if not (metal & db.Region(corridor.to_itype(drawing.layout.dbu))).is_empty():
+        raise SystemExit("drytick: the ring's Metal4 is in the way of the osc drop")
+
+
 def draw_top(drawing, leaves):
     top = drawing.layout.create_cell("drytick")
+    placement = floorplan(drawing, leaves)
     ports = {}
     for name, cell in leaves.items():
-        x, y = PLACEMENT[name]
+        x, y = placement[name]
         place(top, cell, x, y)
         for net, (lx, ly) in port_labels(drawing, cell).items():
             ports.setdefault(net, []).append((name, lx + x, ly + y))
 
     # the trim's vbn_ptat has no device and only a Metal1 pad: lift it to the lanes' Metal3
-    trim_x, trim_y = PLACEMENT["dt_trim"]
     for net, points in ports.items():
         for leaf, x, y in points:
             if leaf == "dt_trim" and net == "vbn_ptat":
                 via(top, drawing, x, y, "Metal1", "Metal3")
 
     # osc: down from the ring's lane on Metal4, across to the buffer's label on Metal3
-    (ring_osc,) = [(x, y) for leaf, x, y in ports.pop(OSC_DROP) if leaf == "dt_ring"]
-    (buf_osc,) = [(x, y) for leaf, x, y in port_labels_at(drawing, leaves, "dt_buf", OSC_DROP)]
+    osc = {leaf: (x, y) for leaf, x, y in ports.pop("osc")}
+    ring_osc, buf_osc = osc["dt_ring"], osc["dt_buf"]
+    ring_x, ring_y = placement["dt_ring"]
+    clear_drop(drawing, leaves["dt_ring"], ring_osc[0] - ring_x, ring_osc[1] - ring_y)
     via(top, drawing, ring_osc[0], ring_osc[1], "Metal3", "Metal4")
     via(top, drawing, ring_osc[0], buf_osc[1], "Metal3", "Metal4")
     wire(top, drawing, "Metal4", ring_osc[0], ring_osc[1], ring_osc[0], buf_osc[1])
@@ -117,7 +160,7 @@ def draw_top(drawing, leaves):
     if min(columns.values()) < 1.99:
         raise SystemExit("drytick: the channel's last column is past the outline's left edge")
     box(top, drawing, "prBoundary", outline.left, outline.bottom, outline.right, outline.top)
-    return top, outline, runs
+    return top, outline, runs, placement
 
 
 def run_lengths(points, column, low):
@@ -133,12 +176,6 @@ def run_lengths(points, column, low):
         if y <= min(others) or y >= max(others):
             ring_part = abs(x - column) + min(abs(y - other) for other in others)
     return {"um": round(total, 2), "ring_um": round(ring_part, 2)}
-
-
-def port_labels_at(drawing, leaves, leaf, net):
-    x, y = PLACEMENT[leaf]
-    label_x, label_y = port_labels(drawing, leaves[leaf])[net]
-    return [(leaf, label_x + x, label_y + y)]
 
 
 def picture(path):
@@ -165,7 +202,7 @@ def main():
     for name, spec in EXTRA_LAYERS.items():
         drawing.layers[name] = drawing.layout.layer(*spec)
     leaves = read_leaves(drawing)
-    top, outline, runs = draw_top(drawing, leaves)
+    top, outline, runs, _ = draw_top(drawing, leaves)
     bias.write(drawing, top, os.path.join(BUILD, "drytick.gds"))
     with open(os.path.join(BUILD, "drytick_runs.json"), "w") as out:
         json.dump(runs, out, indent=1)
