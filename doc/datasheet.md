@@ -119,7 +119,7 @@ channel along the left edge, and osc drops from the ring's lane to the buffer on
 bias lines' columns stand 2 um apart, the others 0.8 um. The top cell passes the kit's KLayout
 DRC deck and LVS against cells/drytick.spice, and Magic writes its LEF abstract to
 build/lef/drytick.lef (`signoff run signoff/drytick_top.toml --only drc,lvs,pex,lef`, run by
-`make layout-top` on b9061b5).
+`make layout-top` on 70f8b6d).
 
 ![whole macro](drytick_layout.png)
 
@@ -133,7 +133,7 @@ build/lef/drytick.lef (`signoff run signoff/drytick_top.toml --only drc,lvs,pex,
 | drytick (outline) | 311.2 x 438.1 um | 136,343 um2 |
 
 The leaves take 104,972 um2, 77% of the outline. Sizes are the bounding boxes printed by
-`make layout-top` (layout/dt_bias.py, layout/dt_osc.py, layout/dt_top.py) on b9061b5.
+`make layout-top` (layout/dt_bias.py, layout/dt_osc.py, layout/dt_top.py) on 70f8b6d.
 
 Every pin is a 0.3 um Metal4 column that ends on the outline's bottom edge, with the origin at the
 outline's lower left corner.
@@ -153,15 +153,15 @@ outline's lower left corner.
 
 The wiring that the top level adds to each inter-leaf net is the top cell's capacitance in Magic's
 extraction less that of the leaves' own extractions, coupling included (layout/top_wiring.py, run by
-`make layout-top` on b9061b5). It replaces the wire estimates in dt_bias and dt_analog. The runs of
+`make layout-top` on 70f8b6d). It replaces the wire estimates in dt_bias and dt_analog. The runs of
 vbp_vth and vbp_ptat that go on from the bias core to the ring are given to dt_analog in
 proportion to their drawn length.
 
 | net | drawn run | wiring | in dt_bias | in dt_analog |
 |---|---|---|---|---|
-| vbp_vth | 419 um | 36.96 fF | 28.83 fF | 8.13 fF |
-| vbp_ptat | 315 um | 31.77 fF | 22.49 fF | 9.28 fF |
-| vbn_ptat | 267 um | 18.08 fF | 18.08 fF | |
+| vbp_vth | 419 um | 36.95 fF | 28.83 fF | 8.13 fF |
+| vbp_ptat | 315 um | 31.75 fF | 22.47 fF | 9.28 fF |
+| vbn_ptat | 267 um | 18.06 fF | 18.06 fF | |
 | idrv | 239 um | 16.39 fF | | 16.39 fF |
 | osc | 75 um | 4.71 fF | | 4.71 fF |
 | clk | 84 um | 13.98 fF | | 13.98 fF |
