@@ -100,7 +100,7 @@ layout-top-gds: layout-gds
 
 # the wiring that the top level adds to each inter-leaf net: the top cell's extraction less the
 # leaves' own (the figures behind the wire capacitors in cells/dt_bias.spice and cells/dt_analog.spice)
-layout-top: layout-top-gds
+layout-top: layout-top-gds layout-extract
 	signoff run $(TOP_CONFIG) --only $(TOP_CHECKS)
 	signoff extract $(TOP_CONFIG) drytick
 	$(PY) layout/top_wiring.py
