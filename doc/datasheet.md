@@ -123,6 +123,8 @@ build/lef/drytick.lef (`signoff run signoff/drytick_top.toml --only drc,lvs,pex,
 
 ![whole macro](drytick_layout.png)
 
+The picture is drawn by `make layout-png` (layout/dt_top.py --png) on 70f8b6d.
+
 | cell | width x height | area |
 |---|---|---|
 | dt_ptat | 87.2 x 95.3 um | 8,309 um2 |
