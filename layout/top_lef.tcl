@@ -1,4 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/top_lef.tcl
 gds readonly true
 gds read build/gds/drytick.gds
 load drytick
