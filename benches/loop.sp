@@ -16,10 +16,10 @@ Xvth vdd 0 pd vbp_vth dt_vthref
 * unit copy of I_vth (sg13_lv_pmos w=1u l=4u), into 0.6 V
 xpm om vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 vm om 0 0.6
-* the ring's load-line copy and its wire
+* the ring's load-line copy, and the top level's wiring on vbp_vth (make layout-top)
 xpr orl vbp_vth vdd vdd sg13_lv_pmos w=1u l=4u
 vr orl 0 0.6
-cwr vbp_vth 0 10f
+cwr vbp_vth 0 36.95f
 ib 0 vbp_vth dc 0 ac 1
 iy 0 xvth.y dc 0 ac 0
 * guide the operating point away from the zero-current state

@@ -306,8 +306,8 @@ def noise(temp: float, vsup: float) -> dict:
     half = vsup / 2
     files = {k: f"{name}_{k}.txt" for k in ("line", "own", "sensor")}
     circuit = schematic_blocks() + _bias_core(vsup, BIAS_CODE) + f"""
-* wire estimate of the drive line
-Cw_idrv idrv 0 10f
+* the drive line's top-level wiring (make layout-top)
+Cw_idrv idrv 0 16.39f
 * the ring's sensor load line
 Xload vdd 0 0 vbp_vth vbp_ptat vbl dt_ring_load_schematic
 * the ramping stage: r held near its trip, the stop switch and sensor load on

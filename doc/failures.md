@@ -987,7 +987,7 @@ Hand runs and `signoff sim signoff/drytick.toml tempco supply codestep --corner 
 
 ## Pin shapes outside their metal (drytick layout)
 - Seen: the kit's deck reported Pin.f_M4 at each of the ten pins (`signoff run
-  signoff/drytick_top.toml --only drc`).
+  layout/drytick_top.toml --only drc`).
 - Cause: the pin's column started at half its width above the edge, so the Metal4.pin box below
   it had no Metal4 under it.
 - Fix: each pin's column runs down to the outline's bottom edge.
