@@ -307,7 +307,7 @@ def noise(temp: float, vsup: float) -> dict:
     files = {k: f"{name}_{k}.txt" for k in ("line", "own", "sensor")}
     circuit = schematic_blocks() + _bias_core(vsup, BIAS_CODE) + f"""
 * the drive line's top-level wiring (make layout-top)
-Cw_idrv idrv 0 16.39f
+Cw_idrv idrv 0 16.37f
 * the ring's sensor load line
 Xload vdd 0 0 vbp_vth vbp_ptat vbl dt_ring_load_schematic
 * the ramping stage: r held near its trip, the stop switch and sensor load on

@@ -10,7 +10,8 @@ from dt_bias import BUILD, box, db, place, via, wire
 
 # leaves bottom up: the buffer, the ring, the PTAT generator beside the trim mirror, the threshold
 # reference
-# The buffer sits under the ring's osc port, which is inside the ring: osc drops to it on Metal4.
+# The buffer sits under the ring's osc port, which is inside the ring: osc drops to it on Metal5,
+# since the ring's Metal4 trunks run close beside the port.
 # The PTAT generator sits left of the trim mirror, above the trim's port labels, so that the trim's
 # runs to the channel pass under it.
 LEAVES = ["dt_buf", "dt_ring", "dt_trim", "dt_ptat", "dt_vthref"]
@@ -21,7 +22,7 @@ SIDE_GAP = 3.3
 BUF_SHIFT = 1.65
 # the PTAT generator's bottom edge this far above the trim's highest label
 LABEL_CLEARANCE = 8.0
-# the ring's own Metal4 keeps this far from the osc drop
+# the ring's own Metal5, and its Metal4 at the drop's via, keep this far from the osc drop
 DROP_CLEARANCE = 0.75
 
 # macro pins, at the outline's bottom edge in this order from the left
@@ -93,11 +94,14 @@ def floorplan(drawing, leaves):
 
 
 def clear_drop(drawing, ring, x, y):
-    # the osc drop crosses the ring from its label down: no Metal4 of the ring may lie near it
-    metal = db.Region(ring.begin_shapes_rec(drawing.layers["Metal4"]))
-    corridor = db.DBox(x - DROP_CLEARANCE, ring.dbbox().bottom - 1.0, x + DROP_CLEARANCE, y)
-    if not (metal & db.Region(corridor.to_itype(drawing.layout.dbu))).is_empty():
-        raise SystemExit("drytick: the ring's Metal4 is in the way of the osc drop")
+    # the osc drop crosses the ring from its label down: no Metal5 of the ring may lie near it,
+    # nor Metal4 at the via under the label
+    near = db.DBox(x - DROP_CLEARANCE, ring.dbbox().bottom - 1.0, x + DROP_CLEARANCE, y + DROP_CLEARANCE)
+    at_via = db.DBox(x - DROP_CLEARANCE, y - DROP_CLEARANCE, x + DROP_CLEARANCE, y + DROP_CLEARANCE)
+    for layer, corridor in (("Metal5", near), ("Metal4", at_via)):
+        metal = db.Region(ring.begin_shapes_rec(drawing.layers[layer]))
+        if not (metal & db.Region(corridor.to_itype(drawing.layout.dbu))).is_empty():
+            raise SystemExit(f"drytick: the ring's {layer} is in the way of the osc drop")
 
 
 def draw_top(drawing, leaves):
@@ -116,14 +120,14 @@ def draw_top(drawing, leaves):
             if leaf == "dt_trim" and net == "vbn_ptat":
                 via(top, drawing, x, y, "Metal1", "Metal3")
 
-    # osc: down from the ring's lane on Metal4, across to the buffer's label on Metal3
+    # osc: down from the ring's lane on Metal5, across to the buffer's label on Metal3
     osc = {leaf: (x, y) for leaf, x, y in ports.pop("osc")}
     ring_osc, buf_osc = osc["dt_ring"], osc["dt_buf"]
     ring_x, ring_y = placement["dt_ring"]
     clear_drop(drawing, leaves["dt_ring"], ring_osc[0] - ring_x, ring_osc[1] - ring_y)
-    via(top, drawing, ring_osc[0], ring_osc[1], "Metal3", "Metal4")
-    via(top, drawing, ring_osc[0], buf_osc[1], "Metal3", "Metal4")
-    wire(top, drawing, "Metal4", ring_osc[0], ring_osc[1], ring_osc[0], buf_osc[1])
+    via(top, drawing, ring_osc[0], ring_osc[1], "Metal3", "Metal5")
+    via(top, drawing, ring_osc[0], buf_osc[1], "Metal3", "Metal5")
+    wire(top, drawing, "Metal5", ring_osc[0], ring_osc[1], ring_osc[0], buf_osc[1])
     wire(top, drawing, "Metal3", ring_osc[0], buf_osc[1], buf_osc[0], buf_osc[1])
 
     # channel left of the leaves: one Metal4 column a net, Metal3 runs from each label
