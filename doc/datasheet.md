@@ -115,27 +115,27 @@ The macro is delivered as one hard block, the cell drytick, drawn by layout/dt_t
 five leaves' own GDS. The threshold reference lies along the top edge, the PTAT generator beside
 the trim mirror below it, and the ring under both, with the output buffer under the ring's osc
 port. Every net between leaves runs straight on Metal3 from a leaf's port to a Metal4 column in a
-channel along the left edge, and osc drops from the ring's lane to the buffer on Metal4. The
+channel along the left edge, and osc drops from the ring's lane to the buffer on Metal5. The
 bias lines' columns stand 2 um apart, the others 0.8 um. The top cell passes the kit's KLayout
 DRC deck and LVS against cells/drytick.spice, and Magic writes its LEF abstract to
-build/lef/drytick.lef (`signoff run signoff/drytick_top.toml --only drc,lvs,pex,lef`, run by
-`make layout-top` on 70f8b6d).
+build/lef/drytick.lef (`signoff run layout/drytick_top.toml --only drc,lvs,pex,lef`, run by
+`make layout-top` on 1020ce1).
 
 ![whole macro](drytick_layout.png)
 
-The picture is drawn by `make layout-png` (layout/dt_top.py --png) on 70f8b6d.
+The picture is drawn by `make layout-png` (layout/dt_top.py --png) on 1020ce1.
 
 | cell | width x height | area |
 |---|---|---|
 | dt_ptat | 87.2 x 95.3 um | 8,309 um2 |
 | dt_vthref | 284.5 x 114.2 um | 32,505 um2 |
 | dt_trim | 197.2 x 203.6 um | 40,164 um2 |
-| dt_ring | 281.3 x 83.8 um | 23,581 um2 |
+| dt_ring | 281.3 x 83.4 um | 23,454 um2 |
 | dt_buf | 21.2 x 19.4 um | 413 um2 |
-| drytick (outline) | 311.2 x 438.1 um | 136,343 um2 |
+| drytick (outline) | 311.2 x 437.7 um | 136,203 um2 |
 
-The leaves take 104,972 um2, 77% of the outline. Sizes are the bounding boxes printed by
-`make layout-top` (layout/dt_bias.py, layout/dt_osc.py, layout/dt_top.py) on 70f8b6d.
+The leaves take 104,845 um2, 77% of the outline. Sizes are the bounding boxes printed by
+`make layout-top` (layout/dt_bias.py, layout/dt_osc.py, layout/dt_top.py) on 1020ce1.
 
 Every pin is a 0.3 um Metal4 column that ends on the outline's bottom edge, with the origin at the
 outline's lower left corner.
@@ -155,7 +155,7 @@ outline's lower left corner.
 
 The wiring that the top level adds to each inter-leaf net is the top cell's capacitance in Magic's
 extraction less that of the leaves' own extractions, coupling included (layout/top_wiring.py, run by
-`make layout-top` on 70f8b6d). It replaces the wire estimates in dt_bias and dt_analog. The runs of
+`make layout-top` on 1020ce1). It replaces the wire estimates in dt_bias and dt_analog. The runs of
 vbp_vth and vbp_ptat that go on from the bias core to the ring are given to dt_analog in
 proportion to their drawn length.
 
@@ -164,9 +164,9 @@ proportion to their drawn length.
 | vbp_vth | 419 um | 36.95 fF | 28.83 fF | 8.13 fF |
 | vbp_ptat | 315 um | 31.75 fF | 22.47 fF | 9.28 fF |
 | vbn_ptat | 267 um | 18.06 fF | 18.06 fF | |
-| idrv | 239 um | 16.39 fF | | 16.39 fF |
-| osc | 75 um | 4.71 fF | | 4.71 fF |
-| clk | 84 um | 13.98 fF | | 13.98 fF |
+| idrv | 239 um | 16.37 fF | | 16.37 fF |
+| osc | 74 um | 4.99 fF | | 4.99 fF |
+| clk | 84 um | 13.96 fF | | 13.96 fF |
 
 The clk figure ends at the pin, since the wire on to the calibration logic belongs to the logic's
 floorplan. The results above were simulated with the earlier estimates (15 fF on each of the bias
