@@ -147,13 +147,15 @@ def ring_runs(temp: float, vsup: float, currents: list[float], i_vth: float,
     The V_GS is that of a replica of the trip sensor at I_in = I_vth + i_share, the trip point."""
     name = f"ring_t{temp:g}_v{vsup:.3f}"
     runs = []
+    # periods timed on the buffer's output, whose falls follow osc's rises: the drawn ring's osc
+    # can show a 2 ns runt as it rises (slow, -10 C, the highest current), which the buffer filters
     for k, cur in enumerate(currents):
         t_stop = 0.3e-6 + 3.6 * model.N_STAGES * 190e-15 * 0.45 / cur
         runs.append(f"""alter iring dc = {cur:.6g}
 tran 20n {t_stop:.4g} 0 50n
 let vh = {vsup / 2}
-meas tran ta when v(osc)=$&vh rise=2
-meas tran tb when v(osc)=$&vh rise=3
+meas tran ta when v(clk)=$&vh fall=2
+meas tran tb when v(clk)=$&vh fall=3
 meas tran vg find v(gr) at=$&tb
 let per = tb - ta
 echo "ring_period = $&per"
@@ -179,7 +181,7 @@ Cclk clk 0 5f
 XMn gr gr 0 0 sg13_lv_nmos {stage_size("XMN")}
 Ir 0 gr dc {i_vth + i_share:.6g}
 .nodeset v(gr)=0.3
-.save v(osc) v(gr)
+.save v(clk) v(gr)
 .control
 {''.join(runs)}rusage time > {name}.usage
 .endc

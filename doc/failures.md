@@ -991,3 +991,18 @@ Hand runs and `signoff sim signoff/drytick.toml tempco supply codestep --corner 
 - Cause: the pin's column started at half its width above the edge, so the Metal4.pin box below
   it had no Metal4 under it.
 - Fix: each pin's column runs down to the outline's bottom edge.
+
+## A runt on osc at slow, -10 C (model bench, drawn ring)
+- Seen: `make model` on the merged drawn ring gave model_agreement +738.6% at slow (code 59,
+  -10 C) and a search at code 32. The ring deck's highest current (207 nA) timed osc's second and
+  third rising edges 2 ns apart.
+- Cause: at that point stage 0's output rises, falls back for 2 ns and rises again on every cycle
+  (3.3718, 3.3741 and 3.3743 us, a hand run of that deck); the buffer's output has no runt.
+- Fix: the model's ring decks time the buffer's output (its falls follow osc's rises). The runt
+  itself stays, filtered by the buffer.
+
+## The top level's osc drop (drytick layout)
+- Seen: after the ring's last redraw layout/dt_top.py stopped: a Metal4 trunk of the ring ran
+  0.15 um beside the osc drop, under the port.
+- Fix: osc drops to the buffer on Metal5, which the ring leaves free there; `make layout-top` then
+  passed drc, lvs, pex and lef.
