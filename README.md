@@ -101,15 +101,17 @@ list, signoff/pending, which CI prints.
 
     make sim CORNER=typ        # build the logic, then the whole macro from supply ramp to clock
     bash .ci/run               # install, then make test: build, pytest, signoff run on each configuration
-    make flow                  # the calibration logic through the stock OpenROAD flow, routed and timed
+    make flow                  # the calibration and converter logic through the stock OpenROAD flow
     python -m drytick.model predict --code 40 --temp 80 --vdd 1.08   # frequency, calibrated error, jitter
 
 `make sim CORNER=all` runs every corner and the fixed-seed mismatch run; `make sim-randinit`
 runs the whole macro with the logic's flops started at seeded random values. `make layout` draws
-the bias core's three leaves (layout/dt_bias.py), extracts them (`make layout-extract`: Magic's
-netlists with each array's parallel units merged, which every bench simulates), runs DRC, LVS and
-PEX, and reruns the start-up deck at typ on the extracted core; `make layout-png` remakes the
-picture doc/dt_bias_layout.png. `make model` writes the model's parameters
+the five analog leaves (layout/dt_bias.py, layout/dt_osc.py), extracts them (`make
+layout-extract`: Magic's netlists, the bias core's with each array's parallel units merged, which
+every bench simulates), runs DRC, LVS and PEX, builds the macro's top level with its LEF (`make
+layout-top`: layout/dt_top.py, and DRC, LVS, PEX and LEF through layout/drytick_top.toml), and
+reruns the start-up deck at typ on the extracted leaves; `make layout-png` remakes the pictures
+doc/dt_bias_layout.png, doc/dt_osc_layout.png and doc/drytick_layout.png. `make model` writes the model's parameters
 (drytick/model_params.json) from the model bench's block simulations at the three corners,
 `make yield` records the calibrated error over 1,000 mismatch draws a corner and the energy per
 wake-up in doc/yield.md, `make plots` remakes the datasheet's curves, `make mc` runs trim_mc's
@@ -122,13 +124,17 @@ After the sign-off runs, `make test` prints the wall and CPU time of every run f
 
 ## Layout of the repository
 
-    cells/     one block a file: dt_ptat, dt_vthref, dt_trim, dt_ring, dt_buf; levels dt_bias, dt_analog
-    layout/    dt_bias.py (klayout.db script drawing the bias core's leaves), merge_parallel.py
-               (the project's extraction: Magic's netlist with parallel units merged and
-               capacitor-only nets removed)
-    flow/      run.sh, config.mk and dt_cal.sdc: the logic through the kit's OpenROAD flow
-    rtl/       dt_cal.sv (calibration logic), dt_cal_cosim.v (its d_cosim wrapper)
-    tb/        the logic's testbenches (logic.sh runs the bench "logic") and its test wrappers
+    cells/     one block a file: dt_ptat, dt_vthref, dt_trim, dt_ring, dt_buf; levels dt_bias,
+               dt_analog; drytick (the top level's netlist for LVS)
+    layout/    dt_bias.py and dt_osc.py (klayout.db scripts drawing the leaves), dt_top.py (the
+               macro's top level), top_wiring.py and top_lef.tcl (its wiring and LEF),
+               drytick_top.toml (its checks), merge_parallel.py (the project's extraction:
+               Magic's netlist with parallel units merged and capacitor-only nets removed)
+    flow/      run.sh, config.mk, dt_cal.sdc and dt_temp.sdc: the logic through the kit's OpenROAD flow
+    rtl/       dt_cal.sv (calibration logic), dt_cal_cosim.v (its d_cosim wrapper), dt_temp.sv
+               (the temperature converter's logic)
+    tb/        the logic's testbenches (logic.sh and temp_logic.sh run the benches "logic" and
+               "temp_logic") and their test wrappers
     benches/   plain ngspice decks, one for each deck bench of signoff/
     drytick/   measure.py (edges, periods, frequency), post.py (figures from traces),
                forced.py (forced-code benches in one paused transient), model.py (the
@@ -136,7 +142,7 @@ After the sign-off runs, `make test` prints the wall and CPU time of every run f
                its comparison with the transistors; the jitter estimate), yieldrun.py (make
                yield), record.py (make mc, mc-drift and tempco-codes), unitsigma.py (make unit-sigma),
                plots.py (the datasheet's curves), benchtime.py (wall and CPU time of the runs)
-    signoff/   drytick.toml, dt_bias.toml, the locked limits, pending
+    signoff/   drytick.toml, dt_bias.toml, dt_osc.toml, the locked limits, pending
     crossings/ the crossings' configuration (not run by CI)
     tests/     pytest; cases/ (the project's own inputs), faults/ (planted bugs)
     doc/       datasheet.md and its curves, failures.md (design failures: cause, fix),
