@@ -6,8 +6,8 @@ case, its severity, the fix (or the reason for none) and the test or run that co
 come from the review of the architecture, S1-S2 from the second review of the plan, L1-L8 from
 the review of the first cut, M1-M5 from the review of the revised plan, P1-P4 from the review of
 the PMOS trim array, and W1, D1, J1, T1, E1, F1 and S1 (release) from the review of the first
-release. C1-C10, from the reviews of the temperature converter's plan, are open because the
-converter is not built. Results name their run: ``signoff sim signoff/drytick.toml BENCH --corner
+release. C1-C10 come from the reviews of the temperature converter's plan; its logic is built and its
+analog cell is not, so most of them are open. Results name their run: ``signoff sim signoff/drytick.toml BENCH --corner
 C`` for single benches, "CI" for ``bash .ci/run`` on a clean clone of the commit named in the
 README. A result marked pending is on signoff/pending with its reason.
 
@@ -93,8 +93,8 @@ README. A result marked pending is on signoff/pending with its reason.
      - medium
      - Only startup runs real windows; forced searches; short benches for faults.
      - ``python3 -m drytick.benchtime`` after every CI run (wall and CPU time of every run
-       folder): 55.4 minutes and 266.0 core-minutes (CI of ebe21e7, 8 cores), the start-up deck
-       128.1 of ngspice's 277.3; ci_time pending for the 200 core-minutes and the 30-minute aim.
+       folder): 56.3 minutes and 262.1 core-minutes (CI of c3122bd, 8 cores), the start-up deck
+       123.1 of ngspice's 271.2; ci_time pending for the 200 core-minutes and the 30-minute aim.
    * - S1
      - EN held high through PD restarts a search.
      - medium
@@ -202,8 +202,8 @@ README. A result marked pending is on signoff/pending with its reason.
      - CI within 30 minutes is out of reach with the locked rows.
      - high
      - At most 60 minutes on 8 cores and 200 core-minutes, each bench's times recorded.
-     - 55.4 minutes and 266.0 core-minutes (CI of ebe21e7, 8 cores), the start-up deck 128.1 of
-       ngspice's 277.3. The forced-code decks run at reltol 2e-4 with abstol 1e-13 (0.70 to 0.85x
+     - 56.3 minutes and 262.1 core-minutes (CI of c3122bd, 8 cores), the start-up deck 123.1 of
+       ngspice's 271.2. The forced-code decks run at reltol 2e-4 with abstol 1e-13 (0.70 to 0.85x
        their analysis time at 1e-4); looser tolerances stop at dt_ptat's node nr, in the rppd
        model (doc/failures.md). Starting the forced-code runs from the operating point would
        save about half of tempco's time, but the runs then stopped after a code step, and the
@@ -261,8 +261,11 @@ README. A result marked pending is on signoff/pending with its reason.
        (dt_ring_load, one copy on vbp_vth and a pair on vbp_ptat), so V_trip no longer depends on
        the code.
      - tempco at every corner, search at 27 C, code held at -10, 10, 50 and 80 C; the project's
-       row clk_drift_corners (within 1%) at slow and fast: -0.20 to -0.04% (typ, code 29), -0.35
-       to -0.06% (slow, code 46), -0.37 to +0.12% (fast, code 15) in the CI of ebe21e7.
+       row clk_drift_corners (within 1%) at slow and fast. With the ring drawn and extracted, whose
+       sense-node wiring needed the trip sensor at 1.4 times the reference's width: -0.31 to
+       +0.03% (typ, code 29), -0.31 to -0.04% (slow, code 45), -0.54 to -0.04% (fast, code 15)
+       in the CI of c3122bd (the schematic ring gave -0.20 to -0.04, -0.35 to -0.06 and -0.37 to
+       +0.12% in the CI of ebe21e7).
        tempco_codes at typ on e34440d: spans 0.63, 0.21 and 0.60% at codes 10, 30, 50
        (doc/tempco_codes.md, was 3.21, 0.19, 2.16%).
    * - J1
@@ -273,7 +276,7 @@ README. A result marked pending is on signoff/pending with its reason.
        sin^2(pi f P)/(pi f)^2, each stage's own source over its slot, the sensor's input noise on
        V_trip over its aperture.
      - tests/test_jitter.py (white noise, a one-pole line, garbled spectra); jitter (stretch,
-       0.2%): 0.203, 0.181 and 0.241% at typ, slow, fast in the CI of ebe21e7, missed at typ
+       0.2%): 0.202, 0.181 and 0.237% at typ, slow, fast in the CI of c3122bd, missed at typ
        and fast (pending).
    * - T1
      - Two goals (trim gain, code step) were never judged, since signoff runs only the benches
@@ -281,8 +284,8 @@ README. A result marked pending is on signoff/pending with its reason.
      - medium
      - Both are the project's own rows in signoff/drytick.toml: trim_gain (within 1%) and
        code_step (15 us).
-     - Both run in CI at every corner. In the CI of ebe21e7: trim gain -0.99 to +0.87%, code
-       step 2.19, 5.46 and 3.68 us at most at typ, slow, fast.
+     - Both run in CI at every corner. In the CI of c3122bd: trim gain -0.99 to +0.87%, code
+       step 2.50, 5.11 and 2.64 us at most at typ, slow, fast.
    * - E1
      - Energy per wake-up assumed a calibration at one wake-up in ten.
      - low
@@ -310,8 +313,12 @@ README. A result marked pending is on signoff/pending with its reason.
    * - C1
      - Counting one ramp against CLK passes every clock error into the result.
      - high
-     - Open: the temperature converter is not built.
-     - None yet (signoff/pending, tsense).
+     - Partly built: dt_temp counts blocks of ramps for the ratio of A and B, waits with START
+       while dt_cal is busy, and a search starting inside a conversion aborts it. dt_tsense is
+       not built.
+     - temp_logic cases start_during_search, search_aborts and search_aborts_block_a (row
+       temp_logic_bench, CI of c3122bd); tconv_error and tconv_supply wait for dt_tsense
+       (pending, tsense).
    * - C2
      - Leakage and a fixed comparator delay do not trim out.
      - high
@@ -320,8 +327,10 @@ README. A result marked pending is on signoff/pending with its reason.
    * - C3
      - The sensor's output handshake halves or misses edges.
      - high
-     - Open: the temperature converter is not built.
-     - None yet (signoff/pending, tsense).
+     - Partly built: dt_temp takes one rising tosc a ramp through a two-flop synchroniser and
+       counts both CLK edges; dt_tsense's pulse is not built.
+     - temp_logic cases conversion and tosc_at_clk_edge (CI of c3122bd); tsense_start waits
+       for dt_tsense (pending, tsense).
    * - C4
      - The CI budget had no named cut for the converter's benches.
      - high
@@ -335,13 +344,15 @@ README. A result marked pending is on signoff/pending with its reason.
    * - C6
      - The ramp restarts on the old current before sel changes.
      - high
-     - Open: the temperature converter is not built.
-     - None yet (signoff/pending, tsense).
+     - Partly built: dt_temp lets one dummy ramp pass after each change of sel.
+     - temp_logic's behavioural sensor gives the dummy ramp a length of its own; the planted
+       fault temp_no_dummy (the dummy left out) fails temp_logic_bench (CI of c3122bd).
    * - C7
      - Interleaved counting does not keep one count of quantization.
      - high
-     - Open: the temperature converter is not built.
-     - None yet (signoff/pending, tsense).
+     - Partly built: dt_temp counts each block of M = 64 ramps edge to edge.
+     - temp_logic case quantization_sweep: 24 pairs of ramp lengths, the ratio within 0.75 of
+       its (1/N_A + 1/N_B) bound (CI of c3122bd).
    * - C8
      - The B reference lies below the comparator's input range.
      - high

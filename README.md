@@ -31,46 +31,55 @@ sensor I_ref at every code.
 
 ## Results
 
-Every transistor figure comes from ngspice with the bias core (dt_ptat, dt_vthref, dt_trim)
-drawn, extracted by Magic with each array's parallel units merged and its capacitor-only nets
-removed (`make layout-extract`), and the ring and buffer as schematics with estimated wire loads.
-The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs
+Every transistor figure comes from ngspice with the five analog leaves (dt_ptat, dt_vthref,
+dt_trim, dt_ring, dt_buf) drawn and extracted by Magic, the bias core's arrays with their parallel
+units merged and its capacitor-only nets removed (`make layout-extract`), and the top level's
+wiring between the leaves from Magic's extraction of the whole macro (`make layout-top`). The
+corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs
 passives, 1.32 V, 80 C). The figures come from the CI run `bash .ci/run` on a clean clone of
-commit ebe21e7 (8 cores), which ended SIGNOFF PASS for signoff/drytick.toml and for
-signoff/dt_bias.toml. The rows trim_gain, code_step and clk_drift_corners are the project's own.
+commit c3122bd (8 cores), which ended SIGNOFF PASS for signoff/drytick.toml, signoff/dt_bias.toml
+and signoff/dt_osc.toml. The rows trim_gain, code_step, clk_drift_corners and those of the
+converter's logic are the project's own.
 
 | row | bench.figure | typ | slow | fast | limit | state |
 |---|---|---|---|---|---|---|
-| cal_freq | startup.freq_err_pct (search in the logic, real windows) | -0.17% (code 29) | +1.09% (code 47) | -0.81% (code 14) | ±5% | met |
-| cold_start | startup.t_done_us (from a 50 us ramp) | 1,406.1 us | 1,405.2 us | 1,407.3 us | 1,500 us | met |
-| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.42 .. +0.44% (codes 25-31) | | | ±5% | met |
-| temp_drift | tempco.drift_pct at -10, 10, 50, 80 C | -0.20 .. -0.03% (code 29) | | | ±6% (stretch ±3%) | met |
-| clk_drift_corners | tempco.drift_pct at -10, 10, 50, 80 C, code searched at 27 C | | -0.35 .. -0.06% (code 46) | -0.37 .. +0.12% (code 15) | ±1% | met |
-| supply_drift | supply.drift_pct over 1.08-1.32 V | -0.75, +0.74% (code 29) | +1.73% (code 46) | -1.81% (code 14) | ±5% | met |
-| wake | wake.t_settle_us at codes 4, 59 (lines at their rails) | 9.83, 7.40 us | 8.74, 5.98 us | 9.73, 10.07 us | 15 us | met |
-| active_power | power.active_uw | 1.77 uW | | | 3 uW | met |
-| pd_current | power.pd_na (every pin) | 1.20 nA | | 19.5 nA | 50 nA at fast | met |
-| vth_loop_stability | loop.vth_pm_deg | 64.1 deg | 58.0 deg | 72.4 deg | >= 45 deg | met |
+| cal_freq | startup.freq_err_pct (search in the logic, real windows) | +1.05% (code 30) | +0.49% (code 46) | +0.25% (code 16) | ±5% | met |
+| cold_start | startup.t_done_us (from a 50 us ramp) | 1,406.8 us | 1,406.0 us | 1,406.9 us | 1,500 us | met |
+| cal_freq_mismatch | trim_mc.freq_err_pct, 10 seeded samples at typ | -0.57 .. +0.75% (codes 24-32) | | | ±5% | met |
+| temp_drift | tempco.drift_pct at -10, 10, 50, 80 C | -0.31 .. +0.03% (code 29) | | | ±6% (stretch ±3%) | met |
+| clk_drift_corners | tempco.drift_pct at -10, 10, 50, 80 C, code searched at 27 C | | -0.31 .. -0.04% (code 45) | -0.54 .. -0.04% (code 15) | ±1% | met |
+| supply_drift | supply.drift_pct over 1.08-1.32 V | -1.06, +0.90% (code 29) | +2.08% (code 46) | -1.21% (code 16) | ±5% | met |
+| wake | wake.t_settle_us at codes 4, 59 (lines at their rails) | 9.99, 7.92 us | 9.23, 6.40 us | 10.49, 9.68 us | 15 us | met |
+| osc_start | osc_start.t_settle_us, signoff/dt_osc.toml, codes 4, 59 | 9.99, 7.92 us | 9.23, 6.40 us | 10.49, 9.68 us | 15 us | met |
+| active_power | power.active_uw | 2.11 uW | | | 3 uW | met |
+| pd_current | power.pd_na (every pin) | 1.27 nA | | 19.9 nA | 50 nA at fast | met |
+| vth_loop_stability | loop.vth_pm_deg | 63.2 deg | 56.9 deg | 71.8 deg | >= 45 deg | met |
 | ptat_startup | bias_start.ptat_us (PD release, 1 us ramp) | 3.42, 3.54 us | 4.72, 4.89 us | 2.25, 2.55 us | 15 us | met |
 | vth_startup | bias_start.vth_us (PD release, 1 us ramp) | 3.80, 4.40 us | 3.44, 3.95 us | 5.23, 5.83 us | 15 us | met |
-| core_startup | core_start.idrv_us, signoff/dt_bias.toml (PD release, 1 us ramp) | 7.22, 7.85 us | 4.62, 5.01 us | 9.90, 10.49 us | 15 us | met |
+| core_startup | core_start.idrv_us, signoff/dt_bias.toml (PD release, 1 us ramp) | 7.21, 7.85 us | 4.60, 5.09 us | 9.88, 10.47 us | 15 us | met |
 | trim_gain | trim.gain_err_pct, codes 0, 32, 63 at 1.08, 1.2, 1.32 V | -0.59 .. -0.24% | -0.99 .. -0.46% | +0.22 .. +0.87% | ±1% | met |
-| code_step | codestep.t_settle_us (32 to 16, 16 to 24, within 0.5%) | 2.20 us | 5.46 us | 3.69 us | 15 us | met |
-| model_agreement | model.freq_err_pct, codes 4, 25, 59 at -10, 27, 80 C | -0.02 .. +0.42% | +0.53 .. +0.98% | -1.09 .. +0.06% | ±2% | met |
+| code_step | codestep.t_settle_us (32 to 16, 16 to 24, within 0.5%) | 2.50 us | 5.11 us | 2.64 us | 15 us | met |
+| model_agreement | model.freq_err_pct, codes 4, 25, 59 at -10, 27, 80 C | +0.14 .. +0.40% | +0.48 .. +0.94% | -1.15 .. +0.20% | ±2% | met |
 | logic_reset | logic.reset_unknowns (Icarus, CLK held at 0) | 0 | | | 0 | met |
 | logic_bench | logic.failures (18 cases, the model's clock at typ) | 0 | | | 0 | met |
 | flow_violations, flow_setup, flow_hold | flow.* (stock OpenROAD flow, slow and fast libraries, 5% derate) | 0 violations, setup 1560.4 ns, hold 0.114 ns | | | 0, >= 0 ns | met |
-| jitter (stretch) | jitter.period_rms_pct (estimate from .noise, 1 kHz up) | 0.203% | 0.181% | 0.241% | 0.2% | missed |
+| temp_logic_reset, temp_logic_bench | temp_logic.* (the converter logic in Icarus, 11 cases) | 0, 0 | | | 0 | met |
+| temp_flow_violations, temp_flow_setup, temp_flow_hold | temp_flow.* (the converter logic through the same flow) | 0 violations, setup 781.2 ns, hold 0.114 ns | | | 0, >= 0 ns | met |
+| jitter (stretch) | jitter.period_rms_pct (estimate from .noise, 1 kHz up) | 0.202% | 0.181% | 0.237% | 0.2% | missed |
 | logic_leakage (stretch) | flow.leakage_nw (typical library) | 47.8 nW | | | none | printed |
 
 The planted faults were all caught in that run: ptat_kick_gate (the PTAT kick switch's gate on
 vdd, drawn and extracted) by ptat_startup, trim_fixed_leg_34 (the trim's fixed leg drawn with 34
-units) by model_agreement, logic_count_ge (the count compared with >=) by logic_bench, and
+units) by model_agreement, logic_count_ge (the count compared with >=) by logic_bench,
+temp_no_dummy (the converter logic without its dummy ramp) by temp_logic_bench, and
 trim_gate_strap (a trim unit without its gate strap) by the LVS of dt_trim. The bias core passes
 DRC, LVS and PEX; its area is 80,978 um^2 (dt_ptat 8,309, dt_vthref 32,505, dt_trim 40,164)
-against a 0.05 mm^2 target (pending).
+against a 0.05 mm^2 target (pending). The ring and the buffer pass DRC, LVS and PEX
+(signoff/dt_osc.toml; dt_ring 23,454 um^2, dt_buf 413 um^2), and so does the macro's top level,
+whose LEF abstract Magic writes (`make layout-top` on 1020ce1; outline 311.2 x 437.7 um).
 
-Outside CI, on commit d837bcc unless named: at the crossings of the specification's ranges (`make
+Outside CI, on commit d837bcc unless named, and with the ring and the buffer still as schematics:
+at the crossings of the specification's ranges (`make
 crossings` on 64de7c4, doc/crossings.md) the core's start-up meets 15 us everywhere (14.28 us at
 most) and wake everywhere but ff, wcs passives, 1.32 V, 80 C at code 4 (16.88 us, pending after
 three attempts), and the trim's gain misses ±1% at three of seven (pending). The bench stepbias
@@ -86,8 +95,8 @@ and `make mc-drift` (doc/mc_drift.md) holds each of trim_mc's samples within -0.
 -10 to 80 C. `make unit-sigma` was last run on the ring before its load line. The datasheet
 (doc/datasheet.md) holds the curves.
 
-CI time: that run took 55.4 minutes of wall time and 266.0 core-minutes of user time on 8 cores
-(`time make test`), the start-up deck 128.1 of them; `python3 -m drytick.benchtime` prints each
+CI time: that run took 56.3 minutes of wall time and 262.1 core-minutes of user time on 8 cores
+(`time make test`), the start-up deck 123.1 of them; `python3 -m drytick.benchtime` prints each
 bench's time at the end of every run. The 200 core-minutes of a 2-core machine and the
 specification's 30-minute aim are missed (signoff/pending, ci_time).
 
