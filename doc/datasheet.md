@@ -20,9 +20,11 @@ holds its frequency over temperature and supply.
 
 The bias core (dt_ptat, dt_vthref, dt_trim) is drawn by layout/dt_bias.py and simulated from its
 extracted netlist in every bench. The ring and the buffer are drawn by layout/dt_osc.py and
-simulated from Magic's extraction. The figures and curves below were made on their schematics with
-estimated wire loads and a 190 fF MIM, which the drawn ring matches within 2.6% at codes 4 and 59
-(`signoff sim signoff/dt_osc.toml osc_start --corner typ,slow`, against that schematic).
+simulated from Magic's extraction, and the wiring between the leaves comes from the extraction of
+the whole macro. The results below come from these extractions. The curves and the yield figure
+were made earlier on the schematic ring with estimated wire loads and a 190 fF MIM, which the drawn
+ring matches within 2.6% at codes 4 and 59 (`signoff sim signoff/dt_osc.toml osc_start --corner
+typ,slow`, against that schematic).
 
 ## Ports
 
@@ -51,41 +53,44 @@ pulls the trim mirror's gate lines to near their final levels.
 |---|---|
 | search | six WIN pulses after arming, 1.2 ms plus the gaps |
 | cold start, 50 us supply ramp to DONE | 1.41 ms (startup deck, every corner, CI) |
-| wake from power-down to within 5% of the calibrated frequency | 6.0 to 10.1 us (wake bench, every corner, codes 4 and 59, CI) |
-| code step 32 to 16 to 24, settling to 0.5% | 5.5 us at most (codestep bench, every corner, CI) |
+| wake from power-down to within 5% of the calibrated frequency | 6.4 to 10.5 us (wake bench, every corner, codes 4 and 59, CI) |
+| code step 32 to 16 to 24, settling to 0.5% | 5.1 us at most (codestep bench, every corner, CI) |
 
 ## Results
 
 The table lists every row of the specification at every corner that it names. Corners are typ
 (tt, 1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -10 C) and fast (ff, bcs passives, 1.32 V,
-80 C). "Extracted" means the bias core's extracted netlist with the ring and buffer as schematics.
+80 C). "Extracted" means every analog leaf's extracted netlist with the top level's wiring.
 The run of each figure is named in the column "run".
 
 | row | figure | typ | slow | fast | limit | state | from | run |
 |---|---|---|---|---|---|---|---|---|
-| calibrated frequency | startup.freq_err_pct | -0.17% (code 29) | +1.09% (code 47) | -0.81% (code 14) | ±5% | met | extracted core, logic in d_cosim | CI |
-| cold start | startup.t_done_us | 1,406.1 us | 1,405.2 us | 1,407.3 us | 1,500 us | met | extracted core | CI |
-| calibrated frequency under mismatch | trim_mc.freq_err_pct, 10 samples | -0.42 .. +0.44% (codes 25-31) | | | ±5% | met | extracted core, search replayed by the model | CI |
-| temperature drift | tempco.drift_pct, -10, 10, 50, 80 C | -0.20 .. -0.03% (code 29) | -0.35 .. -0.06% (code 46) | -0.37 .. +0.12% (code 15) | ±6% (typ), ±1% (slow, fast, project's row) | met | extracted core | CI |
-| supply drift | supply.drift_pct | -0.75, +0.74% (code 29) | +1.73% (code 46) | -1.81% (code 14) | ±5% | met | extracted core | CI |
-| wake, codes 4 and 59 | wake.t_settle_us | 9.83, 7.40 us | 8.74, 5.98 us | 9.73, 10.07 us | 15 us | met | extracted core | CI |
-| active power | power.active_uw | 1.77 uW | | | 3 uW | met | extracted core | CI |
-| power-down current | power.pd_na | 1.20 nA | | 19.5 nA | 50 nA (fast) | met | extracted core | CI |
-| loop phase margin | loop.vth_pm_deg | 64.1 deg | 58.0 deg | 72.4 deg | >= 45 deg | met | extracted core | CI |
+| calibrated frequency | startup.freq_err_pct | +1.05% (code 30) | +0.49% (code 46) | +0.25% (code 16) | ±5% | met | extracted, logic in d_cosim | CI |
+| cold start | startup.t_done_us | 1,406.8 us | 1,406.0 us | 1,406.9 us | 1,500 us | met | extracted | CI |
+| calibrated frequency under mismatch | trim_mc.freq_err_pct, 10 samples | -0.57 .. +0.75% (codes 24-32) | | | ±5% | met | extracted, search replayed by the model | CI |
+| temperature drift | tempco.drift_pct, -10, 10, 50, 80 C | -0.31 .. +0.03% (code 29) | -0.31 .. -0.04% (code 45) | -0.54 .. -0.04% (code 15) | ±6% (typ), ±1% (slow, fast, project's row) | met | extracted | CI |
+| supply drift | supply.drift_pct | -1.06, +0.90% (code 29) | +2.08% (code 46) | -1.21% (code 16) | ±5% | met | extracted | CI |
+| wake, codes 4 and 59 | wake.t_settle_us | 9.99, 7.92 us | 9.23, 6.40 us | 10.49, 9.68 us | 15 us | met | extracted | CI |
+| ring start, codes 4 and 59 | osc_start.t_settle_us | 9.99, 7.92 us | 9.23, 6.40 us | 10.49, 9.68 us | 15 us | met | extracted | CI (signoff/dt_osc.toml) |
+| active power | power.active_uw | 2.11 uW | | | 3 uW | met | extracted | CI |
+| power-down current | power.pd_na | 1.27 nA | | 19.9 nA | 50 nA (fast) | met | extracted | CI |
+| loop phase margin | loop.vth_pm_deg | 63.2 deg | 56.9 deg | 71.8 deg | >= 45 deg | met | extracted | CI |
 | PTAT start-up (PD, ramp) | bias_start.ptat_us | 3.42, 3.54 us | 4.72, 4.89 us | 2.25, 2.55 us | 15 us | met | extracted core | CI |
 | threshold start-up (PD, ramp) | bias_start.vth_us | 3.80, 4.40 us | 3.44, 3.95 us | 5.23, 5.83 us | 15 us | met | extracted core | CI |
-| bias core start-up (PD, ramp) | core_start.idrv_us | 7.22, 7.85 us | 4.62, 5.01 us | 9.90, 10.49 us | 15 us | met | extracted core | CI (signoff/dt_bias.toml) |
-| trim gain (project's row) | trim.gain_err_pct | -0.59 .. -0.24% | -0.99 .. -0.46% | +0.22 .. +0.87% | ±1% | met | extracted core | CI |
-| code step (project's row) | codestep.t_settle_us | 2.20 us | 5.46 us | 3.69 us | 15 us | met | extracted core | CI |
-| model against transistors | model.freq_err_pct | -0.02 .. +0.42% | +0.53 .. +0.98% | -1.09 .. +0.06% | ±2% | met | model and extracted core | CI |
+| bias core start-up (PD, ramp) | core_start.idrv_us | 7.21, 7.85 us | 4.60, 5.09 us | 9.88, 10.47 us | 15 us | met | extracted core | CI (signoff/dt_bias.toml) |
+| trim gain (project's row) | trim.gain_err_pct | -0.59 .. -0.24% | -0.99 .. -0.46% | +0.22 .. +0.87% | ±1% | met | extracted | CI |
+| code step (project's row) | codestep.t_settle_us | 2.50 us | 5.11 us | 2.64 us | 15 us | met | extracted | CI |
+| model against transistors | model.freq_err_pct | +0.14 .. +0.40% | +0.48 .. +0.94% | -1.15 .. +0.20% | ±2% | met | model and extracted | CI |
 | logic bench | logic.failures | 0 | | | 0 | met | Icarus, the model's clock | CI |
 | logic reset | logic.reset_unknowns | 0 | | | 0 | met | Icarus | CI |
 | OpenROAD flow | flow.violations, setup, hold | 0 violations, setup 1560.4 ns, hold 0.114 ns | | | 0, >= 0 ns | met | routed logic, slow and fast libraries | CI |
-| period jitter (stretch) | jitter.period_rms_pct | 0.203% | 0.181% | 0.241% | 0.2% | missed | model, from .noise | CI |
+| converter logic | temp_logic.failures, reset_unknowns | 0, 0 | | | 0 | met | Icarus, behavioural sensor | CI |
+| converter logic flow | temp_flow.violations, setup, hold | 0 violations, setup 781.2 ns, hold 0.114 ns | | | 0, >= 0 ns | met | routed logic, slow and fast libraries | CI |
+| period jitter (stretch) | jitter.period_rms_pct | 0.202% | 0.181% | 0.237% | 0.2% | missed | model, from .noise | CI |
 | logic leakage (stretch) | flow.leakage_nw | 47.8 nW | | | none | printed | typical library | CI |
 | calibrated error at 3 sigma | make yield | -1.82 .. +2.02% (codes 19-40) | -1.50 .. +1.95% (codes 34-57) | -2.06 .. +1.93% (codes 7-24) | ±5% | met | model with block mismatch spreads | `make yield` on d837bcc |
 
-CI is `bash .ci/run` on a clean clone of commit ebe21e7; a row with several figures in one cell lists its points.
+CI is `bash .ci/run` on a clean clone of commit c3122bd; a row with several figures in one cell lists its points.
 
 ## Curves
 
@@ -169,9 +174,7 @@ proportion to their drawn length.
 | clk | 84 um | 13.96 fF | | 13.96 fF |
 
 The clk figure ends at the pin, since the wire on to the calibration logic belongs to the logic's
-floorplan. The results above were simulated with the earlier estimates (15 fF on each of the bias
-core's three lines, 10 fF on idrv and on the bias lines to the ring, 3 fF on osc), not yet with
-these.
+floorplan. The results above were simulated with these figures.
 
 ## Model
 
