@@ -248,11 +248,12 @@ README. A result marked pending is on signoff/pending with its reason.
        place of 4.1 pF, so the loop's unity gain at that crossing doubles (26 to 50 kHz).
      - crossings/drytick_crossings.toml simulates the extracted core and holds wake and
        core_start to 15 us at ff_wcs_hot and ff_hot_low as rows; ``make crossings`` records all
-       seven crossings in doc/crossings.md. On 64de7c4 core_start is within 14.28 us at every
-       crossing, wake within 13.44 us except at ff_wcs_hot, code 4, 16.88 us, where the ring
-       follows idrv's own tail in the drawn trim; a preset of the ring's load line, the third
-       attempt, passed only by moving where the periods fall and was not kept (pending,
-       crossing_wake). Sign-off corners: see README.
+       seven crossings in doc/crossings.md. On 64de7c4 (schematic ring) wake took 16.88 us at
+       ff_wcs_hot, code 4, where the ring follows idrv's own tail in the drawn trim; a preset of
+       the ring's load line, the third attempt, passed only by moving where the periods fall and
+       was not kept. On c3122bd, every leaf drawn, core_start is within 14.26 us and wake within
+       13.92 us at every crossing (12.24 us at ff_wcs_hot, code 4); the tail itself is unchanged,
+       so the margin there depends on where the periods fall. Sign-off corners: see README.
    * - D1
      - The held-code drift depends on the code (spans 3.21%, 0.19%, 2.16% at codes 10, 30, 50),
        because the trip sensor's load follows idrv.

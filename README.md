@@ -78,11 +78,13 @@ against a 0.05 mm^2 target (pending). The ring and the buffer pass DRC, LVS and 
 (signoff/dt_osc.toml; dt_ring 23,454 um^2, dt_buf 413 um^2), and so does the macro's top level,
 whose LEF abstract Magic writes (`make layout-top` on 1020ce1; outline 311.2 x 437.7 um).
 
+At the crossings of the specification's ranges (`make crossings`' benches on c3122bd, every leaf
+drawn, doc/crossings.md) the core's start-up meets 15 us everywhere (14.26 us at most) and so
+does wake (13.92 us at most; ff, wcs passives, 1.32 V, 80 C, code 4 took 16.88 us on the schematic
+ring), and the trim's gain misses ±1% at three of seven (pending).
+
 Outside CI, on commit d837bcc unless named, and with the ring and the buffer still as schematics:
-at the crossings of the specification's ranges (`make
-crossings` on 64de7c4, doc/crossings.md) the core's start-up meets 15 us everywhere (14.28 us at
-most) and wake everywhere but ff, wcs passives, 1.32 V, 80 C at code 4 (16.88 us, pending after
-three attempts), and the trim's gain misses ±1% at three of seven (pending). The bench stepbias
+the bench stepbias
 (`signoff sim signoff/drytick.toml stepbias --corner typ,slow,fast`, commit 990dc36) shows that a
 trial read one period after its code step is up to 0.27% off, two periods after it under 0.06%, so
 the forced-code benches leave two periods out. `make tempco-codes` (doc/tempco_codes.md, on e34440d)
