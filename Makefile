@@ -33,7 +33,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_EXE ?= python3
 
-.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-top layout-top-gds layout-png crossings flow model yield plots mc mc-drift tempco-codes unit-sigma
+.PHONY: build sim sim-randinit test pytest signoff clean layout layout-gds layout-extract layout-top layout-top-gds layout-top-deck layout-png crossings flow model yield plots mc mc-drift tempco-codes unit-sigma
 
 build: $(SO) $(SO_RAND)
 
@@ -103,11 +103,21 @@ layout-top: layout-top-gds layout-extract
 	signoff run $(TOP_CONFIG) --only $(TOP_CHECKS)
 	signoff extract $(TOP_CONFIG) drytick
 	$(PY) layout/top_wiring.py
+	$(PY) layout/merge_parallel.py $(BUILD)/extracted/drytick.spice $(BUILD)/extracted/merged/drytick.spice
 
-layout: layout-extract layout-top
+# the start-up deck with the flat macro in place of dt_analog and its two levels
+layout-top-deck:
+	mkdir -p $(BUILD)/decks
+	sed -e '1s/.*/Drytick startup on the whole macro as drawn, extracted flat (written from benches\/startup.sp)/' \
+	  -e '/^\.include cells\/dt_bias\.spice$$/d' -e '/^\.include cells\/dt_analog\.spice$$/d' \
+	  -e 's/^\(Xa vdd 0 pd_a d0 d1 d2 d3 d4 d5 clk\) dt_analog$$/\1 drytick/' \
+	  benches/startup.sp > $(BUILD)/decks/startup_top.sp
+	grep -q '^Xa .* drytick$$' $(BUILD)/decks/startup_top.sp
+
+layout: layout-extract layout-top layout-top-deck
 	signoff run signoff/dt_bias.toml --only drc,lvs,pex
 	signoff run signoff/dt_osc.toml --only drc,lvs,pex
-	signoff sim signoff/drytick.toml startup --corner typ
+	signoff sim $(TOP_CONFIG) startup_top --corner typ --out $(BUILD)/signoff/drytick_top_startup
 
 layout-png:
 	$(PYTHON_EXE) layout/dt_bias.py --png doc/dt_bias_layout.png

@@ -121,7 +121,8 @@ the five analog leaves (layout/dt_bias.py, layout/dt_osc.py), extracts them (`ma
 layout-extract`: Magic's netlists, the bias core's with each array's parallel units merged, which
 every bench simulates), runs DRC, LVS and PEX, builds the macro's top level with its LEF (`make
 layout-top`: layout/dt_top.py, and DRC, LVS, PEX and LEF through layout/drytick_top.toml), and
-reruns the start-up deck at typ on the extracted leaves; `make layout-png` remakes the pictures
+reruns the start-up deck at typ on the whole macro extracted flat (the bench startup_top of
+layout/drytick_top.toml, its deck written from benches/startup.sp by `make layout-top-deck`); `make layout-png` remakes the pictures
 doc/dt_bias_layout.png, doc/dt_osc_layout.png and doc/drytick_layout.png. `make model` writes the model's parameters
 (drytick/model_params.json) from the model bench's block simulations at the three corners,
 `make yield` records the calibrated error over 1,000 mismatch draws a corner and the energy per
