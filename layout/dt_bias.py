@@ -158,7 +158,8 @@ def value_um(text):
     return float(match[1]) * scale.get(match[2], 1e6)
 
 
-def read_subckt(cell):
+def read_subckts(cell):
+    # every subcircuit of cells/CELL.spice: name -> (ports, {device: model, nets, params})
     lines = []
     for raw in open(os.path.join(ROOT, "cells", cell + ".spice")):
         raw = raw.split("$")[0].rstrip()
@@ -175,15 +176,17 @@ def read_subckt(cell):
         if head == ".subckt":
             current = words[1]
             subckts[current] = (words[2:], {})
-            continue
-        if head.startswith(".ends"):
+        elif head.startswith(".ends"):
             current = None
-            continue
-        if current is None or not head.startswith("x"):
-            continue
-        nets = [w for w in words[1:] if "=" not in w]
-        params = dict(w.split("=") for w in words[1:] if "=" in w)
-        subckts[current][1][words[0]] = {"model": nets[-1], "nets": nets[:-1], "params": params}
+        elif current is not None and head.startswith("x"):
+            nets = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=") for w in words[1:] if "=" in w)
+            subckts[current][1][words[0]] = {"model": nets[-1], "nets": nets[:-1], "params": params}
+    return subckts
+
+
+def read_subckt(cell):
+    subckts = read_subckts(cell)
     PORT_ORDER[cell] = subckts[cell][0]
 
     # instances of the file's own subcircuits are drawn flat, as instance.device

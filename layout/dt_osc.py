@@ -81,33 +81,6 @@ BUF_PLACEMENT = {
 }
 
 
-def read_subckts(cell):
-    # every subcircuit of cells/CELL.spice: name -> (ports, {device: model, nets, params})
-    lines = []
-    for raw in open(os.path.join(ROOT, "cells", cell + ".spice")):
-        raw = raw.split("$")[0].rstrip()
-        if not raw or raw.startswith("*"):
-            continue
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    subckts, current = {}, None
-    for line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1]
-            subckts[current] = (words[2:], {})
-        elif head.startswith(".ends"):
-            current = None
-        elif current is not None and head.startswith("x"):
-            nets = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=") for w in words[1:] if "=" in w)
-            subckts[current][1][words[0]] = {"model": nets[-1], "nets": nets[:-1], "params": params}
-    return subckts
-
-
 def flat_devices(subckts, cell, keep):
     # the cell's devices with instances of other subcircuits drawn flat, as instance.device,
     # except instances of the subcircuits in keep, which are returned apart
@@ -487,8 +460,8 @@ def draw_buf(drawing, subckts):
 def main():
     os.makedirs(BUILD, exist_ok=True)
     drawing = bias.Drawing()
-    ring = draw_ring(drawing, read_subckts("dt_ring"))
-    buf = draw_buf(drawing, read_subckts("dt_buf"))
+    ring = draw_ring(drawing, bias.read_subckts("dt_ring"))
+    buf = draw_buf(drawing, bias.read_subckts("dt_buf"))
     for cell in (ring, buf):
         bias.write(drawing, cell, os.path.join(BUILD, cell.name + ".gds"))
         extent = cell.dbbox()
