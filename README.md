@@ -76,7 +76,11 @@ trim_gate_strap (a trim unit without its gate strap) by the LVS of dt_trim. The 
 DRC, LVS and PEX; its area is 80,978 um^2 (dt_ptat 8,309, dt_vthref 32,505, dt_trim 40,164)
 against a 0.05 mm^2 target (pending). The ring and the buffer pass DRC, LVS and PEX
 (signoff/dt_osc.toml; dt_ring 23,454 um^2, dt_buf 413 um^2), and so does the macro's top level,
-whose LEF abstract Magic writes (`make layout-top` on 1020ce1; outline 311.2 x 437.7 um).
+whose LEF abstract Magic writes (`make layout-top` on 1020ce1; outline 311.2 x 437.7 um). The
+start-up deck at typ on the whole macro extracted flat calibrates to code 30 with +1.04% and ends
+its search at 1,407.0 us, beside CI's +1.05% and 1,406.8 us on the leaves' extractions
+(`signoff sim layout/drytick_top.toml startup_top --corner typ`, the last step of `make layout`,
+on a706616's tree).
 
 At the crossings of the specification's ranges (`make crossings`' benches on c3122bd, every leaf
 drawn, doc/crossings.md) the core's start-up meets 15 us everywhere (14.26 us at most) and so

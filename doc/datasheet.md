@@ -174,7 +174,10 @@ proportion to their drawn length.
 | clk | 84 um | 13.96 fF | | 13.96 fF |
 
 The clk figure ends at the pin, since the wire on to the calibration logic belongs to the logic's
-floorplan. The results above were simulated with these figures.
+floorplan. The results above were simulated with these figures. The start-up deck at typ on the
+whole macro extracted flat gives code 30 and +1.04%, done at 1,407.0 us, against +1.05% and
+1,406.8 us on the leaves' extractions in CI (`signoff sim layout/drytick_top.toml startup_top
+--corner typ`, the last step of `make layout`, on a706616's tree).
 
 ## Model
 
