@@ -18,9 +18,7 @@ XMT r xout c vdd sg13_lv_pmos w=0.3u l=0.13u
 * effect), so the off reset steals least from the ramp
 XMR r xin vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* load capacitor, ~0.165 pF: with the drawn stage's ~15 fF of wiring on r and its wiring on the
-* sense node and the output, the drawn ring runs at the frequency of the schematic ring of 11.2 um.
-* 10.45 um rather than 10.25 um since MN went to 1.4 times Mr's width, which lowered V_trip.
+* load capacitor, ~0.165 pF: sized with the drawn stage's own wiring for a typical code near 30
 XC r vss cap_cmim w=10.45u l=10.45u
 
 * trip sensor
@@ -28,7 +26,7 @@ XC r vss cap_cmim w=10.45u l=10.45u
 * plus n*UT*ln((1 + I_ptat/(2*I_vth))/1.4). That term grows with the PTAT share, which keeps the
 * PTAT share's over- and under-compensation at fast and slow small.
 * MN is wider than Mr because the drawn sense node's wiring adds a delay that grows with UT, and
-* -n*UT*ln(1.4) offsets it: at Mr's size the drawn ring's held code drifted -2.2 to +0.8% at fast.
+* -n*UT*ln(1.4) offsets it.
 * MNC is a self-cascode 27x wider in W/L that holds MN's drain near 3 UT, so V_trip does not
 * follow vdd through drain-induced barrier lowering.
 XMN h r vss vss sg13_lv_nmos w=0.7u l=8u

@@ -147,8 +147,7 @@ def ring_runs(temp: float, vsup: float, currents: list[float], i_vth: float,
     The V_GS is that of a replica of the trip sensor at I_in = I_vth + i_share, the trip point."""
     name = f"ring_t{temp:g}_v{vsup:.3f}"
     runs = []
-    # periods timed on the buffer's output, whose falls follow osc's rises: the drawn ring's osc
-    # can show a 2 ns runt as it rises (slow, -10 C, the highest current), which the buffer filters
+    # timed on the buffer's falls, not osc's rises: osc can show a runt as it rises
     for k, cur in enumerate(currents):
         t_stop = 0.3e-6 + 3.6 * model.N_STAGES * 190e-15 * 0.45 / cur
         runs.append(f"""alter iring dc = {cur:.6g}

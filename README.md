@@ -20,14 +20,15 @@ measurement and the model are Python.
    └─────┬─────┘  └────────────┘  _ptat ┌►└──────▲───────┘      └──────────┘     └─────────┘   │
          └──────────────────────────────┘        │ d[5:0]                                      │
              dt_bias = ptat + vthref + trim      │          ┌────────────────────────────┐     │
-             (drawn core: all three leaves)      └──────────│ dt_cal  (SystemVerilog)    │◄────┘
+             (all five analog leaves drawn)      └──────────│ dt_cal  (SystemVerilog)    │◄────┘
                                        RST_N, EN, PD, WIN ─►│ sync, 8-bit counter, 6-trial│──► CODE[5:0],
                                                             │ SAR, code held in flops     │    DONE, BUSY
                                                             └────────────────────────────┘
 ```
 
 dt_ring also takes vbp_vth and vbp_ptat, from which its own load line gives every stage's trip
-sensor I_ref at every code.
+sensor I_ref at every code. The temperature converter's logic (dt_temp) is built beside dt_cal;
+its analog cell, dt_tsense, is not yet.
 
 ## Results
 

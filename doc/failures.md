@@ -1006,3 +1006,10 @@ Hand runs and `signoff sim signoff/drytick.toml tempco supply codestep --corner 
   0.15 um beside the osc drop, under the port.
 - Fix: osc drops to the buffer on Metal5, which the ring leaves free there; `make layout-top` then
   passed drc, lvs, pex and lef.
+
+## The top level's configuration among the sign-off's (drytick layout)
+- Seen: the first cut kept the top level's configuration in signoff/ and ran it with `--only
+  drc,lvs,pex,lef`, since a whole `signoff run` fails a configuration with no row; CI runs every
+  configuration in signoff/ whole.
+- Fix: the configuration is layout/drytick_top.toml, run by `make layout-top` and `make layout`
+  outside CI.
