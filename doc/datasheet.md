@@ -52,7 +52,7 @@ pulls the trim mirror's gate lines to near their final levels.
 | timing | value |
 |---|---|
 | search | six WIN pulses after arming, 1.2 ms plus the gaps |
-| cold start, 50 us supply ramp to DONE | 1.41 ms (startup deck, every corner, CI) |
+| cold start, 50 us supply ramp to DONE | 1.41 ms (startup deck, every corner, CI) with the first WIN rise 120 us after the ramp starts and 15 us gaps, which end the sixth pulse at 1.395 ms. DONE rises 11 to 12 us after the end of the sixth WIN pulse at every corner (1,406.0 to 1,406.9 us, CI). The 1.5 ms limit therefore holds only while that pulse ends within about 1.488 ms of the ramp's start |
 | wake from power-down to within 5% of the calibrated frequency | 6.4 to 10.5 us (wake bench, every corner, codes 4 and 59, CI) |
 | code step 32 to 16 to 24, settling to 0.5% | 5.1 us at most (codestep bench, every corner, CI) |
 
@@ -66,7 +66,7 @@ The run of each figure is named in the column "run".
 | row | figure | typ | slow | fast | limit | state | from | run |
 |---|---|---|---|---|---|---|---|---|
 | calibrated frequency | startup.freq_err_pct | +1.05% (code 30) | +0.49% (code 46) | +0.25% (code 16) | ±5% | met | extracted, logic in d_cosim | CI |
-| cold start | startup.t_done_us | 1,406.8 us | 1,406.0 us | 1,406.9 us | 1,500 us | met | extracted | CI |
+| cold start (WIN schedule and bound: the timing table under Operation) | startup.t_done_us | 1,406.8 us | 1,406.0 us | 1,406.9 us | 1,500 us | met | extracted | CI |
 | calibrated frequency under mismatch | trim_mc.freq_err_pct, 10 samples | -0.57 .. +0.75% (codes 24-32) | | | ±5% | met | extracted, search replayed by the model | CI |
 | temperature drift | tempco.drift_pct, -10, 10, 50, 80 C | -0.31 .. +0.03% (code 29) | -0.31 .. -0.04% (code 45) | -0.54 .. -0.04% (code 15) | ±6% (typ), ±1% (slow, fast, project's row) | met | extracted | CI |
 | supply drift | supply.drift_pct | -1.06, +0.90% (code 29) | +2.08% (code 46) | -1.21% (code 16) | ±5% | met | extracted | CI |
