@@ -94,7 +94,8 @@ README. A result marked pending is on signoff/pending with its reason.
      - Only startup runs real windows; forced searches; short benches for faults.
      - ``python3 -m drytick.benchtime`` after every CI run (wall and CPU time of every run
        folder): 56.3 minutes and 262.1 core-minutes (CI of c3122bd, 8 cores), the start-up deck
-       123.1 of ngspice's 271.2; ci_time pending for the 200 core-minutes and the 30-minute aim.
+       123.1 of ngspice's 271.2; 73.3 minutes and 336.0 core-minutes on the same decks (CI of
+       4aec37f, 8 cores); ci_time pending for the 200 core-minutes and the 30-minute aim.
    * - S1
      - EN held high through PD restarts a search.
      - medium
@@ -208,7 +209,9 @@ README. A result marked pending is on signoff/pending with its reason.
        model (doc/failures.md). Starting the forced-code runs from the operating point would
        save about half of tempco's time, but the runs then stopped after a code step, and the
        start-up deck stopped at xtrtol 14 and with trapezoidal integration (hand runs, not kept).
-       The 200 core-minutes and the 30-minute aim are missed, ci_time pending with these figures.
+       CI of 4aec37f, on the same decks: 73.3 minutes and 336.0 core-minutes, over the 60 minutes
+       too. The 200 core-minutes and the 30-minute aim are missed, ci_time pending with these
+       figures.
    * - M5
      - The planted model fault was too small to be caught.
      - medium

@@ -102,14 +102,18 @@ and `make mc-drift` (doc/mc_drift.md) holds each of trim_mc's samples within -0.
 -10 to 80 C. `make unit-sigma` was last run on the ring before its load line. The datasheet
 (doc/datasheet.md) holds the curves.
 
-A second clean-clone CI run on 595c8ed (the last change to code; later commits touch documents
-only) ended SIGNOFF PASS for all three configurations with the same figures.
+Clean-clone CI runs on 595c8ed (the last change to code; later commits touch comments and
+documents only) and on 4aec37f ended SIGNOFF PASS for all three configurations with the same
+figures.
 
 CI time: the run of c3122bd took 56.3 minutes of wall time and 262.1 core-minutes of user time on
 8 cores (`time make test`), the start-up deck 123.1 of them, and that of 595c8ed 59.2 minutes and
-255.2 core-minutes with one more start-up transient running beside it on the machine; `python3 -m drytick.benchtime` prints each
+255.2 core-minutes with one more start-up transient running beside it on the machine. The run of
+4aec37f, on the same decks, took 73.3 minutes and 336.0 core-minutes, every bench slower by a
+similar factor (the start-up deck 150.8). `python3 -m drytick.benchtime` prints each
 bench's time at the end of every run. The 200 core-minutes of a 2-core machine and the
-specification's 30-minute aim are missed (signoff/pending, ci_time).
+specification's 30-minute aim are missed in every run, and the 60 minutes on 8 cores in that of
+4aec37f (signoff/pending, ci_time).
 
 ## Set-up and use
 
