@@ -52,7 +52,7 @@ pulls the trim mirror's gate lines to near their final levels.
 | timing | value |
 |---|---|
 | search | six WIN pulses after arming, 1.2 ms plus the gaps |
-| cold start, 50 us supply ramp to DONE | 1.41 ms (startup deck, every corner, CI) with the first WIN rise 120 us after the ramp starts and 15 us gaps, which end the sixth pulse at 1.395 ms. DONE rises 11 to 12 us after the end of the sixth WIN pulse at every corner (1,406.0 to 1,406.9 us, CI). The 1.5 ms limit therefore holds only while that pulse ends within about 1.488 ms of the ramp's start |
+| cold start, 50 us supply ramp to DONE | 1.41 ms (startup deck, every corner, CI) with the first WIN rise 120 us after the ramp starts and 15 us gaps, which end the sixth pulse at 1.395 ms. DONE rises 11 to 12 us after the sixth pulse ends, and the 1.5 ms limit therefore holds only while that pulse ends within about 1.488 ms of the ramp's start |
 | wake from power-down to within 5% of the calibrated frequency | 6.4 to 10.5 us (wake bench, every corner, codes 4 and 59, CI) |
 | code step 32 to 16 to 24, settling to 0.5% | 5.1 us at most (codestep bench, every corner, CI) |
 
